@@ -1,0 +1,23 @@
+insband high band noise figure
+.include ip/insband.sp
+
+xdut rfin rfout band iref vdd 0 insband
+vdd vdd 0 {vdd}
+iref vdd iref 100u
+vband band_drive 0 {vdd}
+rband band_drive band 1k
+
+vport1 p1 0 dc 0 ac 1
+rport1 p1 rfin 50
+cpad1 rfin 0 150f
+cpad2 rfout 0 150f
+rport2 rfout 0 50
+
+.control
+set num_threads=1
+* the last argument asks for the contribution of every noise source
+noise v(rfout) vport1 lin 1 2000meg 2000meg 1
+setplot noise1
+write nf.raw all
+.endc
+.end

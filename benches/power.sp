@@ -1,0 +1,23 @@
+insband supply power in both bands
+.include ip/insband.sp
+
+xdut rfin rfout band iref vdd 0 insband
+* supply and reference ramp up together; their dc values serve no analysis here
+vdd vdd 0 dc {vdd} pwl(0 0 200n {vdd})
+iref vdd iref dc 100u pwl(0 0 200n 100u)
+* low band, then high band from 15 us, so slow bias nodes have time to settle
+vband band_drive 0 dc 0 pwl(0 0 15u 0 15.001u {vdd})
+rband band_drive band 1k
+
+rport1 rfin 0 50
+cpad1 rfin 0 150f
+cpad2 rfout 0 150f
+rport2 rfout 0 50
+
+.control
+set num_threads=1
+save v(vdd) i(vdd) v(band)
+tran 10n 30u 0 10n
+write power.raw v(vdd) i(vdd) v(band)
+.endc
+.end

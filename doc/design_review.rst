@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed once before design work, and a second reading of it raised two more
+cases. Each finding is listed with its failing case, its severity, what was done and the test
+or run that covers it. Figures are from the schematic (signoff run of signoff/insband.toml and
+signoff/insband_crossings.toml, as listed in the datasheet) unless a row says otherwise.
+"Planned" means the covering part is not built yet and stands in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - Msw with its nodes at vb had no overdrive at ss_cold, so the low band lost its bypass,
+       and a switch wide enough for 2 ohm loaded A and G with 0.3 pF.
+     - serious
+     - Cdc sits between the switched pair and G. A and B return to vss through 57 kohm
+       res_high_po, so Msw's gate sees the whole supply (0.84 V of overdrive at ss_cold).
+       The width came from a sweep, not from an on-resistance target: 6 fingers (30 um,
+       21 ohm at tt, 34 ohm at ss_hot).
+     - sp_lb prints msw_vov_v and msw_ron_ohm at every corner; make sweep-msw
+       (doc/msw_sweep.csv)
+   * - 2
+     - Model rows compared the model with the runs it was fitted to, so they could not fail.
+     - serious
+     - Rule kept for the model: parameters only from block benches with real neighbours as
+       load, compared with the whole-LNA sweep.
+     - planned: model_lb, model_hb and fault fit_gm
+   * - 3
+     - Tones switched on at t = 0 ring the tank, and a window from 0 ns read a -13 dBm
+       intercept as +28 dBm.
+     - serious
+     - The ip3 decks settle 20 ns before a 100 ns whole-cycle window. rfmeas refuses a run
+       unless the IM3 slope is 3 +- 0.3, the fundamental slope 1 +- 0.1 and IM3 is 20 dB
+       above the empty bins, and reports the lower intercept.
+     - tests/test_ip3.py (known cubic within 0.2 dB, the same cubic with a ring refused)
+   * - 4
+     - With the source resistor at the corner temperature, a 5.3 dB high-band figure read
+       4.4 dB at 125 C.
+     - moderate
+     - rfmeas rescales the source's own contribution to 290 K and refuses a run whose source
+       ran at another temperature. The noise decks use the default solver.
+     - tests/test_nf.py (6 dB pi attenuator: 5.31, 6.11 and 7.07 dB at -40, 27 and 125 C)
+   * - 5
+     - A dropped Msw finger hides inside LVS's 1% size tolerance.
+     - moderate
+     - The layout fault leaves Msw's gate unconnected.
+     - planned: fault core_gate_open with the drawn core
+   * - 6
+     - High-band S11 over the MIM corners did not close at 15 to 18 nH.
+     - serious
+     - Lg + Ls is 13.2 nH. The switch is kept narrow, because its junctions, not its
+       on-resistance, narrowed the high-band match.
+     - rows s11_lb and s11_hb at every corner (worst -6.05 dB at ss_hot)
+   * - 7
+     - High-band noise figure at ss_hot did not close on hand numbers (5.3 dB).
+     - serious
+     - Met on the schematic at 4.7 dB after the shunt capacitance at A, B and G was cut
+       (doc/failures/high-band-noise.rst). nf_hb lists its contributors in its log.
+     - row nf_hb at every corner
+   * - 8
+     - At a 15 dB typical peak, S21 at 2.2 GHz fell to 7.2 dB at ss_hot.
+     - moderate
+     - Typical S21 of 16.6 dB (low band) and 17.8 dB (high band) at the centres, with the
+       loaded Q near 3.5 in both bands.
+     - rows s21_lb and s21_hb (least 9.6 dB, low band at ss_hot)
+   * - 9
+     - IIP3 against gain: the cold corners cost about 1.8 dB, and M1's own IIP3 is worse in
+       the low band.
+     - moderate
+     - Typical gain held under 18.5 dB. The bank switch was widened and given a linear de-Q
+       resistor, because its distortion at vds = 0 bent the low-band IM3 slope
+       (doc/failures/low-band-im3-slope.rst).
+     - rows iip3_lb and iip3_hb at every corner
+   * - 10
+     - Once drawn, finger-by-finger extraction may make a two-tone run take minutes.
+     - moderate
+     - Not built yet. A whole schematic signoff run takes under 30 s here.
+     - planned: a timed signoff sim of ip3_hb at ss_hot on the extracted core
+   * - 11
+     - The input budget point missed S11 and the noise figure at ss_hot, because it left out
+       M1's Miller capacitance and treated Cex as tracking the MOS.
+     - serious
+     - The sweep confirmed the shunt capacitance at G and on both sides of Cs as the
+       high-band noise lever. Cex ended at 0.18 pF, Cdc at 31 pF with its bottom plate on B,
+       and the match was centred over the MIM corners together with the transistor corners.
+     - rows nf_hb, s11_hb at every corner; signoff/insband_crossings.toml
+   * - 12
+     - gm of 170 mS needs an M1 whose own capacitance exceeds Ct.
+     - minor
+     - M1 is 220 fingers of 5 um at 11 mA, gm about 160 mS.
+     - not printed by a bench yet; taken from an operating point in the design session
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - No run carried M1's gate resistance or the wiring resistance, so a high-band noise
+       figure could pass on the schematic and miss in silicon.
+     - moderate
+     - xrw_lg (1.5 ohm: M1's gates contacted at both ends, the MIM plates and the g, a and b
+       straps) and xrw_s (0.3 ohm, the source strap) are kit resistors in the top level, in
+       series with the core's lg and s ports, where they stay once the core is extracted.
+       The rule that M1's gates are contacted at both ends waits for the layout.
+     - row nf_hb (4.7 dB at ss_hot with both resistors); planned: core_layout
+   * - 2
+     - Fast transistors with low MIM capacitance ran nowhere, though gain is highest there.
+     - moderate
+     - Run at ff, 1.98 V, -40 C and ff, 1.62 V, 125 C, both with low MIM. IIP3 held there,
+       but S11 missed (-5.87 dB, high band), so the match was retuned over both crossings
+       (doc/failures/ff-low-mim-match.rst).
+     - signoff/insband_crossings.toml, run by CI: S21, S11, peak, k and IIP3 rows at both
+       crossings

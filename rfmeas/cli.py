@@ -1,0 +1,145 @@
+import argparse
+import math
+import os
+import sys
+
+from . import MeasureError, noise, power, sparams, twotone
+from .raw import RawError, plots_in
+
+
+def _directory(arguments):
+    directory = arguments.dir or os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        raise MeasureError("no folder given: set SIGNOFF_DIR or pass --dir")
+    if not os.path.isdir(directory):
+        raise MeasureError(f"{directory} is not a folder")
+    return directory
+
+
+def _temperature(arguments):
+    if arguments.temp is not None:
+        return arguments.temp
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise MeasureError("no run temperature: set SIGNOFF_TEMP or pass --temp")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_TEMP '{text}' is not a number") from None
+
+
+def _report(figures):
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} came out as {value}")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+
+
+def run_sp(arguments):
+    directory = _directory(arguments)
+    drives = [sparams.sweep(plots_in(directory, name), name) for name in arguments.files]
+    figures = sparams.measure(
+        drives[0], drives[1],
+        band=(arguments.band[0] * 1e6, arguments.band[1] * 1e6),
+        centre=arguments.centre * 1e6,
+        span=(arguments.span[0] * 1e6, arguments.span[1] * 1e6),
+        z0=arguments.z0)
+    for name, value, where in figures:
+        if where is not None:
+            print(f"where {name} {where / 1e6:.6g} MHz")
+    _report([(name, value) for name, value, _ in figures])
+
+
+def run_nf(arguments):
+    directory = _directory(arguments)
+    temp = _temperature(arguments)
+    frequency = arguments.freq * 1e6 if arguments.freq is not None else None
+    nf_db, at, shares = noise.measure(plots_in(directory, arguments.file), temp,
+                                      arguments.source, arguments.load, frequency, arguments.z0)
+    print(f"noise at {at / 1e6:.6g} MHz, {temp:g} C, source counted at 290 K, "
+          f"load {arguments.load} left out")
+    for name, share in shares[:arguments.top]:
+        print(f"contrib {name} {share:.2f} %")
+    _report([("nf_db", nf_db)])
+
+
+def run_ip3(arguments):
+    directory = _directory(arguments)
+    levels = [(name, plots_in(directory, name)) for name in arguments.files]
+    figures, notes, problems = twotone.measure(
+        levels, arguments.centre * 1e6, spacing=arguments.spacing * 1e6,
+        window=arguments.window * 1e-9, settle=arguments.settle * 1e-9,
+        source=arguments.source, output=arguments.output, z0=arguments.z0)
+    for line in notes:
+        print(line)
+    if problems:
+        raise MeasureError("refused: " + "; ".join(problems))
+    _report(figures)
+
+
+def run_power(arguments):
+    directory = _directory(arguments)
+    plots = [plot for plot in plots_in(directory, arguments.file) if plot.names[0] == "time"]
+    if len(plots) != 1:
+        raise MeasureError(f"{arguments.file}: expected one transient plot, found {len(plots)}")
+    figures, notes = power.measure(plots[0], supply=arguments.supply, band=arguments.band_vector)
+    for line in notes:
+        print(line)
+    _report(figures)
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python3 -m rfmeas",
+                                  description="Figures from the ngspice raw files of a run.")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    def command(name, text, handler):
+        sub = commands.add_parser(name, help=text, description=text)
+        sub.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+        sub.add_argument("--z0", type=float, default=50.0, help="port impedance, ohm")
+        sub.set_defaults(handler=handler)
+        return sub
+
+    sub = command("sp", "two-port S-parameters from two AC drives", run_sp)
+    sub.add_argument("--band", type=float, nargs=2, required=True, metavar=("LO", "HI"),
+                     help="band edges, MHz")
+    sub.add_argument("--centre", type=float, required=True, help="band centre, MHz")
+    sub.add_argument("--span", type=float, nargs=2, default=(10.0, 10000.0),
+                     metavar=("LO", "HI"), help="whole sweep for k, mu and the peak, MHz")
+    sub.add_argument("--files", nargs=2, default=("sp_port1.raw", "sp_port2.raw"),
+                     metavar=("PORT1", "PORT2"), help="raw files of the two drives")
+
+    sub = command("nf", "noise figure from a .noise run", run_nf)
+    sub.add_argument("--file", default="nf.raw")
+    sub.add_argument("--temp", type=float, help="run temperature, C (default: $SIGNOFF_TEMP)")
+    sub.add_argument("--source", default="rport1", help="source resistor")
+    sub.add_argument("--load", default="rport2", help="load resistor, left out of the noise")
+    sub.add_argument("--freq", type=float, help="frequency, MHz, when the run has several")
+    sub.add_argument("--top", type=int, default=10, help="contributors listed")
+
+    sub = command("ip3", "IIP3 from two-tone transients at two levels", run_ip3)
+    sub.add_argument("--centre", type=float, required=True, help="centre between the tones, MHz")
+    sub.add_argument("--spacing", type=float, default=20.0, help="tone spacing, MHz")
+    sub.add_argument("--window", type=float, default=100.0, help="analysed window, ns")
+    sub.add_argument("--settle", type=float, default=20.0, help="least settling time, ns")
+    sub.add_argument("--files", nargs=2, default=("ip3_low.raw", "ip3_high.raw"))
+    sub.add_argument("--source", default="v(p1)", help="open-circuit source voltage")
+    sub.add_argument("--output", default="v(rfout)", help="voltage across the load")
+
+    sub = command("power", "supply power in each band from a transient", run_power)
+    sub.add_argument("--file", default="power.raw")
+    sub.add_argument("--supply", default="vdd", help="supply source, named as its node")
+    sub.add_argument("--band-vector", default="v(band)", help="band pin voltage")
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        arguments.handler(arguments)
+    except (MeasureError, RawError) as error:
+        sys.stdout.flush()
+        print(f"rfmeas {arguments.command}: error: {error}", file=sys.stderr)
+        return 1
+    return 0
