@@ -116,10 +116,13 @@ the supply power from a transient after a supply ramp.
 
 .. include:: characteristics.rst
 
-Under mismatch (12 fixed-seed samples at tt) the least in-band S21 is 14.2 dB (low band) and
-15.4 dB (high band), and the greatest in-band S11 is -7.06 dB and -7.85 dB.
+Under mismatch (12 fixed-seed samples at tt) the least in-band S21 is 13.8 dB (low band) and
+14.9 dB (high band), and the greatest in-band S11 is -7.06 dB and -7.87 dB.
 
 .. image:: img/sparams.png
+
+The plot and the table above are made by ``make datasheet`` (scripts/plots.py and
+scripts/datasheet_table.py) from the last signoff runs.
 
 The low band is matched on the upper skirt of its input resonance, which lies near 1150 MHz,
 because the high band's noise figure at ss_hot binds the gate capacitance. The band's worst S11
@@ -128,9 +131,9 @@ is at 800 MHz.
 Noise
 -----
 
-At 2 GHz and ss_hot the noise figure is 4.70 dB. The largest shares of the output noise are the
+At 2 GHz and ss_hot the noise figure is 4.74 dB. The largest shares of the output noise are the
 source (41 %, counted at the corner temperature in this list), M1 (35 %), the gate inductor Lg
-(11 %), the cascode M2 (3.7 %) and the tank's de-Q resistor (2.1 %). M1's share is set by the
+(11 %), the cascode M2 (3.6 %) and the tank's de-Q resistor (2.0 %). M1's share is set by the
 capacitance at its gate and around Cs, which divides the signal current before it reaches Ct.
 
 Design values
@@ -170,11 +173,21 @@ Design values
      - 260 ohm
      - tank
    * - Msf, Mn
-     - 60 fingers of 5 um, 42 fingers of 5 um at L 0.5 um (4.4 mA)
+     - 60 fingers of 5 um; 80 fingers of 5 um mirrored from vb (4.4 mA at tt, 3.7 to 5.7 mA over
+       the corners)
      - buffer
    * - Cout
      - 20 pF
      - buffer
+
+Bias
+----
+
+The bias block holds only nfet_01v8, MIM and res_high_po devices. The reference xmref is two of
+M1's fingers and takes the 100 uA reference, so M1 runs at 110 times iref (11.1 mA at tt,
+9.4 to 13.8 mA over the corners). Rg (30 kohm) feeds the gate. The buffer sink takes its gate
+from the same node through a 20 kohm and 3.2 pF filter, so its current follows the corner
+with its drain voltage. The bias block draws only iref.
 
 Area
 ----

@@ -60,19 +60,19 @@ First review
      - serious
      - Lg + Ls is 13.2 nH. The switch is kept narrow, because its junctions, not its
        on-resistance, narrowed the high-band match.
-     - rows s11_lb and s11_hb at every corner (worst -6.05 dB at ss_hot)
+     - rows s11_lb and s11_hb at every corner (worst -6.06 dB at ss_hot)
    * - 7
      - High-band noise figure at ss_hot did not close on hand numbers (5.3 dB).
      - serious
-     - Met on the schematic at 4.7 dB after the shunt capacitance at A, B and G was cut
+     - Met on the schematic at 4.74 dB after the shunt capacitance at A, B and G was cut
        (doc/failures/high-band-noise.rst). nf_hb lists its contributors in its log.
      - row nf_hb at every corner
    * - 8
      - At a 15 dB typical peak, S21 at 2.2 GHz fell to 7.2 dB at ss_hot.
      - moderate
-     - Typical S21 of 16.6 dB (low band) and 17.8 dB (high band) at the centres, with the
+     - Typical S21 of 16.3 dB (low band) and 17.5 dB (high band) at the centres, with the
        loaded Q near 3.5 in both bands.
-     - rows s21_lb and s21_hb (least 9.6 dB, low band at ss_hot)
+     - rows s21_lb and s21_hb (least 9.2 dB, low band at ss_hot)
    * - 9
      - IIP3 against gain: the cold corners cost about 1.8 dB, and M1's own IIP3 is worse in
        the low band.
@@ -120,7 +120,7 @@ Second review
        straps) and xrw_s (0.3 ohm, the source strap) are kit resistors in the top level, in
        series with the core's lg and s ports, where they stay once the core is extracted.
        The rule that M1's gates are contacted at both ends waits for the layout.
-     - row nf_hb (4.7 dB at ss_hot with both resistors); planned: core_layout
+     - row nf_hb (4.74 dB at ss_hot with both resistors); planned: core_layout
    * - 2
      - Fast transistors with low MIM capacitance ran nowhere, though gain is highest there.
      - moderate

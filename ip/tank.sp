@@ -9,8 +9,8 @@ xcbank d m sky130_fd_pr__cap_mim_m3_1 w=70.16 l=70.16
 * about 2 ohm in series with the bank: the low band's own de-q, so its gain and q match the high band's
 xrbank m bk vss sky130_fd_pr__res_high_po w=285.7 l=0.5
 
-* bank switch, 200 fingers of 5 um: 0.6 ohm, so it drops little of the bank current at vds = 0, where the
-* model's odd-order distortion grows with the voltage across it and turned the low-band im3 slope from 3 to 2.5 at ss_hot
+* bank switch, 200 fingers of 5 um: 0.6 ohm, so little of the tank voltage appears across it at vds = 0,
+* where the model's odd-order distortion grows with that voltage and had bent the low-band im3 slope to 2.4
 xmbk bk gbk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1000 nf=200 ad=145 as=145 pd=1116 ps=1116
 
 * gate feed of the bank switch, about 19 kohm

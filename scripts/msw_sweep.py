@@ -41,7 +41,8 @@ def run(work, bench, corner):
     line = next((row for row in result.stdout.splitlines() if row.startswith(f"{bench} {corner}:")), "")
     values = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", line))
     missing = [name for name in FIGURES[bench] if name not in values]
-    if result.returncode or missing:
+    # a missed row makes signoff sim exit non-zero, which is expected across a sweep; a missing figure is not
+    if missing:
         sys.exit(f"msw_sweep: {bench} at {corner} in {work} gave no {', '.join(missing) or 'result'}\n{result.stdout}{result.stderr}")
     return {f"{bench}.{name}@{corner}": float(values[name]) for name in FIGURES[bench]}
 

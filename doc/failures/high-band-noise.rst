@@ -23,5 +23,5 @@ Fix
 Msw was cut to 6 fingers (30 um), where its junctions barely load A and B. Its 21 ohm
 (34 ohm at ss_hot) adds to the low band's real part, which has the margin. Cdc went up to
 about 30 pF with its bottom plate on B, and Cex down to 0.17 pF. The input network was then
-retuned over the corners. The high-band noise figure at ss_hot is 4.7 dB (signoff run of the
+retuned over the corners. The high-band noise figure at ss_hot is 4.74 dB (signoff run of the
 committed design, schematic).

@@ -17,7 +17,17 @@ product adds to the true third-order one and pulls the slope towards 2.
 Fix
 ---
 
-Mbk is now 200 fingers (0.6 ohm), so it drops less than a third of the voltage, and the
-low band's extra loss comes from a linear res_high_po of about 2 ohm in series with the bank
-(xrbank). The slope at ss_hot is now 2.72, still close to the lower bound of 2.7. Msw, at
-vds = 0 with 34 ohm at ss_hot, is the likely remaining contributor.
+Mbk is now 200 fingers (0.6 ohm), so it drops a third of the voltage it did, and the low
+band's extra loss comes from a linear res_high_po of about 2 ohm in series with the bank
+(xrbank). That brought the slope at ss_hot to 2.72 with -45 and -35 dBm per tone.
+
+Msw, also at vds = 0 and at 34 ohm at ss_hot, was the remaining contributor: with it replaced by
+a linear 34 ohm resistor in a scratch copy, the slope rose from 2.70 to 2.89. Widening Msw costs
+the high band's noise and match (make sweep-msw), so the switch stayed at 6 fingers and the
+ip3 decks' levels moved to -42 and -32 dBm per tone. At -40 and -30 dBm the high band started
+to compress at ff_cold (fundamental slope 0.97). With -42 and -32 dBm the low-band slope at
+ss_hot is 2.86 and every other run lies between 3.00 and 3.14, and the lower of the two
+intercepts is still the one reported (signoff run of the committed design, schematic).
+
+Whether the distortion at vds = 0 is the switch's or only the model's is not settled here. The
+measured intercepts hold only where IM3 is cubic, which rfmeas checks on every run.

@@ -28,26 +28,27 @@ ff_cold) is given, with the corner where it occurs.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| S21 at 900 MHz, low band, typical | at least 10 dB | 16.6 dB | tt | schematic |
-| S21 at 2 GHz, high band, typical | at least 10 dB | 17.8 dB | tt | schematic |
-| S21, least over 800 to 1000 MHz | at least 8 dB | 9.6 dB | ss_hot | schematic |
-| S21, least over 1800 to 2200 MHz | at least 8 dB | 12.1 dB | ss_hot | schematic |
+| S21 at 900 MHz, low band, typical | at least 10 dB | 16.3 dB | tt | schematic |
+| S21 at 2 GHz, high band, typical | at least 10 dB | 17.5 dB | tt | schematic |
+| S21, least over 800 to 1000 MHz | at least 8 dB | 9.2 dB | ss_hot | schematic |
+| S21, least over 1800 to 2200 MHz | at least 8 dB | 11.6 dB | ss_hot | schematic |
 | S11, greatest over 800 to 1000 MHz | at most -6 dB | -6.78 dB | ff_cold | schematic |
-| S11, greatest over 1800 to 2200 MHz | at most -6 dB | -6.05 dB | ss_hot | schematic |
-| S21 peak, low band | 800 to 1000 MHz | 850 to 946 MHz | ff_cold, ss_cold | schematic |
-| S21 peak, high band | 1800 to 2200 MHz | 1922 to 2050 MHz | ss_hot, ss_cold | schematic |
-| Noise figure at 900 MHz | at most 5.0 dB | 4.50 dB | ss_hot | schematic |
-| Noise figure at 2 GHz | at most 5.0 dB | 4.70 dB | ss_hot | schematic |
-| IIP3 at 900 MHz | at least -12 dBm | -9.3 dBm | ff_cold | schematic |
-| IIP3 at 2 GHz | at least -12 dBm | -10.8 dBm | ff_cold | schematic |
-| Rollett k, 10 MHz to 10 GHz, low band | above 1 | 243 | ff_cold | schematic |
-| Rollett k, 10 MHz to 10 GHz, high band | above 1 | 22 | ff_cold | schematic |
-| Power, greater band, typical | at most 30 mW | 28.5 mW | tt | schematic |
-| S21 and S11 under mismatch, 12 samples at tt | as above | 14.2, 15.4, -7.06, -7.85 dB | tt | schematic |
-| S11 at ff with low MIM, 1.98 V, -40 C (crossing) | at most -6 dB | -6.05 dB | ff_cold_caplow | schematic |
-| IIP3 at ff with low MIM (crossing) | at least -12 dBm | -10.5 dBm | ff_cold_caplow | schematic |
-| Noise figure at typical (stretch) | at most 3.5 dB | 2.73 and 3.15 dB | tt | schematic |
-| S11 at the band centres (stretch) | at most -10 dB | -9.88 dB (missed), -10.07 dB | ss_hot | schematic |
+| S11, greatest over 1800 to 2200 MHz | at most -6 dB | -6.06 dB | ss_hot | schematic |
+| S21 peak, low band | 800 to 1000 MHz | 849 to 946 MHz | ff_cold, ss_cold | schematic |
+| S21 peak, high band | 1800 to 2200 MHz | 1921 to 2047 MHz | ss_hot, ss_cold | schematic |
+| Noise figure at 900 MHz | at most 5.0 dB | 4.59 dB | ss_hot | schematic |
+| Noise figure at 2 GHz | at most 5.0 dB | 4.74 dB | ss_hot | schematic |
+| IIP3 at 900 MHz | at least -12 dBm | -9.1 dBm | ss_cold | schematic |
+| IIP3 at 2 GHz | at least -12 dBm | -10.7 dBm | ss_cold | schematic |
+| Rollett k, 10 MHz to 10 GHz, low band | above 1 | 254 | ff_cold | schematic |
+| Rollett k, 10 MHz to 10 GHz, high band | above 1 | 23 | ff_cold | schematic |
+| Power, greater band, typical | at most 30 mW | 28.1 mW | tt | schematic |
+| S21 (low, high) and S11 (low, high) under mismatch, 12 samples | as above | 13.8, 14.9, -7.06, -7.87 dB | tt | schematic |
+| S11 with fast transistors and low MIM (crossing, both bands) | at most -6 dB | -6.05 dB | ff_cold_caplow | schematic |
+| IIP3 with fast transistors and low MIM (crossing) | at least -12 dBm | -10.1 dBm | ff_cold_caplow | schematic |
+| Noise figure at typical, 900 MHz and 2 GHz (stretch) | at most 3.5 dB | 2.75 and 3.16 dB | tt | schematic |
+| S11 at 900 MHz (stretch) | at most -10 dB | -9.88 dB, missed | ss_hot | schematic |
+| S11 at 2 GHz (stretch) | at most -10 dB | -10.08 dB | ss_hot | schematic |
 | Model against transistors | within 1 dB | not built | | |
 | Band logic bench, reset test and flow | 0 failures, no negative slack | not built | | |
 
