@@ -33,11 +33,7 @@ sweep-msw: setup
 	$(PY) scripts/msw_sweep.py
 
 crossings: setup
-	for corner in ff_cold_caplow ff_hot_caplow ss_hot_caplow ff_hot_caphigh; do \
-	    for bench in sp_lb sp_hb nf_lb nf_hb ip3_lb ip3_hb; do \
-	        signoff sim sweeps/crossings.toml $$bench --corner $$corner --samples 0 || exit 1; \
-	    done; \
-	done
+	$(PY) scripts/crossings.py
 
 # figures and plots of doc/datasheet.rst, from the last signoff runs of both configurations
 datasheet: setup

@@ -105,6 +105,10 @@ Operating conditions
 The first four are the specification's corners. The last two are crossings of its ranges with
 fast transistors and low MIM capacitance, held to the same limits by
 signoff/insband_crossings.toml.
+Two more crossings, slow transistors at 125 C with low MIM and fast transistors at 125 C and
+1.62 V with high MIM, were run outside CI with every bench (doc/crossings.csv, ``make
+crossings``) and meet every limit; the least margin there is the low band's S21 of 8.4 dB at
+ff_hot_caphigh.
 
 Characteristics
 ---------------

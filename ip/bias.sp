@@ -7,5 +7,5 @@ xrg iref g vss sky130_fd_pr__res_high_po w=0.69 l=64 $ 30 kohm, under 0.1 dB of 
 
 * buffer sink bias, a filtered copy of vb
 xrbn iref vbn vss sky130_fd_pr__res_high_po w=0.69 l=42 $ 20 kohm
-xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, corner near 2.5 MHz keeps the tank's swing off the sink
+xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, corner near 2.5 MHz keeps the output swing coupled through the sink's cgd off vb
 .ends bias

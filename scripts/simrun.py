@@ -1,0 +1,27 @@
+import csv
+import re
+import subprocess
+import sys
+
+FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)")
+
+
+def figures(work, config, bench, corner, wanted):
+    """Figures of one signoff sim run; a missed row is expected in a sweep, a missing figure is not."""
+    result = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"],
+                            cwd=work, capture_output=True, text=True)
+    line = next((row for row in result.stdout.splitlines() if row.startswith(f"{bench} {corner}:")), "")
+    values = dict(FIGURE.findall(line))
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        sys.exit(f"{bench} at {corner} in {work} gave no {', '.join(missing)}\n{result.stdout}{result.stderr}")
+    return {name: float(values[name]) for name in wanted}
+
+
+def write_csv(path, note, rows):
+    with path.open("w", newline="") as handle:
+        handle.write(f"# {note}\n")
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+    print(f"wrote {path}")

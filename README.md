@@ -68,7 +68,8 @@ Two commands do all the set-up on a fresh machine:
 
 `make sim BENCH=sp_hb CORNER=ss_hot` runs one bench at one corner. `make sweep-msw` repeats the
 width sweep of the band switch into doc/msw_sweep.csv, and `make crossings` runs every bench at
-four crossings of the specification's ranges. `.ci/run` runs the tests, then every configuration
+four crossings of the specification's ranges into doc/crossings.csv. `make datasheet` renews the
+datasheet's table and plot from the last signoff runs. `.ci/run` runs the tests, then every configuration
 in signoff/, then prints signoff/pending.
 
 ## Layout of the repository
