@@ -97,8 +97,10 @@ First review
    * - 12
      - gm of 170 mS needs an M1 whose own capacitance exceeds Ct.
      - minor
-     - M1 is 220 fingers of 5 um at 11 mA, gm about 160 mS.
-     - not printed by a bench yet; taken from an operating point in the design session
+     - M1 is 220 fingers of 5 um at 11 mA and gm 159 mS at tt. Over the corners its current
+       runs from 9.4 to 13.6 mA and its gm from 126 to 248 mS, because the mirror from the
+       two-finger reference does not track across corners exactly.
+     - sp_lb prints m1_id_ma and m1_gm_ms at every corner; M1's cgs and cgd are not printed
 
 Second review
 -------------
