@@ -101,14 +101,20 @@ Operating conditions
      - 1.62
      - 125
      - low, low
+   * - ss_hot_caplow
+     - ss
+     - 1.62
+     - 125
+     - high, low
+   * - ff_hot_caphigh
+     - ff
+     - 1.62
+     - 125
+     - high, high
 
-The first four are the specification's corners. The last two are crossings of its ranges with
-fast transistors and low MIM capacitance, held to the same limits by
-signoff/insband_crossings.toml.
-Two more crossings, slow transistors at 125 C with low MIM and fast transistors at 125 C and
-1.62 V with high MIM, were run outside CI with every bench (doc/crossings.csv, ``make
-crossings``) and meet every limit; the least margin there is the low band's S21 of 8.4 dB at
-ff_hot_caphigh.
+The first four are the specification's corners. The other four are crossings of its ranges
+that those corners leave out, held to the same limits by signoff/insband_crossings.toml, which
+CI runs. The least margin there is the low band's S21 of 8.4 dB at ff_hot_caphigh.
 
 Characteristics
 ---------------

@@ -129,5 +129,5 @@ Second review
      - Run at ff, 1.98 V, -40 C and ff, 1.62 V, 125 C, both with low MIM. IIP3 held there,
        but S11 missed (-5.87 dB, high band), so the match was retuned over both crossings
        (doc/failures/ff-low-mim-match.rst).
-     - signoff/insband_crossings.toml, run by CI: S21, S11, peak, k and IIP3 rows at both
-       crossings
+     - signoff/insband_crossings.toml, run by CI: S21, S11, peak, k, noise figure and IIP3 rows
+       at these two crossings and two more (slow and hot with low MIM, fast and hot with high MIM)

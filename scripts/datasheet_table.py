@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = [("insband", ["tt", "ss_hot", "ss_cold", "ff_cold"]), ("insband_crossings", ["ff_cold_caplow", "ff_hot_caplow"])]
+RUNS = [("insband", ["tt", "ss_hot", "ss_cold", "ff_cold"]), ("insband_crossings", ["ff_cold_caplow", "ff_hot_caplow", "ss_hot_caplow", "ff_hot_caphigh"])]
 ROWS = [
     ("s21_tt_lb", "S21 at 900 MHz, low band", "dB"), ("s21_tt_hb", "S21 at 2 GHz, high band", "dB"),
     ("s21_lb", "S21, least over 800 to 1000 MHz", "dB"), ("s21_hb", "S21, least over 1800 to 2200 MHz", "dB"),

@@ -2,7 +2,7 @@ Input match missed at fast transistors with low MIM capacitance
 ===============================================================
 
 The locked corners pair fast transistors only with high MIM capacitance. A run at ff, 1.98 V,
--40 C with low MIM capacitance (sweeps/crossings.toml, corner ff_cold_caplow, schematic) gave
+-40 C with low MIM capacitance (corner ff_cold_caplow, now in signoff/insband_crossings.toml, schematic) gave
 S11 of -5.87 dB at the high band's edge and -6.03 dB in the low band, against the limit of
 -6 dB. IIP3 there was -10.3 dBm (low band) and -8.3 dBm (high band), so the gain and linearity
 hazard foreseen for this crossing did not appear in this design.

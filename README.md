@@ -68,7 +68,7 @@ Two commands do all the set-up on a fresh machine:
 
 `make sim BENCH=sp_hb CORNER=ss_hot` runs one bench at one corner. `make sweep-msw` repeats the
 width sweep of the band switch into doc/msw_sweep.csv, and `make crossings` runs every bench at
-four crossings of the specification's ranges into doc/crossings.csv. `make datasheet` renews the
+the four crossing corners of signoff/insband_crossings.toml into doc/crossings.csv. `make datasheet` renews the
 datasheet's table and plot from the last signoff runs. `.ci/run` runs the tests, then every configuration
 in signoff/, then prints signoff/pending.
 
@@ -81,6 +81,5 @@ in signoff/, then prints signoff/pending.
 | rfmeas/ | measurement package (numpy, scipy, scikit-rf) that turns raw files into figures |
 | tests/ | pytest tests of rfmeas, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| sweeps/ | the crossings configuration used outside CI |
 | scripts/ | the switch width sweep and the datasheet plots |
 | doc/ | datasheet, design review, notes on each design failure |
