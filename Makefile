@@ -3,9 +3,9 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all setup test signoff sim sweep-msw crossings datasheet clean
+.PHONY: all setup gds test signoff sim sweep-msw crossings datasheet clean
 
-all: setup
+all: setup gds
 
 $(VENV)/.done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -15,18 +15,31 @@ $(VENV)/.done: requirements.txt
 
 setup: $(VENV)/.done
 
+# drawn core, from its klayout.db script
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+GDS := build/gds/insband_core.gds
+$(GDS): layout/core.py
+	$(LAYOUT_PYTHON) layout/core.py $@
+
+gds: $(GDS)
+
 test: setup
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
 CONFIG ?= signoff/insband.toml
-signoff: setup
+signoff: setup gds
 	signoff run $(CONFIG)
 
 # one bench at one corner, e.g. make sim BENCH=sp_hb CORNER=ss_hot
 BENCH ?= sp_lb
 CORNER ?= tt
-sim: setup
+sim: setup gds
 	signoff sim signoff/insband.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# operating point of Msw and M1 on the schematic, e.g. make probes CORNER=ss_hot
+.PHONY: probes
+probes:
+	signoff sim benches/probes.toml probes -D config=$(CONFIG) --corner $(CORNER) --schematic --samples 0
 
 # longer runs outside CI, with their results kept in doc/
 sweep-msw: setup

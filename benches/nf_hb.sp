@@ -15,8 +15,8 @@ rport2 rfout 0 50
 
 .control
 set num_threads=1
-* the last argument asks for the contribution of every noise source
-noise v(rfout) vport1 lin 1 2000meg 2000meg 1
+* lower edge, centre and upper edge; the last argument asks for every contribution
+noise v(rfout) vport1 lin 3 1800meg 2200meg 1
 setplot noise1
 write nf.raw all
 .endc

@@ -23,17 +23,6 @@ vport2 p2 0 dc 0 ac 0
 set num_threads=1
 save v(rfin) v(rfout) i(vsense1) i(vsense2)
 
-* band switch
-op
-let msw_vov_v = @m.xdut.xcore.xgatecap.xmsw.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xgatecap.xmsw.msky130_fd_pr__nfet_01v8[vth]
-let msw_ron_ohm = 1 / @m.xdut.xcore.xgatecap.xmsw.msky130_fd_pr__nfet_01v8[gds]
-print msw_vov_v msw_ron_ohm
-
-* input device
-let m1_id_ma = @m.xdut.xcore.xidcs.xm1.msky130_fd_pr__nfet_01v8[id] * 1e3
-let m1_gm_ms = @m.xdut.xcore.xidcs.xm1.msky130_fd_pr__nfet_01v8[gm] * 1e3
-print m1_id_ma m1_gm_ms
-
 * port 1 driven
 ac dec 100 10meg 10g
 let gain = abs(v(rfout))

@@ -195,7 +195,7 @@ Bias
 
 The bias block holds only nfet_01v8, MIM and res_high_po devices. The reference xmref is two of
 M1's fingers and takes the 100 uA reference, so M1 runs at 110 times iref: 11.1 mA at tt and
-9.4 to 13.6 mA over the four corners, as sp_lb prints. Rg (30 kohm) feeds the gate. The buffer
+9.4 to 13.6 mA over the four corners, as make probes prints. Rg (30 kohm) feeds the gate. The buffer
 sink takes its gate from the same node through a 20 kohm and 3.2 pF filter. Its drain follows
 vdd, so its current moves with the corner, from 3.7 to 5.7 mA. The bias block itself draws only
 iref.

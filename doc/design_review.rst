@@ -27,7 +27,7 @@ First review
        res_high_po, so Msw's gate sees the whole supply (0.84 V of overdrive at ss_cold).
        The width came from a sweep, not from an on-resistance target: 6 fingers (30 um,
        21 ohm at tt, 34 ohm at ss_hot).
-     - sp_lb prints msw_vov_v and msw_ron_ohm at every corner; make sweep-msw
+     - make probes prints msw_vov_v and msw_ron_ohm at every corner; make sweep-msw
        (doc/msw_sweep.csv)
    * - 2
      - Model rows compared the model with the runs it was fitted to, so they could not fail.
@@ -100,7 +100,8 @@ First review
      - M1 is 220 fingers of 5 um at 11 mA and gm 159 mS at tt. Over the corners its current
        runs from 9.4 to 13.6 mA and its gm from 126 to 248 mS, because the mirror from the
        two-finger reference does not track across corners exactly.
-     - sp_lb prints m1_id_ma and m1_gm_ms at every corner; M1's cgs and cgd are not printed
+     - make probes prints m1_id_ma, m1_gm_ms, m1_cgs_ff and m1_cgd_ff at every corner
+       (825 and 270 fF at tt, overlap included)
 
 Second review
 -------------

@@ -54,14 +54,17 @@ def run_sp(arguments):
 def run_nf(arguments):
     directory = _directory(arguments)
     temp = _temperature(arguments)
-    frequency = arguments.freq * 1e6 if arguments.freq is not None else None
-    nf_db, at, shares = noise.measure(plots_in(directory, arguments.file), temp,
-                                      arguments.source, arguments.load, frequency, arguments.z0)
-    print(f"noise at {at / 1e6:.6g} MHz, {temp:g} C, source counted at 290 K, "
+    centre = arguments.freq * 1e6 if arguments.freq is not None else None
+    edges = tuple(edge * 1e6 for edge in arguments.edges) if arguments.edges else None
+    figures, where, shares = noise.measure(plots_in(directory, arguments.file), temp,
+                                           arguments.source, arguments.load, centre, edges,
+                                           arguments.z0)
+    band = f" (edges {where[1] / 1e6:.6g} and {where[2] / 1e6:.6g} MHz)" if len(where) == 3 else ""
+    print(f"noise at {where[0] / 1e6:.6g} MHz{band}, {temp:g} C, source counted at 290 K, "
           f"load {arguments.load} left out")
     for name, share in shares[:arguments.top]:
         print(f"contrib {name} {share:.2f} %")
-    _report([("nf_db", nf_db)])
+    _report(figures)
 
 
 def run_ip3(arguments):
@@ -115,7 +118,11 @@ def parser():
     sub.add_argument("--temp", type=float, help="run temperature, C (default: $SIGNOFF_TEMP)")
     sub.add_argument("--source", default="rport1", help="source resistor")
     sub.add_argument("--load", default="rport2", help="load resistor, left out of the noise")
-    sub.add_argument("--freq", type=float, help="frequency, MHz, when the run has several")
+    sub.add_argument("--freq", type=float,
+                     help="centre frequency, MHz (default: the only point, or the middle of three)")
+    sub.add_argument("--edges", type=float, nargs=2, metavar=("LO", "HI"),
+                     help="band edges, MHz, for nf_lo_db and nf_hi_db (default: the outer two of "
+                          "three points)")
     sub.add_argument("--top", type=int, default=10, help="contributors listed")
 
     sub = command("ip3", "IIP3 from two-tone transients at two levels", run_ip3)

@@ -14,14 +14,36 @@ def spectrum_plot(plots):
 
 
 def _pick_point(frequency, wanted):
-    if wanted is None:
-        if frequency.size != 1:
-            raise MeasureError(f"the noise run has {frequency.size} points; give the frequency")
-        return 0
     index = int(np.argmin(np.abs(frequency - wanted)))
     if abs(frequency[index] - wanted) > 1e-6 * wanted:
         raise MeasureError(f"the noise run has no point at {wanted / 1e6:.6g} MHz")
     return index
+
+
+def band_points(frequency, centre=None, edges=None):
+    """The centre's index, and the edges' when asked for or when the run has three points."""
+    if centre is None:
+        if edges is not None:
+            raise MeasureError("band edges were given without the centre frequency")
+        if frequency.size == 1:
+            return 0, None
+        if frequency.size != 3:
+            raise MeasureError(f"the noise run has {frequency.size} points; give the frequency, or "
+                               f"run three points (lower edge, centre, upper edge)")
+        low, middle, high = frequency
+        if not low < middle < high or abs(middle - (low + high) / 2) > 1e-6 * middle:
+            raise MeasureError(f"the three noise points ({low / 1e6:.6g}, {middle / 1e6:.6g} and "
+                               f"{high / 1e6:.6g} MHz) are not a band with its centre midway")
+        return 1, (0, 2)
+
+    index = _pick_point(frequency, centre)
+    if edges is None:
+        return index, None
+    sides = tuple(_pick_point(frequency, edge) for edge in edges)
+    if not frequency[sides[0]] < frequency[index] < frequency[sides[1]]:
+        raise MeasureError(f"the edges {edges[0] / 1e6:.6g} and {edges[1] / 1e6:.6g} MHz do not "
+                           f"enclose the centre {centre / 1e6:.6g} MHz")
+    return index, sides
 
 
 def contributions(plot, index):
@@ -55,18 +77,18 @@ def group_of(name):
     return ".".join(parts)
 
 
-def measure(plots, temp_c, source, load, frequency=None, z0=50.0):
-    plot = spectrum_plot(plots)
-    index = _pick_point(plot.scale, frequency)
+def figure_at(plot, index, temp_c, source, load, z0=50.0):
+    """Noise figure in dB at one point, with the output noise shares by instance."""
     output = float(plot.vector("onoise_spectrum")[index]) ** 2
     referred = float(plot.vector("inoise_spectrum")[index]) ** 2
+    at = f"at {plot.scale[index] / 1e6:.6g} MHz"
     if output <= 0 or referred <= 0:
-        raise MeasureError("the total noise is zero")
+        raise MeasureError(f"the total noise {at} is zero")
 
     totals = contributions(plot, index)
     summed = sum(totals.values())
     if abs(summed - output) > 1e-3 * output:
-        raise MeasureError(f"the contributions add up to {summed:.4g} V^2/Hz, not to the "
+        raise MeasureError(f"the contributions {at} add up to {summed:.4g} V^2/Hz, not to the "
                            f"total {output:.4g} V^2/Hz")
     for role, name in (("source", source), ("load", load)):
         if name not in totals:
@@ -80,7 +102,7 @@ def measure(plots, temp_c, source, load, frequency=None, z0=50.0):
     simulated_k = totals[source] * referred / output / (4 * BOLTZMANN * z0)
     if abs(simulated_k - temp_k) > 0.5:
         raise MeasureError(f"the source resistor {source} was simulated at {simulated_k:.2f} K, "
-                           f"not at the run temperature {temp_k:.2f} K")
+                           f"not at the run temperature {temp_k:.2f} K ({at})")
 
     source_290 = totals[source] * T0 / temp_k
     added = output - totals[load] - totals[source]
@@ -92,4 +114,18 @@ def measure(plots, temp_c, source, load, frequency=None, z0=50.0):
         groups[key] = groups.get(key, 0.0) + power
     ranked = sorted(groups.items(), key=lambda item: item[1], reverse=True)
     shares = [(name, 100 * power / output) for name, power in ranked]
-    return 10 * np.log10(factor), float(plot.scale[index]), shares
+    return 10 * np.log10(factor), shares
+
+
+def measure(plots, temp_c, source, load, centre=None, edges=None, z0=50.0):
+    """Figures (nf_db, and nf_lo_db and nf_hi_db with edges), their frequencies, and the
+    contributors at the centre."""
+    plot = spectrum_plot(plots)
+    index, sides = band_points(plot.scale, centre, edges)
+    nf_db, shares = figure_at(plot, index, temp_c, source, load, z0)
+    figures = [("nf_db", nf_db)]
+    where = [float(plot.scale[index])]
+    for name, side in zip(("nf_lo_db", "nf_hi_db"), sides or ()):
+        figures.append((name, figure_at(plot, side, temp_c, source, load, z0)[0]))
+        where.append(float(plot.scale[side]))
+    return figures, where, shares

@@ -1,16 +1,17 @@
 from pathlib import Path
 
-from simrun import figures, write_csv
+from simrun import figures, probes, write_csv
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/insband_crossings.toml"
 CORNERS = ["ff_cold_caplow", "ff_hot_caplow", "ss_hot_caplow", "ff_hot_caphigh"]
 FIGURES = {
-    "sp_lb": ["s21_min_db", "s11_max_db", "f_peak_mhz", "k_min", "msw_vov_v"],
+    "sp_lb": ["s21_min_db", "s11_max_db", "f_peak_mhz", "k_min"],
     "sp_hb": ["s21_min_db", "s11_max_db", "f_peak_mhz", "k_min"],
     "nf_lb": ["nf_db"], "nf_hb": ["nf_db"],
     "ip3_lb": ["iip3_dbm", "im3_slope"], "ip3_hb": ["iip3_dbm", "im3_slope"],
 }
+PROBED = ["msw_vov_v"]
 
 
 def corner_row(corner):
@@ -18,6 +19,8 @@ def corner_row(corner):
     for bench, wanted in FIGURES.items():
         for name, value in figures(ROOT, CONFIG, bench, corner, wanted).items():
             row[f"{bench}.{name}"] = value
+    for name, value in probes(ROOT, CONFIG, corner, PROBED).items():
+        row[f"probes.{name}"] = value
     return row
 
 

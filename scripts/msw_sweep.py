@@ -4,15 +4,15 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from simrun import figures, write_csv
+from simrun import figures, probes, write_csv
 
 ROOT = Path(__file__).resolve().parent.parent
 FINGERS = [4, 6, 8, 12, 20, 40, 80]
 FINGER_WIDTH = 5.0
-RUNS = [("sp_lb", "tt"), ("sp_hb", "tt"), ("nf_lb", "tt"), ("nf_hb", "tt"),
-        ("sp_lb", "ss_hot"), ("sp_hb", "ss_hot"), ("nf_lb", "ss_hot"), ("nf_hb", "ss_hot"),
-        ("sp_lb", "ss_cold"), ("sp_hb", "ss_cold")]
-FIGURES = {"sp_lb": ["msw_ron_ohm", "s11_max_db", "s21_min_db"], "sp_hb": ["s11_max_db", "s21_min_db"],
+RUNS = [("probes", "tt"), ("sp_lb", "tt"), ("sp_hb", "tt"), ("nf_lb", "tt"), ("nf_hb", "tt"),
+        ("probes", "ss_hot"), ("sp_lb", "ss_hot"), ("sp_hb", "ss_hot"), ("nf_lb", "ss_hot"), ("nf_hb", "ss_hot"),
+        ("probes", "ss_cold"), ("sp_lb", "ss_cold"), ("sp_hb", "ss_cold")]
+FIGURES = {"probes": ["msw_ron_ohm"], "sp_lb": ["s11_max_db", "s21_min_db"], "sp_hb": ["s11_max_db", "s21_min_db"],
            "nf_lb": ["nf_db"], "nf_hb": ["nf_db"]}
 MSW = re.compile(r"^(xmsw lg gsw b vss sky130_fd_pr__nfet_01v8) .*$", re.M)
 
@@ -36,7 +36,10 @@ def copy_with_switch(fingers):
 
 
 def run(work, bench, corner):
-    values = figures(work, "signoff/insband.toml", bench, corner, FIGURES[bench])
+    if bench == "probes":
+        values = probes(work, "signoff/insband.toml", corner, FIGURES[bench])
+    else:
+        values = figures(work, "signoff/insband.toml", bench, corner, FIGURES[bench])
     return {f"{bench}.{name}@{corner}": value for name, value in values.items()}
 
 

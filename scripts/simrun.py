@@ -4,11 +4,12 @@ import subprocess
 import sys
 
 FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)")
+PROBES = "benches/probes.toml"
 
 
-def figures(work, config, bench, corner, wanted):
+def figures(work, config, bench, corner, wanted, options=()):
     """Figures of one signoff sim run; a missed row is expected in a sweep, a missing figure is not."""
-    result = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--samples", "0"],
+    result = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", *options],
                             cwd=work, capture_output=True, text=True)
     line = next((row for row in result.stdout.splitlines() if row.startswith(f"{bench} {corner}:")), "")
     values = dict(FIGURE.findall(line))
@@ -16,6 +17,11 @@ def figures(work, config, bench, corner, wanted):
     if missing:
         sys.exit(f"{bench} at {corner} in {work} gave no {', '.join(missing)}\n{result.stdout}{result.stderr}")
     return {name: float(values[name]) for name in wanted}
+
+
+def probes(work, config, corner, wanted):
+    """Operating point probes of the schematic at a corner of config."""
+    return figures(work, PROBES, "probes", corner, wanted, ["--schematic", "-D", f"config={config}"])
 
 
 def write_csv(path, note, rows):

@@ -1,6 +1,8 @@
 import math
 
+import numpy as np
 import pytest
+import skrf
 
 import decks
 
@@ -58,3 +60,54 @@ def test_missing_temperature_refused(tmp_path, rfmeas):
     result = rfmeas("nf", "--dir", tmp_path)
     assert result.code != 0
     assert "SIGNOFF_TEMP" in result.err
+
+
+def att6_behind_inductor_nf(frequency, temp):
+    """Exact noise figure of l_att6: 1 + (T/T0)(1/Ga - 1) for a passive network at T."""
+    k = 10 ** 0.3
+    shunt = 1 / (50 * (k + 1) / (k - 1))
+    series = 50 * (k * k - 1) / (2 * k)
+    abcd = (np.array([[1, 2j * np.pi * frequency * 10e-9], [0, 1]])
+            @ np.array([[1, 0], [shunt, 1]]) @ np.array([[1, series], [0, 1]])
+            @ np.array([[1, 0], [shunt, 1]]))
+    s = skrf.network.a2s(abcd[np.newaxis], 50.0)[0]
+    available_gain = abs(s[1, 0]) ** 2 / (1 - abs(s[1, 1]) ** 2)
+    return 10 * math.log10(1 + (temp + 273.15) / 290 * (1 / available_gain - 1))
+
+
+def test_band_edges_of_attenuator(tmp_path, rfmeas):
+    # a resistive network has the same figure at every frequency
+    decks.noise(tmp_path, 125, sweep="lin 3 800meg 1000meg")
+    result = rfmeas("nf", "--dir", tmp_path, "--temp", 125)
+    assert result.code == 0, result.err
+    assert "noise at 900 MHz (edges 800 and 1000 MHz)" in result.out
+    for name in ("nf_db", "nf_lo_db", "nf_hi_db"):
+        assert result.figures[name] == pytest.approx(7.07, abs=0.005)
+
+
+@pytest.mark.parametrize("options", [(), ("--freq", 2000, "--edges", 1800, 2200)])
+def test_band_edges_follow_frequency(tmp_path, rfmeas, options):
+    decks.noise(tmp_path, 27, dut="l_att6", sweep="lin 3 1800meg 2200meg")
+    result = rfmeas("nf", "--dir", tmp_path, "--temp", 27, *options)
+    assert result.code == 0, result.err
+    expected = {name: att6_behind_inductor_nf(frequency, 27) for name, frequency in
+                (("nf_lo_db", 1.8e9), ("nf_db", 2.0e9), ("nf_hi_db", 2.2e9))}
+    assert expected["nf_hi_db"] - expected["nf_lo_db"] > 0.5
+    for name, value in expected.items():
+        assert result.figures[name] == pytest.approx(value, abs=0.005)
+
+
+def test_two_points_refused(tmp_path, rfmeas):
+    decks.noise(tmp_path, 27, sweep="lin 2 800meg 1000meg")
+    result = rfmeas("nf", "--dir", tmp_path, "--temp", 27)
+    assert result.code != 0
+    assert "2 points" in result.err
+    assert " = " not in result.out
+
+
+def test_missing_edge_refused(tmp_path, rfmeas):
+    decks.noise(tmp_path, 27, sweep="lin 3 800meg 1000meg")
+    result = rfmeas("nf", "--dir", tmp_path, "--temp", 27, "--freq", 900, "--edges", 800, 1100)
+    assert result.code != 0
+    assert "no point at 1100 MHz" in result.err
+    assert " = " not in result.out

@@ -51,13 +51,13 @@ write sp_port2.raw v(rfin) v(rfout) i(vsense1) i(vsense2)
 NOISE = """rfmeas nf test
 .temp {temp}
 .include {networks}
-xdut rfin rfout att6
+xdut rfin rfout {dut}
 vport1 p1 0 dc 0 ac 1
 rport1 p1 rfin 50 {source_options}
 rport2 rfout 0 50
 .control
 set num_threads=1
-noise v(rfout) vport1 lin 1 900meg 900meg 1
+noise v(rfout) vport1 {sweep} 1
 setplot noise1
 write nf.raw all
 .endc
@@ -106,8 +106,8 @@ def sp(folder, dut, source=50, load=50, filetype="binary", swap=False):
                                  load=load, filetype=filetype))
 
 
-def noise(folder, temp, source_options=""):
-    return run(folder, NOISE.format(networks=NETWORKS, temp=temp,
+def noise(folder, temp, source_options="", dut="att6", sweep="lin 1 900meg 900meg"):
+    return run(folder, NOISE.format(networks=NETWORKS, temp=temp, dut=dut, sweep=sweep,
                                     source_options=source_options))
 
 

@@ -8,6 +8,12 @@ rseries in out {50 * (k * k - 1) / (2 * k)}
 rshunt2 out 0 {50 * (k + 1) / (k - 1)}
 .ends att6
 
+* the same attenuator behind a series 10 nH, so its noise figure rises with frequency
+.subckt l_att6 in out
+lseries in a 10n
+xatt a out att6
+.ends l_att6
+
 * unmatched pi with a series resonance at 900 MHz
 .subckt pi_lc in out
 rshunt1 in 0 100

@@ -66,8 +66,12 @@ Two commands do all the set-up on a fresh machine:
     make signoff     # builds the Python environment, then signoff run signoff/insband.toml
     make test        # builds the Python environment, then the tests of rfmeas
 
-`make sim BENCH=sp_hb CORNER=ss_hot` runs one bench at one corner. `make sweep-msw` repeats the
-width sweep of the band switch into doc/msw_sweep.csv, and `make crossings` runs every bench at
+`make sim BENCH=sp_hb CORNER=ss_hot` runs one bench at one corner. `make probes CORNER=ss_hot`
+prints the operating point of Msw and M1 (overdrive, on-resistance, current, gm, cgs and cgd) on
+the schematic, and `CONFIG=signoff/insband_crossings.toml` gives it the crossing corners. Its
+configuration, benches/probes.toml, includes the sign-off configuration and adds the probes
+bench, so no sign-off run sees the probes. `make sweep-msw` repeats the width sweep of the band
+switch into doc/msw_sweep.csv, and `make crossings` runs every bench at
 the four crossing corners of signoff/insband_crossings.toml into doc/crossings.csv. `make datasheet` renews the
 datasheet's table and plot from the last signoff runs. `.ci/run` runs the tests, then every configuration
 in signoff/, then prints signoff/pending.
@@ -77,7 +81,7 @@ in signoff/, then prints signoff/pending.
 | Folder | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block: insband (top), insband_core, idcs, gatecap, tank, buffer, bias, ctrl, ind_q12 |
-| benches/ | ngspice testbenches: sp_lb, sp_hb, nf_lb, nf_hb, ip3_lb, ip3_hb, power |
+| benches/ | ngspice testbenches: sp_lb, sp_hb, nf_lb, nf_hb, ip3_lb, ip3_hb, power, and the operating point probes |
 | rfmeas/ | measurement package (numpy, scipy, scikit-rf) that turns raw files into figures |
 | tests/ | pytest tests of rfmeas, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
