@@ -1,12 +1,12 @@
 .subckt gatecap lg g lb_on vss
 
-* cs 0.80 pF: in series with the loop in the high band, it moves the input resonance from 900 MHz
-* to 2 GHz (bottom plate on lg)
-xcs b lg sky130_fd_pr__cap_mim_m3_1 w=19.81 l=19.81
+* cs 0.76 pF: in series with the loop in the high band, it moves the input resonance from 900 MHz
+* to 2 GHz; drawn 5% under its target, which extraction adds back (bottom plate on lg)
+xcs b lg sky130_fd_pr__cap_mim_m3_1 w=19.27 l=19.27
 
 * bypass switch, 6 fingers of 5 um, from the width sweep: its junctions on lg and b cost high-band
 * noise and match, while its 21 ohm (34 ohm at ss_hot) only adds to the low band's real part
-xmsw lg gsw b vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=4.35 as=4.35 pd=33.48 ps=33.48
+xmsw lg gsw b vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=6.1 as=4.65 pd=12.44 ps=1.86
 
 * gate feed, about 19 kohm: keeps the off switch's gate from being an ac ground across cs
 xrgsw lb_on gsw vss sky130_fd_pr__res_high_po w=0.35 l=20
@@ -18,8 +18,4 @@ xrb b vss vss sky130_fd_pr__res_high_po w=0.35 l=60
 * cdc 31.0 pF: dc block to the biased gate, large against the gate's capacitance so that little of
 * the resonant voltage is lost across it (top plate on g, bottom plate on b)
 xcdc g b sky130_fd_pr__cap_mim_m3_1 w=124.29 l=124.29
-
-* estimated wiring, removed once drawn (lg and b include mim bottom plates)
-cw_a lg vss 21f
-cw_b b vss 263f
 .ends gatecap

@@ -1,0 +1,505 @@
+"""Draws insband_core (idcs, gatecap and tank) for SKY130 with klayout.db.
+
+Run with a Python that has the klayout module: python3 layout/core.py build/gds/insband_core.gds
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# kit layers (libs.tech/klayout/tech layer map)
+DIFF, TAP, POLY, POLYRES = (65, 20), (65, 44), (66, 20), (66, 13)
+LICON, NPC, NSDM, PSDM, RPM = (66, 44), (95, 20), (93, 44), (94, 20), (86, 20)
+LI, MCON, M1, VIA1, M2, VIA2, M3, VIA3, M4 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
+CAPM, BOUNDARY = (89, 44), (235, 4)
+METALS = [LI, M1, M2, M3, M4]
+LABELS = {LI: (67, 5), M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5)}
+
+# cut between metal level k and k + 1: size, least space, inset from either metal
+CUTS = [(MCON, 0.17, 0.20, 0.06), (VIA1, 0.15, 0.20, 0.09), (VIA2, 0.20, 0.22, 0.09), (VIA3, 0.20, 0.22, 0.09)]
+
+# routing channels of the core, in y
+BUS_VSS = (-9.0, -7.4)
+BUS_LB_ON = (-6.0, -4.6)
+BUS_S = -12.0
+ROUTE_D = (58.0, 61.0)
+ROUTE_VDD = (140.0, 141.6)
+
+# block origins in the core
+IDCS_X, TANK_X = 176.0, 226.0
+
+# mim sizes come from the schematic, so that a retune of a capacitor is made in one place
+IP = Path(__file__).resolve().parent.parent / "ip"
+
+
+def mim_side(block, name):
+    text = (IP / f"{block}.sp").read_text()
+    found = re.search(rf"^{name}\s.*\bw=([\d.]+)\s+l=([\d.]+)", text, re.M)
+    if not found or found[1] != found[2]:
+        raise SystemExit(f"no square cap_mim_m3_1 {name} in ip/{block}.sp")
+    return float(found[1])
+
+
+# finger transistor: gate to gate pitch over one shared contact column, row gap holding the gate bar
+PITCH, GATE_L, ROW_GAP = 0.46, 0.15, 0.55
+
+
+def nm(value):
+    """Micrometres to database units on the 5 nm grid."""
+    return int(round(value * 200)) * 5
+
+
+class Box:
+    def __init__(self, x1, y1, x2, y2):
+        self.x1, self.y1, self.x2, self.y2 = min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)
+
+    def grow(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.x1 - dx, self.y1 - dy, self.x2 + dx, self.y2 + dy)
+
+    def moved(self, dx, dy):
+        return Box(self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy)
+
+    @property
+    def cx(self):
+        return (self.x1 + self.x2) / 2
+
+    @property
+    def cy(self):
+        return (self.y1 + self.y2) / 2
+
+    @property
+    def width(self):
+        return self.x2 - self.x1
+
+    @property
+    def height(self):
+        return self.y2 - self.y1
+
+
+class Drawing:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def rect(self, layer, box):
+        index = self.layout.layer(*layer)
+        self.cell.shapes(index).insert(db.Box(nm(box.x1), nm(box.y1), nm(box.x2), nm(box.y2)))
+        return box
+
+    def label(self, layer, text, x, y):
+        index = self.layout.layer(*LABELS[layer])
+        self.cell.shapes(index).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+    def cuts(self, layer, box, size, space):
+        """An array of square cuts, centred in box."""
+        pitch = size + space
+        across = max(1, int((box.width - size) / pitch + 1e-9) + 1)
+        up = max(1, int((box.height - size) / pitch + 1e-9) + 1)
+        x0 = box.cx - (across - 1) * pitch / 2 - size / 2
+        y0 = box.cy - (up - 1) * pitch / 2 - size / 2
+        for i in range(across):
+            for j in range(up):
+                x, y = x0 + i * pitch, y0 + j * pitch
+                self.rect(layer, Box(x, y, x + size, y + size))
+
+    def stack(self, box, low, high):
+        """Metal from level low to level high (0 li, 1 met1 ... 4 met4) over box, with cuts between."""
+        for level in range(low, high + 1):
+            self.rect(METALS[level], box)
+        for level in range(low, high):
+            layer, size, space, inset = CUTS[level]
+            self.cuts(layer, box.grow(-inset), size, space)
+        return box
+
+    def wire(self, layer, points, width):
+        """A Manhattan path of rectangles through points, each leg width wide."""
+        half = width / 2
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            self.rect(layer, Box(xa, ya, xb, yb).grow(half))
+
+    def place(self, child, x, y):
+        self.cell.insert(db.CellInstArray(child.cell.cell_index(), db.Trans(nm(x), nm(y))))
+
+
+class Mos:
+    """Ports of a drawn finger array, in the parent's coordinates."""
+
+    def __init__(self, gate, source, drain, ring):
+        self.gate, self.source, self.drain, self.ring = gate, source, drain, ring
+
+
+def nfet(draw, x, y, fingers, rows, width, collector=2.0):
+    """nfet_01v8 array at (x, y): rows of fingers sharing gate bars, with a substrate ring.
+
+    Source columns are strapped in met2 along the lower half of each row and drain columns along the
+    upper half. The straps end on met3 collectors, sources to the left and drains to the right. The
+    gate bars are met1, joined at both ends of the rows, and reach met2 above the top bar.
+    """
+    length = fingers * PITCH
+    row_pitch = width + ROW_GAP
+    top = rows * row_pitch - ROW_GAP
+
+    for row in range(rows):
+        base = y + row * row_pitch
+        draw.rect(DIFF, Box(x - 0.145, base, x + length + 0.145, base + width))
+        for column in range(fingers + 1):
+            cx = x + column * PITCH
+            contacts = Box(cx - 0.085, base + 0.06, cx + 0.085, base + width - 0.06)
+            draw.cuts(LICON, contacts, 0.17, 0.17)
+            draw.rect(LI, contacts.grow(0, 0.08 - 0.06 + 0.06))
+            strip = Box(cx - 0.085, base + 0.15, cx + 0.085, base + width - 0.15)
+            draw.cuts(MCON, strip, 0.17, 0.2)
+            draw.rect(M1, strip.grow(0.06))
+        for finger in range(fingers):
+            gx = x + (finger + 0.5) * PITCH
+            draw.rect(POLY, Box(gx - GATE_L / 2, base - 0.11, gx + GATE_L / 2, base + width + 0.11))
+
+        # straps and their vias
+        source = Box(x - 0.3, base + 0.25, x + length + 0.3, base + width / 2 - 0.2)
+        drain = Box(x - 0.3, base + width / 2 + 0.2, x + length + 0.3, base + width - 0.25)
+        for column in range(fingers + 1):
+            strap = source if column % 2 == 0 else drain
+            cx = x + column * PITCH
+            draw.cuts(VIA1, Box(cx - 0.075, strap.y1 + 0.09, cx + 0.075, strap.y2 - 0.09), 0.15, 0.2)
+        left = x - 3.0 - collector
+        right = x + length + 3.0 + collector
+        draw.rect(M2, Box(left, source.y1, source.x2, source.y2))
+        draw.rect(M2, Box(drain.x1, drain.y1, right, drain.y2))
+        draw.cuts(VIA2, Box(left, source.y1, left + collector, source.y2).grow(-0.09), 0.2, 0.22)
+        draw.cuts(VIA2, Box(right - collector, drain.y1, right, drain.y2).grow(-0.09), 0.2, 0.22)
+    draw.rect(M3, Box(left, y, left + collector, y + top))
+    draw.rect(M3, Box(right - collector, y, right, y + top))
+
+    # gate bars between, below and above the rows
+    first, last = x + 0.5 * PITCH - 0.085 - 0.08, x + (fingers - 0.5) * PITCH + 0.085 + 0.08
+    for bar in range(rows + 1):
+        base = y + bar * row_pitch - ROW_GAP
+        draw.rect(POLY, Box(first, base + 0.11, last, base + 0.44))
+        draw.rect(NPC, Box(first - 0.02, base + 0.09, last + 0.02, base + 0.46))
+        for finger in range(fingers):
+            gx = x + (finger + 0.5) * PITCH
+            draw.rect(LICON, Box(gx - 0.085, base + 0.19, gx + 0.085, base + 0.36))
+            draw.rect(MCON, Box(gx - 0.085, base + 0.19, gx + 0.085, base + 0.36))
+        draw.rect(LI, Box(first, base + 0.19, last, base + 0.36))
+        draw.stack(Box(x - 1.0, base + 0.1, x + length + 1.0, base + 0.45), 1, 2)
+    for side in (x - 1.0, x + length + 0.6):
+        draw.rect(M1, Box(side, y - 0.45, side + 0.4, y + top + 0.45))
+    pads = [Box(x - 1.0, y + top + 0.1, x - 0.2, y + top + 0.9),
+            Box(x + length + 0.2, y + top + 0.1, x + length + 1.0, y + top + 0.9)]
+    for pad in pads:
+        draw.rect(M2, pad)
+
+    draw.rect(NSDM, Box(x - 0.27, y - 0.125, x + length + 0.27, y + top + 0.125))
+    ring = Box(x - 1.9, y - 1.3, x + length + 1.9, y + top + 1.3)
+    substrate_ring(draw, ring)
+    return Mos(gate=pads, source=Box(left, y, left + collector, y + top),
+               drain=Box(right - collector, y, right, y + top),
+               ring=ring)
+
+
+def substrate_ring(draw, outer, width=0.34):
+    """p+ tap ring tied to met1, for the substrate under an array."""
+    inner = outer.grow(-width)
+    sides = [Box(outer.x1, outer.y1, outer.x2, inner.y1), Box(outer.x1, inner.y2, outer.x2, outer.y2),
+             Box(outer.x1, inner.y1, inner.x1, inner.y2), Box(inner.x2, inner.y1, outer.x2, inner.y2)]
+    for side in sides:
+        draw.rect(TAP, side)
+        draw.rect(LI, side)
+        draw.rect(M1, side)
+        draw.rect(PSDM, side.grow(0.125))
+    for side in sides[:2]:
+        draw.cuts(LICON, side.grow(-0.2, -0.085), 0.17, 0.23)
+        draw.cuts(MCON, side.grow(-0.2, -0.085), 0.17, 0.23)
+    for side in sides[2:]:
+        draw.cuts(LICON, side.grow(-0.085, -0.2), 0.17, 0.23)
+        draw.cuts(MCON, side.grow(-0.085, -0.2), 0.17, 0.23)
+
+
+class Mim:
+    def __init__(self, top, bottom, outline):
+        self.top, self.bottom, self.outline = top, bottom, outline
+
+
+def mim(draw, x, y, width, length):
+    """cap_mim_m3_1 with its capm at (x, y). The top plate is met4 over capm; the bottom plate is
+    met3 around it, returned as the ring of met3 outside the capm."""
+    capm = draw.rect(CAPM, Box(x, y, x + width, y + length))
+    plate = draw.rect(M3, capm.grow(1.6))
+    draw.cuts(VIA3, capm.grow(-0.3), 0.2, 0.6)
+    top = draw.rect(M4, capm.grow(-0.1))
+    return Mim(top=top, bottom=plate, outline=plate)
+
+
+class Resistor:
+    def __init__(self, ends, outline):
+        self.ends, self.outline = ends, outline
+
+
+def res_high_po(draw, x, y, width, length, stripes=1, space=1.0):
+    """res_high_po stripes of width by length, side by side from (x, y), running up. Each end
+    is a met1 pad joining its stripes, returned bottom end first."""
+    head = 2.08
+    pitch = width + space
+    total = stripes * pitch - space
+    for stripe in range(stripes):
+        x1 = x + stripe * pitch
+        body = Box(x1, y, x1 + width, y + length)
+        draw.rect(POLY, body.grow(0, head))
+        draw.rect(POLYRES, body)
+        slots = max(1, int((width - 0.16 - 0.19) / 0.71 + 1e-9) + 1)
+        spread = (width - 0.16 - 0.19) / (slots - 1) if slots > 1 else 0
+        for end in (y - head + 0.08, y + length):
+            for slot in range(slots):
+                sx = x1 + 0.08 + slot * spread if slots > 1 else x1 + width / 2 - 0.095
+                draw.rect(LICON, Box(sx, end, sx + 0.19, end + 2.0))
+            li = draw.rect(LI, Box(x1, end - 0.08, x1 + width, end + 2.08))
+            draw.cuts(MCON, li.grow(-0.0 if width < 0.4 else -0.04, -0.1), 0.17, 0.2)
+    outline = Box(x, y - head, x + total, y + length + head)
+    draw.rect(RPM, outline.grow(max(0.2, (1.27 - width) / 2 + 0.001), 0.2))
+    draw.rect(PSDM, outline.grow(0.11))
+    draw.rect(NPC, outline.grow(0.095))
+    low = draw.rect(M1, Box(x - 0.02 if width > 0.4 else x - 0.03, y - head + 0.03, x + total + 0.02, y - 0.03))
+    high = draw.rect(M1, Box(low.x1, y + length + 0.03, low.x2, y + length + head - 0.03))
+    return Resistor(ends=(low, high), outline=outline.grow(1.0))
+
+
+def tie(draw, ring, side, at, length=1.0):
+    """A met1 tab off a substrate ring, with a via stack to met2 at its far end."""
+    if side == "left":
+        tab = Box(ring.x1 - length, at - 0.4, ring.x1 + 0.34, at + 0.4)
+        end = Box(tab.x1, tab.y1, tab.x1 + 0.8, tab.y2)
+    elif side == "right":
+        tab = Box(ring.x2 - 0.34, at - 0.4, ring.x2 + length, at + 0.4)
+        end = Box(tab.x2 - 0.8, tab.y1, tab.x2, tab.y2)
+    else:
+        tab = Box(at - 0.4, ring.y1 - length, at + 0.4, ring.y1 + 0.34)
+        end = Box(tab.x1, tab.y1, tab.x2, tab.y1 + 0.8)
+    draw.rect(M1, tab)
+    return draw.stack(end, 1, 2)
+
+
+def gatecap(layout):
+    draw = Drawing(layout, "gatecap")
+    ports = {}
+
+    # cdc, bottom plate on b
+    cdc = mim(draw, 40.0, 0.0, mim_side("gatecap", "xcdc"), mim_side("gatecap", "xcdc"))
+
+    # cs, bottom plate on lg
+    side = mim_side("gatecap", "xcs")
+    cs = mim(draw, 31.81 - side, 100.0, side, side)
+
+    # bypass switch, 6 fingers of 5 um
+    msw = nfet(draw, 14.0, 85.0, 6, 1, 5.0)
+
+    # lg: switch's left column and the bottom plate of cs
+    draw.rect(M3, Box(msw.source.x1, 79.0, msw.source.x2, cs.bottom.y1 + 0.5))
+    draw.rect(M3, Box(0.0, 85.0, msw.source.x2, 87.0))
+    ports["lg"] = Box(0.0, 85.0, 2.0, 87.0)
+
+    # b: switch's right column up to the top plate of cs, and over to the bottom plate of cdc
+    draw.rect(M3, Box(msw.drain.x1, msw.drain.y1, msw.drain.x2, 96.0))
+    draw.stack(Box(msw.drain.x1, 93.0, msw.drain.x2, 96.0), 3, 4)
+    draw.rect(M4, Box(msw.drain.x1, 93.0, msw.drain.x2, cs.top.y1 + 0.5))
+    draw.rect(M4, Box(cs.top.x2 - 0.5, 105.0, 39.4, 115.0))
+    draw.stack(Box(38.6, 105.0, 39.4, 115.0), 3, 4)
+
+    # ra and rb to vss, rgsw from lb_on to the switch gate
+    ra = res_high_po(draw, 25.0, 20.0, 0.35, 60.0)
+    rb = res_high_po(draw, 31.0, 20.0, 0.35, 60.0)
+    rgsw = res_high_po(draw, 4.0, 50.0, 0.35, 20.0)
+    draw.stack(Box(24.8, 80.5, 25.6, 81.7), 1, 3)
+    draw.rect(M3, Box(msw.source.x1, 80.5, 25.6, 81.7))
+    draw.stack(Box(30.8, 80.5, 31.6, 81.7), 1, 3)
+    draw.rect(M3, Box(30.8, 80.5, cdc.bottom.x1 + 0.5, 81.7))
+
+    gate = msw.gate[0]
+    draw.rect(M2, Box(3.8, gate.y1, gate.x2, gate.y2))
+    draw.rect(M2, Box(3.8, 70.0, 4.6, gate.y2))
+    draw.stack(Box(3.8, 70.1, 4.6, 71.9), 1, 2)
+    draw.rect(M1, Box(3.8, rgsw.ends[1].y1, 4.6, 72.0))
+    ports["lb_on"] = draw.stack(Box(3.8, rgsw.ends[0].y1, 4.6, rgsw.ends[0].y2), 1, 2)
+
+    # lb_on down to its bus in met3, below cdc
+    draw.stack(Box(3.8, rgsw.ends[0].y1, 4.6, rgsw.ends[0].y2), 2, 3)
+    draw.rect(M3, Box(3.8, BUS_LB_ON[0], 4.6, rgsw.ends[0].y2))
+
+    # vss: ra, rb and the switch ring down to the met2 bus
+    for x in (24.8, 30.8):
+        draw.stack(Box(x, ra.ends[0].y1, x + 0.8, ra.ends[0].y2), 1, 2)
+        draw.rect(M2, Box(x, BUS_VSS[0], x + 0.8, ra.ends[0].y2))
+    end = tie(draw, msw.ring, "bottom", 16.0, 2.0)
+    draw.rect(M2, Box(end.x1, BUS_VSS[0], end.x2, end.y2))
+
+    ports["g"] = cdc.top
+    return draw, ports
+
+
+def idcs(layout):
+    draw = Drawing(layout, "idcs")
+    ports = {}
+
+    # m1, 220 fingers of 5 um in four rows: sources left to s, drains right to x
+    m1 = nfet(draw, 10.0, 0.0, 55, 4, 5.0)
+
+    # m2, 100 fingers of 10 um in two rows: even columns (left) are d, odd columns (right) are x
+    m2 = nfet(draw, 12.3, 30.0, 50, 2, 10.0)
+    draw.rect(M3, Box(m1.drain.x1, m1.drain.y1, m1.drain.x2, m2.drain.y2))
+
+    # cex: its bottom plate is the source collector
+    side = mim_side("idcs", "xcex")
+    cex = mim(draw, m1.source.x1 - 1.3 - side, 6.0, side, side)
+    draw.rect(M3, Box(m1.source.x1, -1.5, m1.source.x2, m1.source.y2))
+    draw.stack(Box(m1.source.x1, -1.5, m1.source.x2, 0.5), 3, 4)
+    ports["s"] = draw.rect(M4, Box(m1.source.x1, BUS_S, m1.source.x2, 0.5))
+
+    # gate strap in met4 over both ends of m1's top gate bar, fed from the top plate of cex
+    for pad in m1.gate:
+        draw.stack(pad, 2, 4)
+    strap = draw.rect(M4, Box(cex.top.x1, m1.gate[0].y1, m1.gate[1].x2, m1.gate[0].y2))
+    draw.rect(M4, Box(cex.top.x1, cex.top.y1, cex.top.x2, strap.y2))
+    ports["g"] = cex.top
+
+    # d: m2's left collector up to met4, out over the top of m2
+    d = m2.source
+    draw.stack(Box(d.x1, d.y2 - 2.0, d.x2, d.y2), 3, 4)
+    draw.rect(M4, Box(d.x1, d.y2 - 2.0, d.x2, ROUTE_D[1]))
+    ports["d"] = draw.rect(M4, Box(d.x1, ROUTE_D[0], m2.drain.x2 + 4.0, ROUTE_D[1]))
+
+    # m2's gate on vdd
+    draw.rect(M2, Box(m2.gate[0].x1, m2.gate[0].y1, m2.gate[1].x2, m2.gate[0].y2))
+    ports["vdd"] = draw.rect(M2, Box(m2.gate[0].x1, m2.gate[0].y1, m2.gate[0].x2, ROUTE_VDD[1]))
+
+    # vss: m2's ring joins m1's, which ties down to the bus
+    draw.rect(M1, Box(24.6, m1.ring.y2 - 0.34, 25.4, m2.ring.y1 + 0.34))
+    end = tie(draw, m1.ring, "bottom", m1.ring.x2 - 3.0, 1.5)
+    draw.rect(M2, Box(end.x1, BUS_VSS[0], end.x2, end.y2))
+    return draw, ports
+
+
+def tank(layout):
+    draw = Drawing(layout, "tank")
+    ports = {}
+
+    # bank switch, 200 fingers of 5 um: even columns (left) on vss, odd columns (right) on bk
+    mbk = nfet(draw, 8.0, 2.0, 50, 4, 5.0)
+
+    # cfix, bottom plate on vss
+    side = mim_side("tank", "xcfix")
+    cfix = mim(draw, 45.0, 2.0, side, side)
+
+    # rbank, about 2 ohm: 50 stripes of 5.73 um by 0.52 um in five rows, bk below and m above
+    rows = [res_high_po(draw, 4.0, 33.0 + 6.0 * row, 5.73, 0.52, stripes=10, space=0.5) for row in range(5)]
+
+    # cbank, bottom plate on m
+    side = mim_side("tank", "xcbank")
+    cbank = mim(draw, 4.0, 66.0, side, side)
+
+    # m: upper pads of rbank to the bottom plate of cbank
+    draw.rect(M3, Box(-1.5, rows[0].ends[1].y1, 3.0, cbank.bottom.y1 + 0.5))
+    for row in rows:
+        pad = row.ends[1]
+        draw.stack(pad, 1, 2)
+        draw.rect(M2, Box(-1.5, pad.y1, pad.x2, pad.y2))
+        draw.cuts(VIA2, Box(-1.5, pad.y1, 0.8, pad.y2).grow(-0.09), 0.2, 0.22)
+
+    # bk: lower pads of rbank to the switch's right collector and to rbk
+    bk = draw.rect(M3, Box(70.0, 1.9, 72.5, rows[-1].ends[0].y2))
+    for row in rows:
+        pad = row.ends[0]
+        draw.stack(pad, 1, 2)
+        draw.rect(M2, Box(pad.x1, pad.y1, bk.x2, pad.y2))
+        draw.cuts(VIA2, Box(bk.x1, pad.y1, bk.x2, pad.y2).grow(-0.09), 0.2, 0.22)
+    draw.rect(M3, Box(mbk.drain.x1, 27.0, bk.x2, 29.0))
+    draw.rect(M3, Box(mbk.drain.x1, mbk.drain.y1, mbk.drain.x2, 29.0))
+
+    # rbk holds bk at vdd, rgbk feeds the switch gate, rdeq across the tank
+    rbk = res_high_po(draw, 78.0, 4.0, 0.35, 60.0)
+    rgbk = res_high_po(draw, 82.0, 4.0, 0.35, 20.0)
+    rdeq = res_high_po(draw, 80.0, 70.0, 5.0, 2.72)
+    draw.stack(Box(77.8, 1.9, 78.6, 3.97), 1, 3)
+    draw.rect(M3, Box(bk.x1, 1.9, 78.6, 3.9))
+
+    gate = mbk.gate[1]
+    draw.rect(M2, Box(gate.x1, gate.y1, 82.6, gate.y2))
+    draw.stack(Box(81.8, rgbk.ends[1].y1, 82.6, rgbk.ends[1].y2), 1, 2)
+    draw.rect(M2, Box(81.8, gate.y1, 82.6, rgbk.ends[1].y2))
+    draw.stack(Box(81.8, rgbk.ends[0].y1, 82.6, rgbk.ends[0].y2), 1, 3)
+    draw.rect(M3, Box(81.8, BUS_LB_ON[0], 82.6, rgbk.ends[0].y2))
+
+    # d: top plates of cfix, cbank and the upper end of rdeq
+    draw.rect(M4, Box(60.0, cfix.top.y2 - 0.5, cfix.top.x2, cbank.top.y1 + 0.5))
+    top = rdeq.ends[1]
+    draw.stack(top, 1, 4)
+    draw.rect(M4, Box(cbank.top.x2 - 0.5, top.y1, top.x2, top.y2))
+    ports["d"] = draw.rect(M4, Box(cbank.top.x1, ROUTE_D[0], cbank.top.x1 + 4.0, cbank.top.y1 + 0.5))
+
+    # vdd: lower end of rdeq and upper end of rbk, up to the top route
+    draw.stack(Box(77.8, rbk.ends[1].y1, 78.6, rbk.ends[1].y2), 1, 2)
+    draw.rect(M2, Box(77.8, rbk.ends[1].y1, 86.0, rbk.ends[1].y2))
+    draw.stack(Box(84.2, rdeq.ends[0].y1, 86.0, rdeq.ends[0].y2), 1, 2)
+    ports["vdd"] = draw.rect(M2, Box(85.2, rbk.ends[1].y1, 86.0, ROUTE_VDD[1]))
+
+    # vss: switch sources, its ring and the bottom plate of cfix
+    draw.rect(M2, Box(mbk.source.x1, BUS_VSS[0], mbk.source.x2, mbk.source.y1 + 2.0))
+    end = tie(draw, mbk.ring, "bottom", 20.0, 1.2)
+    draw.rect(M2, Box(end.x1, BUS_VSS[0], end.x2, end.y2))
+    draw.stack(Box(50.0, cfix.bottom.y1 + 0.1, 60.0, cfix.bottom.y1 + 1.3), 2, 3)
+    draw.rect(M2, Box(50.0, BUS_VSS[0], 60.0, cfix.bottom.y1 + 1.3))
+    return draw, ports
+
+
+def core(layout):
+    draw = Drawing(layout, "insband_core")
+    left, left_ports = gatecap(layout)
+    middle, middle_ports = idcs(layout)
+    right, right_ports = tank(layout)
+    draw.place(left, 0.0, 0.0)
+    draw.place(middle, IDCS_X, 0.0)
+    draw.place(right, TANK_X, 0.0)
+
+    def shifted(box, dx):
+        return box.moved(dx, 0.0)
+
+    # g: top plate of cdc to the top plate of cex
+    draw.rect(M4, Box(left_ports["g"].x2 - 4.0, 8.0, shifted(middle_ports["g"], IDCS_X).x1 + 1.0, 14.0))
+
+    # d from the cascode to the tank
+    d = shifted(middle_ports["d"], IDCS_X)
+    draw.rect(M4, Box(d.x1, d.y1, shifted(right_ports["d"], TANK_X).x2, d.y2))
+
+    # vdd along the top
+    vdd = shifted(middle_ports["vdd"], IDCS_X)
+    draw.rect(M2, Box(vdd.x1, ROUTE_VDD[0], shifted(right_ports["vdd"], TANK_X).x2, ROUTE_VDD[1]))
+
+    # buses along the bottom
+    width = TANK_X + 90.0
+    draw.rect(M2, Box(0.0, BUS_VSS[0], width, BUS_VSS[1]))
+    draw.rect(M3, Box(3.8, BUS_LB_ON[0], TANK_X + 82.6, BUS_LB_ON[1]))
+
+    # port labels, on metal in this cell
+    s = shifted(middle_ports["s"], IDCS_X)
+    draw.label(M3, "lg", 0.5, 86.0)
+    draw.label(M4, "s", s.cx, s.y1 + 0.5)
+    draw.label(M4, "d", d.x2 - 1.0, d.cy)
+    draw.label(M4, "g", left_ports["g"].cx, left_ports["g"].cy)
+    draw.label(M3, "lb_on", 5.0, sum(BUS_LB_ON) / 2)
+    draw.label(M2, "vdd", vdd.x1 + 0.4, vdd.cy)
+    draw.label(M2, "vss", 1.0, sum(BUS_VSS) / 2)
+    draw.rect(BOUNDARY, Box(-1.0, BUS_S - 1.0, width + 1.0, ROUTE_VDD[1] + 1.0))
+    return draw
+
+
+def main(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    core(layout)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(path)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
