@@ -15,13 +15,17 @@ $(VENV)/.done: requirements.txt
 
 setup: $(VENV)/.done
 
-# drawn core, from its klayout.db script
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+# drawn core, from its klayout.db script; the mim sizes are read from the schematics
 GDS := build/gds/insband_core.gds
-$(GDS): layout/core.py
-	$(LAYOUT_PYTHON) layout/core.py $@
+$(GDS): layout/core.py ip/idcs.sp ip/gatecap.sp ip/tank.sp $(VENV)/.done
+	$(PY) layout/core.py $@
 
 gds: $(GDS)
+
+# doc/img/layout.png is generated here, by scripts/layout_png.py from the GDS
+.PHONY: layout-png
+layout-png: $(GDS)
+	$(PY) scripts/layout_png.py $(GDS) doc/img/layout.png
 
 test: setup
 	$(PY) -m pytest -q -p no:cacheprovider tests

@@ -1,7 +1,8 @@
 .subckt bias iref g vbn vdd vss
 
 * reference and gate feed
-xmref iref iref vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ two of m1's fingers, m1 then carries iref times half its finger count
+xmref iref iref sref vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ two of m1's fingers, m1 then carries iref times half its finger count
+xrref sref vss vss sky130_fd_pr__res_high_po w=12.5 l=0.52 $ 47 ohm, 110 times m1's drawn source resistance (xrw_s), so that the mirror ratio holds
 xcvb iref vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, grounds the far end of rg at rf
 xrg iref g vss sky130_fd_pr__res_high_po w=0.69 l=64 $ 30 kohm, under 0.1 dB of noise figure in either band
 

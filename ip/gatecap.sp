@@ -1,8 +1,8 @@
 .subckt gatecap lg g lb_on vss
 
-* cs 0.76 pF: in series with the loop in the high band, it moves the input resonance from 900 MHz
-* to 2 GHz; drawn 5% under its target, which extraction adds back (bottom plate on lg)
-xcs b lg sky130_fd_pr__cap_mim_m3_1 w=19.27 l=19.27
+* cs 0.84 pF: in series with the loop in the high band, it moves the input resonance from 900 MHz
+* to 2 GHz; extraction adds about 5% across its plates (bottom plate on lg)
+xcs b lg sky130_fd_pr__cap_mim_m3_1 w=20.45 l=20.45
 
 * bypass switch, 6 fingers of 5 um, from the width sweep: its junctions on lg and b cost high-band
 * noise and match, while its 21 ohm (34 ohm at ss_hot) only adds to the low band's real part

@@ -9,8 +9,9 @@ xm1 x g s vss sky130_fd_pr__nfet_01v8 l=0.15 w=1100 nf=220 ad=173.4 as=173.4 pd=
 * for 2.7 ohm of gate resistance, which its ac-grounded gate tolerates
 xm2 d vdd x vss sky130_fd_pr__nfet_01v8 l=0.15 w=1000 nf=100 ad=160.8 as=155 pd=72.16 ps=31
 
-* cex 0.11 pF: trims gm*ls/ct against the shunt loading at g; kept small because every bit of
-* capacitance at g lowers the high-band gate swing and raises m1's share of the noise figure.
-* the drawn gate bars beside m1's source straps add about 55 fF more from g to s (bottom plate on s)
-xcex g s sky130_fd_pr__cap_mim_m3_1 w=7.46 l=7.46
+* cex 0.255 pF: with the loop cut to about 12.3 nH it holds the low band's input resonance and lowers
+* the input's q, which widens the high band's match over the mim corners; the noise figure pays for it,
+* since every bit of capacitance at g lowers the high-band gate swing. the drawn gate bars beside m1's
+* source straps add about 55 fF more from g to s (bottom plate on s)
+xcex g s sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3
 .ends idcs

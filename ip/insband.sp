@@ -1,18 +1,26 @@
 .include ind_q12.sp
 .include insband_core.sp
+.include buffer.sp
+.include bias.sp
+.include ctrl.sp
 
 .subckt insband rfin rfout band iref vdd vss
 
 * gate, source and drain inductors
-xlg rfin lg_ext ind_q12 l=12.42n
-xls s_ext vss ind_q12 l=0.74n
+xlg rfin lg_ext ind_q12 l=11.45n
+xls s_ext vss ind_q12 l=0.88n
 xld vdd d ind_q12 l=2.62n
 
 * series resistance that neither the kit's transistor model nor a capacitance-only extraction
-* carries: m1's poly gates contacted at both ends (about 0.7 ohm), the mim plates and the
-* g, a and b straps on the gate side, and the source strap to the ls pad
-xrw_lg lg_ext lg sky130_fd_pr__res_generic_po w=32 l=1
-xrw_s s_ext s sky130_fd_pr__res_generic_po w=160 l=1
+* carries, estimated from the drawn core with the kit's sheet and contact values. the gate side
+* comes to about 1.7 ohm, over the 1.5 ohm first budgeted: m1's 220 poly fingers with one 152 ohm
+* contact at each end 1.0, the met1 side collectors and gate bars 0.3, the mim plates and the lg,
+* b and g straps 0.4. the source side comes to about 0.42 ohm, over the 0.3 ohm budget: the
+* diffusion contacts 0.12, the met2 and met3 source straps 0.07, the met3 collector 0.08, the
+* plate and the met4 drop to the port 0.15. xrref in the bias block degenerates the reference
+* to match, since this resistance also carries m1's dc current
+xrw_lg lg_ext lg sky130_fd_pr__res_generic_po w=28 l=1
+xrw_s s_ext s sky130_fd_pr__res_generic_po w=115 l=1
 
 xcore lg s d g lb_on vdd vss insband_core
 xbuf d rfout vbn vdd vss buffer

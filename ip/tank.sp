@@ -1,16 +1,21 @@
 .subckt tank d vdd lb_on vss
 
-* cfix 0.64 pF: with the cascode drain, the follower gate, the off bank and about 0.3 pF of drawn
+* cfix 0.56 pF: with the cascode drain, the follower gate, the off bank and about 0.3 pF of drawn
 * wiring at d (most of it m2's drain columns beside its source columns) it tunes ld (2.6 nH) to 2 GHz
-xcfix d vss sky130_fd_pr__cap_mim_m3_1 w=17.74 l=17.74
+xcfix d fx sky130_fd_pr__cap_mim_m3_1 w=16.75 l=16.75
+
+* about 20 ohm under cfix: de-qs the high band alone, since its loss grows with frequency squared.
+* it takes nearly 2 dB of gain from the high band, whose iip3 is set at the output at ss_cold, and
+* almost none from the low band (five stripes of 5.73 um)
+xrfix fx vss vss sky130_fd_pr__res_high_po w=28.65 l=0.52
 
 * cbank 9.47 pF: switched in for the low band, about four times the high-band total, moves the peak to
 * 900 MHz; drawn 4% under its target, which extraction adds back
 xcbank d m sky130_fd_pr__cap_mim_m3_1 w=68.66 l=68.66
 
-* about 2 ohm in series with the bank: the low band's own de-q, so its gain and q match the high band's
-* (drawn as 50 stripes of 5.73 um; 0.52 um is the shortest body that the rules allow)
-xrbank m bk vss sky130_fd_pr__res_high_po w=286.5 l=0.52
+* about 1.4 ohm in series with the bank: the low band's own de-q, so its gain and q match the high band's
+* (drawn as 70 stripes of 5.73 um; 0.52 um is the shortest body that the rules allow)
+xrbank m bk vss sky130_fd_pr__res_high_po w=401.1 l=0.52
 
 * bank switch, 200 fingers of 5 um: 0.6 ohm, so little of the tank voltage appears across it at vds = 0,
 * where the model's odd-order distortion grows with that voltage and had bent the low-band im3 slope to 2.4.

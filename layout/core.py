@@ -25,10 +25,10 @@ BUS_VSS = (-9.0, -7.4)
 BUS_LB_ON = (-6.0, -4.6)
 BUS_S = -12.0
 ROUTE_D = (58.0, 61.0)
-ROUTE_VDD = (140.0, 141.6)
+ROUTE_VDD = (146.0, 147.6)
 
 # block origins in the core
-IDCS_X, TANK_X = 176.0, 226.0
+IDCS_X, TANK_X = 182.0, 232.0
 
 # mim sizes come from the schematic, so that a retune of a capacitor is made in one place
 IP = Path(__file__).resolve().parent.parent / "ip"
@@ -131,7 +131,7 @@ class Mos:
         self.gate, self.source, self.drain, self.ring = gate, source, drain, ring
 
 
-def nfet(draw, x, y, fingers, rows, width, collector=2.0):
+def nfet(draw, x, y, fingers, rows, width, collector=2.0, doubled=False):
     """nfet_01v8 array at (x, y): rows of fingers sharing gate bars, with a substrate ring.
 
     Source columns are strapped in met2 along the lower half of each row and drain columns along the
@@ -168,6 +168,12 @@ def nfet(draw, x, y, fingers, rows, width, collector=2.0):
         right = x + length + 3.0 + collector
         draw.rect(M2, Box(left, source.y1, source.x2, source.y2))
         draw.rect(M2, Box(drain.x1, drain.y1, right, drain.y2))
+        if doubled:
+            # met3 over both straps, for the input device's source and drain resistance
+            for strap, reach in ((Box(left, source.y1, source.x2, source.y2), source),
+                                 (Box(drain.x1, drain.y1, right, drain.y2), drain)):
+                draw.rect(M3, strap)
+                draw.cuts(VIA2, reach.grow(-0.09), 0.2, 0.22)
         draw.cuts(VIA2, Box(left, source.y1, left + collector, source.y2).grow(-0.09), 0.2, 0.22)
         draw.cuts(VIA2, Box(right - collector, drain.y1, right, drain.y2).grow(-0.09), 0.2, 0.22)
     draw.rect(M3, Box(left, y, left + collector, y + top))
@@ -184,9 +190,9 @@ def nfet(draw, x, y, fingers, rows, width, collector=2.0):
             draw.rect(LICON, Box(gx - 0.085, base + 0.19, gx + 0.085, base + 0.36))
             draw.rect(MCON, Box(gx - 0.085, base + 0.19, gx + 0.085, base + 0.36))
         draw.rect(LI, Box(first, base + 0.19, last, base + 0.36))
-        draw.stack(Box(x - 1.0, base + 0.1, x + length + 1.0, base + 0.45), 1, 2)
-    for side in (x - 1.0, x + length + 0.6):
-        draw.rect(M1, Box(side, y - 0.45, side + 0.4, y + top + 0.45))
+        draw.stack(Box(x - 1.3, base + 0.1, x + length + 1.3, base + 0.45), 1, 2)
+    for side in (x - 1.3, x + length + 0.3):
+        draw.rect(M1, Box(side, y - 0.45, side + 1.0, y + top + 0.45))
     pads = [Box(x - 1.0, y + top + 0.1, x - 0.2, y + top + 0.9),
             Box(x + length + 0.2, y + top + 0.1, x + length + 1.0, y + top + 0.9)]
     for pad in pads:
@@ -195,6 +201,7 @@ def nfet(draw, x, y, fingers, rows, width, collector=2.0):
     draw.rect(NSDM, Box(x - 0.27, y - 0.125, x + length + 0.27, y + top + 0.125))
     ring = Box(x - 1.9, y - 1.3, x + length + 1.9, y + top + 1.3)
     substrate_ring(draw, ring)
+    pads.append(Box(x - 1.0, y - 0.45, x + length + 1.0, y - 0.1))
     return Mos(gate=pads, source=Box(left, y, left + collector, y + top),
                drain=Box(right - collector, y, right, y + top),
                ring=ring)
@@ -219,8 +226,8 @@ def substrate_ring(draw, outer, width=0.34):
 
 
 class Mim:
-    def __init__(self, top, bottom, outline):
-        self.top, self.bottom, self.outline = top, bottom, outline
+    def __init__(self, capm, top, bottom):
+        self.capm, self.top, self.bottom = capm, top, bottom
 
 
 def mim(draw, x, y, width, length):
@@ -230,7 +237,7 @@ def mim(draw, x, y, width, length):
     plate = draw.rect(M3, capm.grow(1.6))
     draw.cuts(VIA3, capm.grow(-0.3), 0.2, 0.6)
     top = draw.rect(M4, capm.grow(-0.1))
-    return Mim(top=top, bottom=plate, outline=plate)
+    return Mim(capm=capm, top=top, bottom=plate)
 
 
 class Resistor:
@@ -296,16 +303,16 @@ def gatecap(layout):
     msw = nfet(draw, 14.0, 85.0, 6, 1, 5.0)
 
     # lg: switch's left column and the bottom plate of cs
-    draw.rect(M3, Box(msw.source.x1, 79.0, msw.source.x2, cs.bottom.y1 + 0.5))
-    draw.rect(M3, Box(0.0, 85.0, msw.source.x2, 87.0))
-    ports["lg"] = Box(0.0, 85.0, 2.0, 87.0)
+    draw.rect(M3, Box(msw.source.x1 - 1.0, 79.0, msw.source.x2, cs.bottom.y1 + 0.5))
+    draw.rect(M3, Box(0.0, 84.0, msw.source.x2, 88.0))
+    draw.rect(M3, Box(0.0, cs.capm.y1, cs.bottom.x1 + 0.5, cs.capm.y2))
 
     # b: switch's right column up to the top plate of cs, and over to the bottom plate of cdc
     draw.rect(M3, Box(msw.drain.x1, msw.drain.y1, msw.drain.x2, 96.0))
     draw.stack(Box(msw.drain.x1, 93.0, msw.drain.x2, 96.0), 3, 4)
     draw.rect(M4, Box(msw.drain.x1, 93.0, msw.drain.x2, cs.top.y1 + 0.5))
-    draw.rect(M4, Box(cs.top.x2 - 0.5, 105.0, 39.4, 115.0))
-    draw.stack(Box(38.6, 105.0, 39.4, 115.0), 3, 4)
+    draw.rect(M4, Box(cs.top.x2 - 0.5, 101.0, 39.6, 119.0))
+    draw.stack(Box(38.5, 101.0, 39.6, 119.0), 3, 4)
 
     # ra and rb to vss, rgsw from lb_on to the switch gate
     ra = res_high_po(draw, 25.0, 20.0, 0.35, 60.0)
@@ -343,23 +350,30 @@ def idcs(layout):
     ports = {}
 
     # m1, 220 fingers of 5 um in four rows: sources left to s, drains right to x
-    m1 = nfet(draw, 10.0, 0.0, 55, 4, 5.0)
+    m1 = nfet(draw, 10.0, 0.0, 55, 4, 5.0, collector=4.0, doubled=True)
 
     # m2, 100 fingers of 10 um in two rows: even columns (left) are d, odd columns (right) are x
-    m2 = nfet(draw, 12.3, 30.0, 50, 2, 10.0)
+    m2 = nfet(draw, 12.3, 30.0, 50, 2, 10.0, collector=4.0)
     draw.rect(M3, Box(m1.drain.x1, m1.drain.y1, m1.drain.x2, m2.drain.y2))
 
     # cex: its bottom plate is the source collector
     side = mim_side("idcs", "xcex")
     cex = mim(draw, m1.source.x1 - 1.3 - side, 6.0, side, side)
-    draw.rect(M3, Box(m1.source.x1, -1.5, m1.source.x2, m1.source.y2))
-    draw.stack(Box(m1.source.x1, -1.5, m1.source.x2, 0.5), 3, 4)
-    ports["s"] = draw.rect(M4, Box(m1.source.x1, BUS_S, m1.source.x2, 0.5))
+    drop = Box(cex.bottom.x1, -1.5, cex.bottom.x1 + 8.0, 0.5)
+    draw.rect(M3, Box(drop.x1, drop.y1, drop.x2, cex.bottom.y1 + 0.5))
+    draw.stack(drop, 3, 4)
+    ports["s"] = draw.rect(M4, Box(drop.x1, BUS_S, drop.x2, drop.y2))
 
-    # gate strap in met4 over both ends of m1's top gate bar, fed from the top plate of cex
-    for pad in m1.gate:
-        draw.stack(pad, 2, 4)
-    strap = draw.rect(M4, Box(cex.top.x1, m1.gate[0].y1, m1.gate[1].x2, m1.gate[0].y2))
+    # gate strap over m1's top gate bar, met2 to met4 along its whole length, fed from the top
+    # plate of cex; it lies over the ring rather than over the array, to keep it off the drain straps
+    strap = draw.stack(Box(m1.gate[0].x1, m1.gate[0].y1, m1.gate[1].x2, m1.gate[0].y1 + 2.9), 2, 4)
+    strap = draw.rect(M4, Box(cex.top.x1, strap.y1, strap.x2, m2.ring.y1 - 1.2))
+
+    # and the same under the bottom gate bar, so that the side collectors are fed from both ends
+    below = m1.gate[2]
+    below = draw.stack(Box(below.x1, below.y2 - 2.9, below.x2, below.y2), 2, 4)
+    draw.rect(M4, Box(cex.top.x2 - 3.0, below.y1, cex.top.x2, cex.top.y1 + 0.5))
+    draw.rect(M4, Box(cex.top.x2 - 3.0, below.y1, below.x1 + 0.5, below.y2))
     draw.rect(M4, Box(cex.top.x1, cex.top.y1, cex.top.x2, strap.y2))
     ports["g"] = cex.top
 
@@ -375,7 +389,7 @@ def idcs(layout):
 
     # vss: m2's ring joins m1's, which ties down to the bus
     draw.rect(M1, Box(24.6, m1.ring.y2 - 0.34, 25.4, m2.ring.y1 + 0.34))
-    end = tie(draw, m1.ring, "bottom", m1.ring.x2 - 3.0, 1.5)
+    end = tie(draw, m1.ring, "right", m1.ring.y1 + 0.7, 1.7)
     draw.rect(M2, Box(end.x1, BUS_VSS[0], end.x2, end.y2))
     return draw, ports
 
@@ -387,16 +401,21 @@ def tank(layout):
     # bank switch, 200 fingers of 5 um: even columns (left) on vss, odd columns (right) on bk
     mbk = nfet(draw, 8.0, 2.0, 50, 4, 5.0)
 
-    # cfix, bottom plate on vss
+    # cfix, bottom plate on fx, and rfix from fx to vss below it
     side = mim_side("tank", "xcfix")
     cfix = mim(draw, 45.0, 2.0, side, side)
+    rfix = res_high_po(draw, 45.0, -3.4, 5.73, 0.52, stripes=5, space=0.5)
+    draw.rect(M3, Box(rfix.ends[1].x1, rfix.ends[1].y1, rfix.ends[1].x2, cfix.bottom.y1 + 0.5))
+    draw.stack(rfix.ends[1], 1, 3)
+    draw.stack(rfix.ends[0], 1, 2)
+    draw.rect(M2, Box(50.0, BUS_VSS[0], 60.0, rfix.ends[0].y2))
 
-    # rbank, about 2 ohm: 50 stripes of 5.73 um by 0.52 um in five rows, bk below and m above
-    rows = [res_high_po(draw, 4.0, 33.0 + 6.0 * row, 5.73, 0.52, stripes=10, space=0.5) for row in range(5)]
+    # rbank, about 1.4 ohm: 70 stripes of 5.73 um by 0.52 um in seven rows, bk below and m above
+    rows = [res_high_po(draw, 4.0, 33.0 + 6.0 * row, 5.73, 0.52, stripes=10, space=0.5) for row in range(7)]
 
     # cbank, bottom plate on m
     side = mim_side("tank", "xcbank")
-    cbank = mim(draw, 4.0, 66.0, side, side)
+    cbank = mim(draw, 4.0, 74.0, side, side)
 
     # m: upper pads of rbank to the bottom plate of cbank
     draw.rect(M3, Box(-1.5, rows[0].ends[1].y1, 3.0, cbank.bottom.y1 + 0.5))
@@ -443,12 +462,10 @@ def tank(layout):
     draw.stack(Box(84.2, rdeq.ends[0].y1, 86.0, rdeq.ends[0].y2), 1, 2)
     ports["vdd"] = draw.rect(M2, Box(85.2, rbk.ends[1].y1, 86.0, ROUTE_VDD[1]))
 
-    # vss: switch sources, its ring and the bottom plate of cfix
+    # vss: switch sources and its ring
     draw.rect(M2, Box(mbk.source.x1, BUS_VSS[0], mbk.source.x2, mbk.source.y1 + 2.0))
     end = tie(draw, mbk.ring, "bottom", 20.0, 1.2)
     draw.rect(M2, Box(end.x1, BUS_VSS[0], end.x2, end.y2))
-    draw.stack(Box(50.0, cfix.bottom.y1 + 0.1, 60.0, cfix.bottom.y1 + 1.3), 2, 3)
-    draw.rect(M2, Box(50.0, BUS_VSS[0], 60.0, cfix.bottom.y1 + 1.3))
     return draw, ports
 
 
