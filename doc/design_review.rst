@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed once before design work, and a second reading of it raised two more
 cases. Each finding is listed with its failing case, its severity, what was done and the test
-or run that covers it. Figures are from the schematic (signoff run of signoff/insband.toml and
-signoff/insband_crossings.toml, as listed in the datasheet) unless a row says otherwise.
+or run that covers it. Figures are from the signoff runs of signoff/insband.toml and
+signoff/insband_crossings.toml with the core extracted, as listed in the datasheet, unless a row
+says otherwise.
 "Planned" means the covering part is not built yet and stands in signoff/pending.
 
 First review
@@ -53,26 +54,30 @@ First review
    * - 5
      - A dropped Msw finger hides inside LVS's 1% size tolerance.
      - moderate
-     - The layout fault leaves Msw's gate unconnected.
-     - planned: fault core_gate_open with the drawn core
+     - The layout fault leaves Msw's gate unconnected, which LVS sees as a net mismatch.
+     - fault core_gate_open in signoff/insband_core.toml (tests/faults/core_gate_open.patch
+       to layout/core.py); LVS of insband_core fails on the patched copy
    * - 6
      - High-band S11 over the MIM corners did not close at 15 to 18 nH.
      - serious
      - Lg + Ls is 13.2 nH. The switch is kept narrow, because its junctions, not its
        on-resistance, narrowed the high-band match.
-     - rows s11_lb and s11_hb at every corner (worst -6.06 dB at ss_hot)
+     - rows s11_lb and s11_hb at every corner (worst -6.52 dB, high band at ss_hot) and at the
+       crossings (-6.09 dB at ff_cold_caplow); on the extracted core the loop was cut to
+       12.3 nH for a wider match (doc/failures/high-band-match-extracted.rst)
    * - 7
      - High-band noise figure at ss_hot did not close on hand numbers (5.3 dB).
      - serious
-     - Met on the schematic at 4.74 dB after the shunt capacitance at A, B and G was cut
-       (doc/failures/high-band-noise.rst). nf_hb lists its contributors in its log.
+     - Met on the extracted core at 4.68 dB (4.74 dB on the first circuit's schematic) after the
+       shunt capacitance at A, B and G was cut (doc/failures/high-band-noise.rst). nf_hb lists
+       its contributors in its log and prints the figure at the band edges.
      - row nf_hb at every corner
    * - 8
      - At a 15 dB typical peak, S21 at 2.2 GHz fell to 7.2 dB at ss_hot.
      - moderate
      - Typical S21 of 16.3 dB (low band) and 17.5 dB (high band) at the centres, with the
        loaded Q near 3.5 in both bands.
-     - rows s21_lb and s21_hb (least 9.2 dB, low band at ss_hot)
+     - rows s21_lb and s21_hb (least 8.81 dB, low band at ss_hot; 8.27 dB at ff_hot_caphigh)
    * - 9
      - IIP3 against gain: the cold corners cost about 1.8 dB, and M1's own IIP3 is worse in
        the low band.
@@ -80,26 +85,33 @@ First review
      - Typical gain held under 18.5 dB. The bank switch was widened and given a linear de-Q
        resistor, because its distortion at vds = 0 bent the low-band IM3 slope
        (doc/failures/low-band-im3-slope.rst).
-     - rows iip3_lb and iip3_hb at every corner
+     - rows iip3_lb and iip3_hb at every corner (worst -9.6 dBm, high band at ss_cold, after the
+       extracted high band was de-Q'd by xrfix, doc/failures/high-band-iip3-extracted.rst)
    * - 10
      - Once drawn, finger-by-finger extraction may make a two-tone run take minutes.
      - moderate
-     - Not built yet. A whole schematic signoff run takes under 30 s here.
-     - planned: a timed signoff sim of ip3_hb at ss_hot on the extracted core
+     - Measured before the layout key was set: the first drawing had 626 transistors and
+       ip3_hb at ss_hot took 3 min 4 s. M2 was redrawn as 100 fingers of 10 um (the switches
+       keep 5 um fingers, doc/failures/wide-finger-noise-nan.rst), leaving 526, and the run
+       takes 2 min 27 s against 4 s on the schematic. All rows stay on the extracted core.
+     - timed signoff sim of ip3_hb at ss_hot on the extracted core (2 min 27 s); the three
+       signoff runs take 227 s, 169 s and 93 s on 8 cores
    * - 11
      - The input budget point missed S11 and the noise figure at ss_hot, because it left out
        M1's Miller capacitance and treated Cex as tracking the MOS.
      - serious
      - The sweep confirmed the shunt capacitance at G and on both sides of Cs as the
-       high-band noise lever. Cex ended at 0.18 pF, Cdc at 31 pF with its bottom plate on B,
-       and the match was centred over the MIM corners together with the transistor corners.
+       high-band noise lever. Cdc is 31 pF with its bottom plate on B. On the extracted core,
+       Cex is 0.255 pF (with about 68 fF of drawn wiring from g to s beside it) and the match
+       is centred over the MIM corners together with the transistor corners.
      - rows nf_hb, s11_hb at every corner; signoff/insband_crossings.toml
    * - 12
      - gm of 170 mS needs an M1 whose own capacitance exceeds Ct.
      - minor
-     - M1 is 220 fingers of 5 um at 11 mA and gm 159 mS at tt. Over the corners its current
-       runs from 9.4 to 13.6 mA and its gm from 126 to 248 mS, because the mirror from the
-       two-finger reference does not track across corners exactly.
+     - M1 is 220 fingers of 5 um at 11.6 mA and gm 164 mS at tt (cgs 827 fF, cgd 269 fF).
+       Over the corners its current runs from 10.0 to 14.2 mA and its gm from 130 to 256 mS,
+       because the mirror from the two-finger reference does not track across corners
+       exactly.
      - make probes prints m1_id_ma, m1_gm_ms, m1_cgs_ff and m1_cgd_ff at every corner
        (825 and 270 fF at tt, overlap included)
 
@@ -119,11 +131,13 @@ Second review
      - No run carried M1's gate resistance or the wiring resistance, so a high-band noise
        figure could pass on the schematic and miss in silicon.
      - moderate
-     - xrw_lg (1.5 ohm: M1's gates contacted at both ends, the MIM plates and the g, a and b
-       straps) and xrw_s (0.3 ohm, the source strap) are kit resistors in the top level, in
-       series with the core's lg and s ports, where they stay once the core is extracted.
-       The rule that M1's gates are contacted at both ends waits for the layout.
-     - row nf_hb (4.74 dB at ss_hot with both resistors); planned: core_layout
+     - M1's poly fingers are contacted at both ends in layout/core.py, on bars that the rows
+       share. xrw_lg and xrw_s stay in the top level in series with the extracted core's lg
+       and s ports and now carry the estimates from the drawn geometry, 1.7 ohm and 0.42 ohm,
+       both over the first budget (the breakdown is beside them in ip/insband.sp). xrref
+       degenerates the bias reference to match xrw_s, since it carries M1's dc current.
+     - LVS of insband_core (the gate contacts are in the matched layout); row nf_hb (4.68 dB
+       at ss_hot with both resistors)
    * - 2
      - Fast transistors with low MIM capacitance ran nowhere, though gain is highest there.
      - moderate

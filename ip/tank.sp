@@ -9,7 +9,7 @@ xcfix d fx sky130_fd_pr__cap_mim_m3_1 w=16.75 l=16.75
 * almost none from the low band (five stripes of 5.73 um)
 xrfix fx vss vss sky130_fd_pr__res_high_po w=28.65 l=0.52
 
-* cbank 9.47 pF: switched in for the low band, about four times the high-band total, moves the peak to
+* cbank 9.43 pF: switched in for the low band, about four times the high-band total, moves the peak to
 * 900 MHz; drawn 4% under its target, which extraction adds back
 xcbank d m sky130_fd_pr__cap_mim_m3_1 w=68.66 l=68.66
 
