@@ -42,7 +42,7 @@ sim: setup gds
 
 # operating point of Msw and M1 on the schematic, e.g. make probes CORNER=ss_hot
 .PHONY: probes
-probes:
+probes: setup
 	signoff sim benches/probes.toml probes -D config=$(CONFIG) --corner $(CORNER) --schematic --samples 0
 
 # longer runs outside CI, with their results kept in doc/

@@ -12,6 +12,6 @@ xm2 d vdd x vss sky130_fd_pr__nfet_01v8 l=0.15 w=1000 nf=100 ad=160.8 as=155 pd=
 * cex 0.255 pF: with the loop cut to about 12.3 nH it holds the low band's input resonance and lowers
 * the input's q, which widens the high band's match over the mim corners; the noise figure pays for it,
 * since every bit of capacitance at g lowers the high-band gate swing. the drawn gate bars beside m1's
-* source straps add about 55 fF more from g to s (bottom plate on s)
+* source straps add about 70 fF more from g to s (bottom plate on s)
 xcex g s sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3
 .ends idcs

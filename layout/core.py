@@ -114,12 +114,6 @@ class Drawing:
             self.cuts(layer, box.grow(-inset), size, space)
         return box
 
-    def wire(self, layer, points, width):
-        """A Manhattan path of rectangles through points, each leg width wide."""
-        half = width / 2
-        for (xa, ya), (xb, yb) in zip(points, points[1:]):
-            self.rect(layer, Box(xa, ya, xb, yb).grow(half))
-
     def place(self, child, x, y):
         self.cell.insert(db.CellInstArray(child.cell.cell_index(), db.Trans(nm(x), nm(y))))
 
@@ -136,7 +130,8 @@ def nfet(draw, x, y, fingers, rows, width, collector=2.0, doubled=False):
 
     Source columns are strapped in met2 along the lower half of each row and drain columns along the
     upper half. The straps end on met3 collectors, sources to the left and drains to the right. The
-    gate bars are met1, joined at both ends of the rows, and reach met2 above the top bar.
+    gate bars are met1 and met2, joined in met1 at both sides of the rows. The gate ports are two
+    met2 pads above the top bar and the bottom bar itself.
     """
     length = fingers * PITCH
     row_pitch = width + ROW_GAP
@@ -149,7 +144,7 @@ def nfet(draw, x, y, fingers, rows, width, collector=2.0, doubled=False):
             cx = x + column * PITCH
             contacts = Box(cx - 0.085, base + 0.06, cx + 0.085, base + width - 0.06)
             draw.cuts(LICON, contacts, 0.17, 0.17)
-            draw.rect(LI, contacts.grow(0, 0.08 - 0.06 + 0.06))
+            draw.rect(LI, contacts.grow(0, 0.08))
             strip = Box(cx - 0.085, base + 0.15, cx + 0.085, base + width - 0.15)
             draw.cuts(MCON, strip, 0.17, 0.2)
             draw.rect(M1, strip.grow(0.06))
@@ -232,7 +227,7 @@ class Mim:
 
 def mim(draw, x, y, width, length):
     """cap_mim_m3_1 with its capm at (x, y). The top plate is met4 over capm; the bottom plate is
-    met3 around it, returned as the ring of met3 outside the capm."""
+    met3 under it, 1.6 um wider on every side, which leaves room for its connections."""
     capm = draw.rect(CAPM, Box(x, y, x + width, y + length))
     plate = draw.rect(M3, capm.grow(1.6))
     draw.cuts(VIA3, capm.grow(-0.3), 0.2, 0.6)
@@ -241,8 +236,8 @@ def mim(draw, x, y, width, length):
 
 
 class Resistor:
-    def __init__(self, ends, outline):
-        self.ends, self.outline = ends, outline
+    def __init__(self, ends):
+        self.ends = ends
 
 
 def res_high_po(draw, x, y, width, length, stripes=1, space=1.0):
@@ -270,7 +265,7 @@ def res_high_po(draw, x, y, width, length, stripes=1, space=1.0):
     draw.rect(NPC, outline.grow(0.095))
     low = draw.rect(M1, Box(x - 0.02 if width > 0.4 else x - 0.03, y - head + 0.03, x + total + 0.02, y - 0.03))
     high = draw.rect(M1, Box(low.x1, y + length + 0.03, low.x2, y + length + head - 0.03))
-    return Resistor(ends=(low, high), outline=outline.grow(1.0))
+    return Resistor(ends=(low, high))
 
 
 def tie(draw, ring, side, at, length=1.0):
@@ -328,10 +323,9 @@ def gatecap(layout):
     draw.rect(M2, Box(3.8, 70.0, 4.6, gate.y2))
     draw.stack(Box(3.8, 70.1, 4.6, 71.9), 1, 2)
     draw.rect(M1, Box(3.8, rgsw.ends[1].y1, 4.6, 72.0))
-    ports["lb_on"] = draw.stack(Box(3.8, rgsw.ends[0].y1, 4.6, rgsw.ends[0].y2), 1, 2)
 
     # lb_on down to its bus in met3, below cdc
-    draw.stack(Box(3.8, rgsw.ends[0].y1, 4.6, rgsw.ends[0].y2), 2, 3)
+    draw.stack(Box(3.8, rgsw.ends[0].y1, 4.6, rgsw.ends[0].y2), 1, 3)
     draw.rect(M3, Box(3.8, BUS_LB_ON[0], 4.6, rgsw.ends[0].y2))
 
     # vss: ra, rb and the switch ring down to the met2 bus

@@ -20,13 +20,10 @@ SOURCES = {"schematic": "schematic", "layout": "extracted layout",
            "drawn core": "extracted core with buffer, bias and ctrl as schematics"}
 
 
-def netlist_of(name, netlist):
+def core_drawn(name):
     """signoff writes 'schematic' for a run where any block is a schematic, even with the core drawn."""
     config = ROOT / "signoff" / f"{name}.toml"
-    if netlist != "schematic" or not config.is_file():
-        return netlist
-    drawn = [cell for cell in tomllib.loads(config.read_text()).get("cell", []) if cell.get("layout")]
-    return "drawn core" if drawn else netlist
+    return config.is_file() and any(cell.get("layout") for cell in tomllib.loads(config.read_text()).get("cell", []))
 
 
 def read(runs, name):
@@ -34,14 +31,14 @@ def read(runs, name):
     path = Path(runs) / name / "spec" / "values.csv"
     if not path.is_file():
         sys.exit(f"datasheet_table: {path} is missing; run signoff run on signoff/{name}.toml first")
-    values = {}
+    values, drawn = {}, core_drawn(name)
     with path.open() as handle:
         for row in csv.DictReader(handle):
             netlist = row.get("netlist")
             if netlist not in ("schematic", "layout"):
                 sys.exit(f"datasheet_table: {path}: {row['row']} at {row['where']} has netlist {netlist!r}, "
                          f"expected one of {', '.join(SOURCES)}")
-            values[(row["row"], row["where"])] = (float(row["value"]), netlist_of(name, netlist))
+            values[(row["row"], row["where"])] = (float(row["value"]), "drawn core" if netlist == "schematic" and drawn else netlist)
     if not values:
         sys.exit(f"datasheet_table: {path} holds no values")
     return values
