@@ -5,7 +5,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all setup gds test signoff sim sweep-msw crossings datasheet clean
 
-all: setup gds
+all: setup gds model
 
 $(VENV)/.done: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -22,6 +22,15 @@ $(GDS): layout/core.py ip/idcs.sp ip/gatecap.sp ip/tank.sp $(VENV)/.done
 
 gds: $(GDS)
 
+# verilog-a model of the whole lna for decks outside sign-off; the model bench compiles its own copy
+MODEL := build/model/insband.osdi
+$(MODEL): model/insband.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+.PHONY: model
+model: $(MODEL)
+
 # doc/img/layout.png is generated here, by scripts/layout_png.py from the GDS
 .PHONY: layout-png
 layout-png: $(GDS)
@@ -31,7 +40,7 @@ test: setup
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
 CONFIG ?= signoff/insband.toml
-signoff: setup gds
+signoff: setup gds model
 	signoff run $(CONFIG)
 
 # one bench at one corner, e.g. make sim BENCH=sp_hb CORNER=ss_hot
@@ -51,6 +60,34 @@ sweep-msw: setup
 
 crossings: setup
 	$(PY) scripts/crossings.py
+
+# the off bypass switch under the largest low-band blocker, on the schematic core at ss_hot
+.PHONY: msw-blocker
+msw-blocker: setup
+	signoff sim benches/msw_blocker.toml msw_blocker -D config=$(CONFIG) --schematic --samples 0
+
+# gain across each band beside a blocker, through the verilog-a model fitted at tt by its own run of the model bench
+.PHONY: blocker-record blocker-check
+blocker-record: setup gds
+	signoff sim signoff/insband.toml model --corner tt --samples 0 --out build/blocker/model
+	$(PY) scripts/blocker_record.py --model build/blocker/model/spec/model/tt
+
+# the record's drop at -20 dBm against the transistors, on the extracted core at tt
+blocker-check: setup gds
+	signoff sim benches/blocker_check.toml blocker_check -D config=$(CONFIG) --corner tt --samples 0
+
+# band logic: icarus testbenches, then the stock openroad flow with opensta at slow and fast
+.PHONY: logic flow
+logic:
+	python3 tb/run_logic.py
+
+flow:
+	flow/run.sh
+
+# the power bench at every corner of signoff/insband.toml into doc/power.csv
+.PHONY: power-corners
+power-corners: setup gds
+	$(PY) scripts/power_corners.py
 
 # figures and plots of doc/datasheet.rst, from the last signoff runs of both configurations
 datasheet: setup

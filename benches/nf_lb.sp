@@ -15,8 +15,8 @@ rport2 rfout 0 50
 
 .control
 set num_threads=1
-* lower edge, centre and upper edge; the last argument asks for every contribution
-noise v(rfout) vport1 lin 3 800meg 1000meg 1
+* across the band in 10 MHz steps for the datasheet curve; the last argument asks for every contribution
+noise v(rfout) vport1 lin 21 800meg 1000meg 1
 setplot noise1
 write nf.raw all
 .endc

@@ -3,7 +3,7 @@ import math
 import os
 import sys
 
-from . import MeasureError, noise, power, sparams, twotone
+from . import MeasureError, mode, noise, power, sparams, twotone
 from .raw import RawError, plots_in
 
 
@@ -92,6 +92,22 @@ def run_power(arguments):
     _report(figures)
 
 
+def run_mode(arguments):
+    directory = _directory(arguments)
+    plots = [plot for plot in plots_in(directory, arguments.file) if plot.names[0] == "time"]
+    if len(plots) != 1:
+        raise MeasureError(f"{arguments.file}: expected one transient plot, found {len(plots)}")
+    figures, notes = mode.measure(
+        plots[0], {False: arguments.lb * 1e6, True: arguments.hb * 1e6},
+        supply=arguments.supply, band=arguments.band_vector, source=arguments.source,
+        output=arguments.output, tolerance=arguments.tolerance / 100,
+        smooth=arguments.smooth * 1e-9, window=arguments.window * 1e-9, steps=arguments.steps,
+        flat=arguments.flat)
+    for line in notes:
+        print(line)
+    _report(figures)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="python3 -m rfmeas",
                                   description="Figures from the ngspice raw files of a run.")
@@ -138,6 +154,24 @@ def parser():
     sub.add_argument("--file", default="power.raw")
     sub.add_argument("--supply", default="vdd", help="supply source, named as its node")
     sub.add_argument("--band-vector", default="v(band)", help="band pin voltage")
+
+    sub = command("mode", "power-up, band toggles and S21 just after each toggle", run_mode)
+    sub.add_argument("--lb", type=float, required=True, help="low-band tone, MHz")
+    sub.add_argument("--hb", type=float, required=True, help="high-band tone, MHz")
+    sub.add_argument("--file", default="mode.raw")
+    sub.add_argument("--supply", default="vdd", help="supply source, named as its node")
+    sub.add_argument("--band-vector", default="v(band)", help="band pin voltage")
+    sub.add_argument("--source", default="v(p1)", help="open-circuit source voltage")
+    sub.add_argument("--output", default="v(rfout)", help="voltage across the load")
+    sub.add_argument("--tolerance", type=float, default=1.0,
+                     help="settling band about the final supply current, %%")
+    sub.add_argument("--smooth", type=float, default=10.0,
+                     help="running mean of the supply current, ns (whole cycles of both tones)")
+    sub.add_argument("--window", type=float, default=10.0, help="fitted window, ns")
+    sub.add_argument("--steps", type=int, default=16,
+                     help="least solver steps per tone period in a window")
+    sub.add_argument("--flat", type=float, default=0.05,
+                     help="greatest s21 change between the last two windows of a band, dB")
     return top
 
 

@@ -1,0 +1,47 @@
+model fit: two-tone run of the buffer from the tank's node
+.include setup.spice
+
+* each tone's level at d is given as the available power of a 50 ohm source, which the two-tone
+* measurement reads, and the fit turns the intercept back into volts at d
+.param bandv = 0
+.param ptone = -32
+.param atone = {sqrt(8 * 50 * 1e-3 * pwr(10, ptone / 10))}
+.param fc = {900meg + bandv * 1100meg}
+
+xbuf d rfout vbn vdd 0 buffer
+xbias iref g vbn vdd 0 bias
+vdd vdd 0 {vdd}
+iref vdd iref 100u
+
+vtone1 p1 pm dc 0 sin(0 {atone} {fc - 10meg})
+vtone2 pm 0 dc 0 sin(0 {atone} {fc + 10meg})
+vd d p1 dc {vdd}
+cpad2 rfout 0 150f
+rport2 rfout 0 50
+
+.option reltol=1e-5 vntol=1e-9 abstol=1e-15
+
+.control
+set num_threads=1
+save v(p1) v(rfout)
+tran 10p 125n 20n 10p
+write buffer_ip3_b0_low.raw v(p1) v(rfout)
+alterparam ptone = -22
+reset
+save v(p1) v(rfout)
+tran 10p 125n 20n 10p
+write buffer_ip3_b0_high.raw v(p1) v(rfout)
+
+alterparam bandv = 1
+alterparam ptone = -32
+reset
+save v(p1) v(rfout)
+tran 10p 125n 20n 10p
+write buffer_ip3_b1_low.raw v(p1) v(rfout)
+alterparam ptone = -22
+reset
+save v(p1) v(rfout)
+tran 10p 125n 20n 10p
+write buffer_ip3_b1_high.raw v(p1) v(rfout)
+.endc
+.end

@@ -1,0 +1,52 @@
+model fit: input network with m1, drain into an ac short
+.include setup.spice
+
+* band 0 is the low band; the control section moves to band 1
+.param bandv = 0
+
+xlg rfin_lna lg_ext ind_q12 l={lg_l}
+xrw_lg lg_ext lg sky130_fd_pr__res_generic_po w={rw_lg_w} l={rw_lg_l}
+xcore lg s d g lb_on vdd 0 insband_core
+xrw_s s_ext s sky130_fd_pr__res_generic_po w={rw_s_w} l={rw_s_l}
+xls s_ext 0 ind_q12 l={ls_l}
+xbias iref gb vbn vdd 0 bias
+xctrl band lb_on vdd 0 ctrl
+
+* offset on m1's gate for the dc transfer, behind the bias feed resistor
+vgate g gb 0
+
+vdd vdd 0 {vdd}
+iref vdd iref 100u
+vband band_drive 0 {bandv * vdd}
+rband band_drive band 1k
+
+* drain held at the supply; hdrain turns its current into a noiseless voltage
+vdrain vdd d 0
+hdrain id 0 vdrain 1
+
+* port 1 with its pad, sensed after the pad
+vport1 p1 0 dc 0 ac 1
+rport1 p1 rfin 50
+cpad1 rfin 0 150f
+vsense1 rfin rfin_lna 0
+
+.control
+set num_threads=1
+dc vgate -0.1 0.1 0.005
+write input_dc.raw v(id)
+
+ac lin 301 750meg 2250meg
+write input_ac_b0.raw v(rfin) v(id) i(vsense1)
+noise v(id) vport1 lin 5 800meg 1000meg 1
+setplot previous
+write input_noise_b0.raw all
+
+alterparam bandv = 1
+reset
+ac lin 301 750meg 2250meg
+write input_ac_b1.raw v(rfin) v(id) i(vsense1)
+noise v(id) vport1 lin 5 1800meg 2200meg 1
+setplot previous
+write input_noise_b1.raw all
+.endc
+.end

@@ -1,0 +1,55 @@
+verilog-a model, two tones about each band centre
+.include corner.spice
+
+.control
+pre_osdi insband.osdi
+.endc
+.include insband.mod
+
+* timing as in the whole-lna two-tone benches; levels.spice sets each band's lower level 35 dB
+* under the model's own intercept, so that a model fitted wrongly can still be measured
+.include levels.spice
+.param bandv = 0
+.param level = 0
+.param ptone = {low_lb + bandv * (low_hb - low_lb) + 10 * level}
+.param atone = {sqrt(8 * 50 * 1e-3 * pwr(10, ptone / 10))}
+.param fc = {900meg + bandv * 1100meg}
+
+ndut rfin rfout band vdd 0 insband_fit
+vdd vdd 0 {vdd}
+vband band_drive 0 {bandv * vdd}
+rband band_drive band 1k
+
+vtone1 p1 pm dc 0 sin(0 {atone} {fc - 10meg})
+vtone2 pm 0 dc 0 sin(0 {atone} {fc + 10meg})
+rport1 p1 rfin 50
+cpad1 rfin 0 150f
+cpad2 rfout 0 150f
+rport2 rfout 0 50
+
+.option reltol=1e-5 vntol=1e-9 abstol=1e-15
+
+.control
+set num_threads=1
+save v(p1) v(rfout)
+tran 10p 125n 20n 10p
+write model_ip3_b0_low.raw v(p1) v(rfout)
+alterparam level = 1
+reset
+save v(p1) v(rfout)
+tran 10p 125n 20n 10p
+write model_ip3_b0_high.raw v(p1) v(rfout)
+
+alterparam bandv = 1
+alterparam level = 0
+reset
+save v(p1) v(rfout)
+tran 10p 125n 20n 10p
+write model_ip3_b1_low.raw v(p1) v(rfout)
+alterparam level = 1
+reset
+save v(p1) v(rfout)
+tran 10p 125n 20n 10p
+write model_ip3_b1_high.raw v(p1) v(rfout)
+.endc
+.end

@@ -1,0 +1,38 @@
+model fit: drain tank with the buffer as its load, input terminated as in use
+.include setup.spice
+
+.param bandv = 0
+
+* input as in use, from a quiet 50 ohm port
+rport1 rfin 0 50
+cpad1 rfin 0 150f
+xlg rfin lg_ext ind_q12 l={lg_l}
+xrw_lg lg_ext lg sky130_fd_pr__res_generic_po w={rw_lg_w} l={rw_lg_l}
+xcore lg s d g lb_on vdd 0 insband_core
+xrw_s s_ext s sky130_fd_pr__res_generic_po w={rw_s_w} l={rw_s_l}
+xls s_ext 0 ind_q12 l={ls_l}
+xld vdd d ind_q12 l={ld_l}
+xbias iref g vbn vdd 0 bias
+xctrl band lb_on vdd 0 ctrl
+xbuf d rfout vbn vdd 0 buffer
+cpad2 rfout 0 150f
+rport2 rfout 0 50
+
+vdd vdd 0 {vdd}
+iref vdd iref 100u
+vband band_drive 0 {bandv * vdd}
+rband band_drive band 1k
+
+* test current into the tank's node
+itank 0 d dc 0 ac 1
+
+.control
+set num_threads=1
+ac lin 301 750meg 2250meg
+write tank_b0.raw v(d)
+alterparam bandv = 1
+reset
+ac lin 301 750meg 2250meg
+write tank_b1.raw v(d)
+.endc
+.end

@@ -1,0 +1,211 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+import model_params
+from model import bench, fit
+from model.fit import CENTRES, FitError, Resonator
+from rfmeas import noise
+from rfmeas.raw import plots_in
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SWEEP = np.linspace(750e6, 2250e6, 301)
+
+
+@pytest.mark.parametrize("band", [0, 1])
+@pytest.mark.parametrize("parallel", [False, True])
+def test_resonator_recovered(band, parallel):
+    chosen = model_params.BANDS[band].tank if parallel else model_params.BANDS[band].loop
+    found = fit.resonator(SWEEP, chosen.impedance(SWEEP), fit.BANDS[band], CENTRES[band], parallel)
+    assert found.parallel == parallel
+    assert found.r == pytest.approx(chosen.r, rel=1e-6)
+    assert found.l == pytest.approx(chosen.l, rel=1e-6)
+    assert found.c == pytest.approx(chosen.c, rel=1e-6)
+
+
+def test_resonator_refuses_bad_sweeps():
+    loop = model_params.BANDS[0].loop
+    impedance = loop.impedance(SWEEP)
+    garbled = impedance.copy()
+    garbled[40] = np.nan
+    with pytest.raises(FitError, match="not finite"):
+        fit.resonator(SWEEP, garbled, fit.BANDS[0], CENTRES[0], False)
+    with pytest.raises(FitError, match="ragged"):
+        fit.resonator(SWEEP, impedance[:-1], fit.BANDS[0], CENTRES[0], False)
+    with pytest.raises(FitError, match="no point at 900"):
+        fit.resonator(SWEEP + 1e6, impedance, fit.BANDS[0], CENTRES[0], False)
+    with pytest.raises(FitError, match="fewer than three"):
+        fit.resonator(SWEEP[:12], impedance[:12], fit.BANDS[0], 800e6, False)
+    with pytest.raises(FitError, match="not a resonator"):
+        fit.resonator(SWEEP, -impedance, fit.BANDS[0], CENTRES[0], False)
+
+
+@pytest.mark.parametrize("band", [0, 1])
+def test_gate_transconductance_known(band):
+    chosen = model_params.BANDS[band]
+    centre = CENTRES[band]
+    transfer = chosen.gm / (2j * np.pi * centre * chosen.loop.c * chosen.loop.impedance(centre))
+    assert fit.gate_transconductance(transfer, centre, chosen.loop) == pytest.approx(chosen.gm)
+    with pytest.raises(FitError):
+        fit.gate_transconductance(0.0, centre, chosen.loop)
+
+
+def test_compression_voltage_of_tanh():
+    offset = np.linspace(-0.1, 0.1, 41)
+    current = 2e-3 + 0.12 * 0.4 * np.tanh(offset / 0.4)
+    assert fit.compression_voltage(offset, current) == pytest.approx(0.4, rel=0.01)
+    # the fit is about the middle: an offset in the bias current changes nothing
+    assert fit.compression_voltage(offset, current + 1e-3) == pytest.approx(0.4, rel=0.01)
+
+
+def test_compression_voltage_refusals():
+    offset = np.linspace(-0.1, 0.1, 41)
+    assert fit.compression_voltage(offset, 0.1 * offset + 2 * offset ** 3) is None
+    with pytest.raises(FitError, match="falls"):
+        fit.compression_voltage(offset, -0.1 * offset)
+    garbled = 0.1 * offset
+    garbled[20] = np.nan
+    with pytest.raises(FitError, match="seven finite"):
+        fit.compression_voltage(offset, garbled)
+    with pytest.raises(FitError, match="seven finite"):
+        fit.compression_voltage(offset[::8], 0.1 * offset[::8])
+
+
+@pytest.mark.parametrize("temp", [-40.0, 125.0])
+def test_input_noise_split(temp):
+    chosen = model_params.BANDS[1]
+    points = np.linspace(1800e6, 2200e6, 5)
+    divider, port = fit.pad_divider(points)
+    reach = chosen.gm / (2j * np.pi * points * chosen.loop.c * (port + chosen.loop.impedance(points)))
+    source = 4 * fit.BOLTZMANN * (temp + 273.15) * 50 * np.abs(reach * divider) ** 2
+    total = source + chosen.nin * np.abs(reach) ** 2 + chosen.nd
+    voltage, current = fit.input_noise(points, total, source, temp)
+    assert voltage == pytest.approx(chosen.nin, rel=1e-6)
+    assert current == pytest.approx(chosen.nd, rel=1e-6)
+
+
+def test_input_noise_refusals():
+    points = np.linspace(800e6, 1000e6, 5)
+    with pytest.raises(FitError, match="positive part"):
+        fit.input_noise(points, np.full(5, 1e-20), np.full(5, 2e-20), 27)
+    with pytest.raises(FitError, match="positive part"):
+        fit.input_noise(points, np.full(5, 1e-20), np.zeros(5), 27)
+    with pytest.raises(FitError, match="two or more"):
+        fit.input_noise(points, np.full(4, 2e-20), np.full(4, 1e-20), 27)
+
+
+@pytest.mark.parametrize("band", [0, 1])
+def test_output_stage_known(band):
+    chosen = model_params.BANDS[band]
+    centre = CENTRES[band]
+    load = fit.load_impedance(centre)
+    gain = chosen.aout * load / (chosen.rout + load)
+    assert fit.output_stage(gain, chosen.rout + 0j, centre) == pytest.approx((chosen.aout, chosen.rout))
+    density = chosen.nout * abs(chosen.rout * load / (chosen.rout + load)) ** 2
+    assert fit.output_noise(density, chosen.rout, centre) == pytest.approx(chosen.nout)
+    with pytest.raises(FitError, match="not positive"):
+        fit.output_stage(gain, -3.0 + 0j, centre)
+    with pytest.raises(FitError, match="negative"):
+        fit.output_noise(-1e-20, chosen.rout, centre)
+
+
+def test_intercept_amplitude():
+    # 0 dBm available from 50 ohm is 0.632 V open-circuit
+    assert fit.intercept_amplitude(0.0) == pytest.approx(math.sqrt(0.4))
+    assert fit.intercept_amplitude(10.0) == pytest.approx(math.sqrt(4.0))
+
+
+def test_neighbours_of_the_top():
+    with open(bench.TOP) as handle:
+        text = handle.read()
+    params = bench.neighbour_params(text)
+    assert set(params) == {"lg_l", "ls_l", "ld_l", "rw_lg_w", "rw_lg_l", "rw_s_w", "rw_s_l"}
+    cell = bench.top_cell(text)
+    assert ".include" not in cell.lower() and ".subckt insband " in cell
+    without = "\n".join(line for line in text.splitlines() if not line.startswith("xld "))
+    with pytest.raises(FitError, match="no xld"):
+        bench.neighbour_params(without)
+    with pytest.raises(FitError, match="twice"):
+        bench.neighbour_params(text + "\nxls a b ind_q12 l=1n\n")
+    with pytest.raises(FitError, match="no l="):
+        bench.neighbour_params(text.replace("l=0.88n", ""))
+    with pytest.raises(FitError, match="no .subckt"):
+        bench.top_cell(text.replace(".subckt insband ", ".subckt other "))
+
+
+def test_card_refuses_nan():
+    broken = [model_params.BANDS[0], fit.Band(**{**vars(model_params.BANDS[1]), "gm": math.nan})]
+    with pytest.raises(FitError, match="gm_hb"):
+        fit.card(broken)
+    text, values = fit.card(model_params.BANDS)
+    assert text.startswith(".model insband_fit insband\n")
+    assert values["gm_lb"] == 0.12 and values["gm_hb"] == 0.03
+
+
+@pytest.fixture
+def compiled(tmp_path):
+    bench.compile_model(str(tmp_path))
+    return tmp_path
+
+
+def test_model_s21_known(compiled):
+    model_params.write(compiled)
+    bench.simulate(str(compiled), "model_sp.sp", ["model_sp_b0_port1.raw", "model_sp_b1_port2.raw"])
+    sweeps = bench.s21_sweeps(str(compiled), "model_sp")
+    for band, centre in enumerate(CENTRES):
+        frequency, gain = sweeps[band]
+        found = float(gain[fit.point(frequency, centre)])
+        exact, other = (20 * math.log10(2 * abs(model_params.output_per_volt(chosen, centre)[0]))
+                        for chosen in (model_params.BANDS[band], model_params.BANDS[1 - band]))
+        assert found == pytest.approx(exact, abs=0.01)
+        assert abs(found - other) > 1
+
+
+@pytest.mark.parametrize("temp", [-40.0, 125.0])
+def test_model_noise_figure_known(compiled, temp):
+    model_params.write(compiled, temp_c=temp)
+    bench.simulate(str(compiled), "model_nf.sp", ["model_nf_b0.raw", "model_nf_b1.raw"])
+    for band, centre in enumerate(CENTRES):
+        figures, _, _ = noise.measure(plots_in(str(compiled), f"model_nf_b{band}.raw"), temp,
+                                      "rport1", "rport2")
+        exact = model_params.noise_figure_db(model_params.BANDS[band], centre, temp)
+        assert dict(figures)["nf_db"] == pytest.approx(exact, abs=0.01)
+
+
+def test_model_intercept_known(compiled):
+    model_params.write(compiled)
+    bench.simulate(str(compiled), "model_ip3.sp",
+                   [f"model_ip3_b{band}_{level}.raw" for band in (0, 1) for level in ("low", "high")])
+    for band, centre in enumerate(CENTRES):
+        found = bench.two_tone(str(compiled), f"model_ip3_b{band}", centre, "v(rfout)")
+        # the estimate takes every gain at the centre, not at the tones and their products
+        assert found == pytest.approx(fit.intercept_estimate(model_params.BANDS[band], centre),
+                                      abs=0.6)
+
+
+def test_failed_deck_raises(tmp_path, monkeypatch):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "broken.sp").write_text("broken deck\nr1 a 0 1k\n.control\nac lin 3 1 2\n"
+                                     "write broken.raw v(a)\nsetplot nosuchplot\n.endc\n.end\n")
+    monkeypatch.setattr(bench, "DECKS", str(decks))
+    run = tmp_path / "run"
+    run.mkdir()
+    with pytest.raises(FitError, match="broken.sp failed"):
+        bench.simulate(str(run), "broken.sp", ["broken.raw"])
+    with pytest.raises(FitError, match="no other.raw"):
+        bench.simulate(str(run), "broken.sp", ["other.raw"])
+
+
+def test_command_needs_its_corner(tmp_path):
+    environment = {key: value for key, value in os.environ.items()
+                   if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "model", "--dir", str(tmp_path), "--temp", "27"],
+                          cwd=ROOT, capture_output=True, text=True, env=environment, timeout=60)
+    assert done.returncode != 0
+    assert "no header" in done.stderr
+    assert " = " not in done.stdout

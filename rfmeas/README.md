@@ -6,6 +6,7 @@ rfmeas turns the ngspice raw files of one bench run into figures. It runs as a b
     python3 -m rfmeas nf
     python3 -m rfmeas ip3 --centre 900
     python3 -m rfmeas power
+    python3 -m rfmeas mode --lb 900 --hb 2000
 
 Frequencies on the command line are in MHz and times in ns. The reader accepts binary and ascii raw files with any number of plots.
 
@@ -17,6 +18,7 @@ Frequencies on the command line are in MHz and times in ns. The reader accepts b
 | `nf` | `nf.raw` | `nf_db`, and `nf_lo_db`, `nf_hi_db` at the band edges |
 | `ip3` | `ip3_low.raw`, `ip3_high.raw` | `iip3_dbm`, `im3_slope`, `fund_slope` |
 | `power` | `power.raw` | `p_lb_mw`, `p_hb_mw`, `p_mw` |
+| `mode` | `mode.raw` | `t_powerup_us`, and for each band (`lb`, `hb`) `t_settle_*_ns`, `t_switch_*_ns`, `s21_*_switch_db`, `s21_*_settled_db`, `ds21_*_db` |
 
 `python3 -m rfmeas COMMAND --help` lists the options of each command.
 
@@ -28,6 +30,7 @@ Frequencies on the command line are in MHz and times in ns. The reader accepts b
 | `nf` | the `noise1` plot with every contribution | The noise command needs its points-per-summary argument. The source resistor is `rport1` and the load `rport2`. The sweep holds the centre alone, or the lower edge, centre and upper edge (`lin 3`). |
 | `ip3` | `v(p1)`, `v(rfout)` | `p1` is the open-circuit voltage of the two-tone source. |
 | `power` | `v(vdd)`, `i(vdd)`, `v(band)` | The band pin is held low and high in turn after the supply ramp. |
+| `mode` | `v(vdd)`, `i(vdd)`, `v(band)`, `v(p1)`, `v(rfout)` | The band pin toggles at least once into each band after the supply ramp. `p1` is the open-circuit voltage of the tone source, which is exactly zero outside its bursts, and each toggle is followed by at least three bursts at the new band's centre. |
 
 ## Measurements
 
@@ -38,3 +41,7 @@ Frequencies on the command line are in MHz and times in ns. The reader accepts b
 **IIP3.** The last 100 ns of each run are resampled to 4096 uniform points by a cubic spline and transformed. The window must start at least 20 ns into the run, and the solver's steps in it must be shorter than 1/16 of the upper tone's period. The drive must hold only the two tones. Input power is the available power of the 50 ohm source per tone, and output power is the power into the 50 ohm load. Each level's intercept is the lower of the two sides, and `iip3_dbm` is the lower of the two levels. The run is refused unless, on each side, the IM3 slope is 3 ± 0.3 and the fundamental slope 1 ± 0.1, and unless at both levels IM3 stands at least 20 dB above the empty bins at fc ± 20 MHz. The reported slopes are the means of the two sides.
 
 **Power.** The interval of each band level after the supply ramp is found from `v(band)`. Supply power is averaged over the last 30% of each interval. Both halves of that stretch must agree to 1% in supply current, or the bias has not settled and the command fails.
+
+**Band toggles.** The supply ramp starts where a line through its 10% and 90% crossings reaches zero, and each toggle is the band pin's crossing of half the supply. The supply current is first averaged over a running 10 ns, which holds whole cycles of both band-centre tones, so the tone bursts leave no ripple in it. Every stretch (ramp to first toggle, toggle to toggle, last toggle to the end of the run) ends 20 ns short of the next toggle. Its final current is the mean over its last 20%, and its settling time is the last moment, counted from the ramp start or the toggle, at which the averaged current lies more than 1% from that mean. A stretch whose last 20% drifts by more than a quarter of the tolerance, or has not settled before it begins, is refused. `t_powerup_us` is the power-up stretch's settling time.
+
+In each burst, the last 10 ns are resampled to 1024 points by a cubic through the solver's points (none after the burst's last non-zero sample), and the tone at the band's centre is fitted by least squares together with an offset and a linear drift. The drive must leave a residual under 0.1% of its amplitude, and the solver's steps in the window must be no longer than 1/16 of the tone's period. S21 is twice the output phasor over the source phasor. After each toggle, the first burst gives `s21_*_switch_db` and its window's start after the toggle `t_switch_*_ns`, and the last burst gives `s21_*_settled_db`. The last two bursts must start after the supply has settled and agree to 0.05 dB, or S21 has not settled and the run is refused. `ds21_*_db` is the magnitude of the difference. Where a band is entered more than once, the toggle with the greatest `ds21_*_db` supplies the S21 figures, and the longest settling time and switch time are reported.
