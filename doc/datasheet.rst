@@ -8,14 +8,17 @@ series gate capacitor Cs and the switch Mbk adds the bank Cbank to the tank. In 
 both switches are off, Cs is in series with the input loop and the tank resonates with Cfix
 alone. The real part of the input, set by gm·Ls/Ct, is the same in both bands.
 
-Every figure in this datasheet is simulated with ngspice on the kit's models from the signoff
-runs of the committed design (signoff/insband.toml, signoff/insband_crossings.toml and
-signoff/insband_core.toml). The core (idcs, gatecap and tank) is drawn by layout/core.py and is
-simulated as Magic extracts it, with wiring capacitance but no wiring resistance. The series
+Every figure in this datasheet is simulated with ngspice on the kit's models, and each table
+says which netlist it comes from and which run made it. Unless a table says otherwise, the run is
+the last signoff run of the committed design (signoff/insband.toml, signoff/insband_crossings.toml
+and signoff/insband_core.toml). The core (idcs, gatecap and tank) is drawn by layout/core.py and
+is simulated as Magic extracts it, with wiring capacitance but no wiring resistance. The series
 resistance of the drawn gate and source paths stands in the top level as xrw_lg and xrw_s. The
-buffer, bias and band logic are schematics with junction areas on every transistor. signoff's
-own tables say "on the schematic" for these runs because those three blocks are not drawn. The
-Verilog-A model is not built, so no figure is from the model.
+buffer, bias and band logic are schematics with junction areas on every transistor, so these
+figures are marked "extracted core". signoff's own tables say "on the schematic" for these runs
+because those three blocks are not drawn. Figures marked "model" come from the Verilog-A model
+fitted at the same corner, and the band logic's figures come from its RTL and its routed
+netlist.
 
 Pins
 ----
@@ -119,15 +122,15 @@ Operating conditions
 The first four are the specification's corners. The other four are crossings of its ranges
 that those corners leave out, held to the same limits by signoff/insband_crossings.toml, which
 CI runs. The least margins there are the low band's S21 of 8.27 dB at ff_hot_caphigh and S11 of
--6.09 dB (low band) and -6.13 dB (high band) at ff_cold_caplow.
+-6.10 dB (low band) and -6.13 dB (high band) at ff_cold_caplow.
 
 Characteristics
 ---------------
 
 S-parameter figures are taken with 50 ohm ports through 150 fF pads. Noise figure is from .noise
-at the band centre with the source counted at 290 K. IIP3 is from two tones 20 MHz apart about
-the band centre at -42 and -32 dBm each, and the lower of the two intercepts is given. Power is
-the supply power from a transient after a supply ramp.
+with the source counted at 290 K. IIP3 is from two tones 20 MHz apart about the band centre at
+-42 and -32 dBm each, and the lower of the two intercepts is given. Power is the supply power from
+a transient after a supply ramp.
 
 .. include:: characteristics.rst
 
@@ -136,62 +139,156 @@ Under mismatch (12 fixed-seed samples at tt) the least in-band S21 is 13.0 dB (l
 
 .. image:: img/sparams.png
 
-The plot and the table above are made by ``make datasheet`` (scripts/plots.py and
-scripts/datasheet_table.py) from the last signoff runs.
+The tables and plots of this section are made by ``make datasheet`` (scripts/datasheet_table.py
+and scripts/plots.py) from the last signoff runs.
 
 The low band is matched on the upper skirt of its input resonance, so its worst S11 is at
 800 MHz at every corner. In the high band the corners with high MIM capacitance are worst at
-2200 MHz and those with low MIM capacitance at 1800 MHz.
+2200 MHz and those with low MIM capacitance at 1800 MHz. The input resonance of each band, where
+the reactance seen from the pad rises through zero, and the resistance there:
+
+.. include:: resonance.rst
+
+Only the power at typical is a row of the specification. The power bench was run at the other
+corners too, by ``make power-corners`` outside the rows (extracted core):
+
+.. include:: power_table.rst
+
+The fast cold corner draws 41 mW, because the mirrored currents of M1 and the buffer rise with
+the supply and the faster devices.
 
 Noise
 -----
 
-The noise figure across each band, from the same nf_lb and nf_hb runs (extracted core):
+The noise figure across each band, from the 21-point nf_lb and nf_hb runs of the signoff run
+(extracted core):
+
+.. image:: img/noise.png
+
+The rows of the specification hold the band centres. At ss_hot the upper edges of both bands
+exceed 5 dB (5.12 and 6.07 dB), which no row judges. At 2 GHz and ss_hot the largest single
+shares of the output noise are the source (41.5 %, counted at the corner temperature in this
+list), the gate inductor Lg (10.0 %), the de-Q resistor Rdeq (2.4 %) and the buffer's Mn and Msf
+(1.8 and 1.7 %). The rest is spread over the extracted fingers of M1 and M2, each at 0.4 % or
+less.
+
+Band switching
+--------------
+
+The band pin drives the band logic, whose buffered output lb_on drives the gates of Msw and Mbk
+through their poly feeds. A change of band is complete, with S21 within 1 dB of its settled
+value, 200 ns after the band pin crosses half the supply. The mode bench powers the amplifier up
+from a supply and reference ramp in the low band, switches to the high band at 20 us and back at
+30 us through 1 kohm with 1 ns edges, and measures S21 with -40 dBm tone bursts at the new band's
+centre, 200 ns after each toggle and again once the bias has settled. Settling is counted until
+the supply current stays within 1 % of its final value. The project's rows hold the S21 change to
+1 dB and the settling to 200 ns.
+
+.. include:: mode_table.rst
+
+Power-up takes 7 to 9 us, because the gate feed Rg charges the 31 pF Cdc through Rb. The low band
+settles with the switch gates' RC. The high band's slower tail is the bank node recharging through
+its bias resistor, so S21 at 2 GHz is still 0.1 to 0.26 dB from its final value at 200 ns. The
+bench keeps its tones off outside short bursts and forces the solver's steps inside them, which
+reads absolute S21 about 0.1 dB low against the AC benches. The change between bursts, which the
+rows judge, is stepped the same way in both.
+
+Band logic
+----------
+
+The band logic insband_ctrl (rtl/insband_ctrl.sv) is combinational: lb_on = !band, buffered for
+the switch gates. It has no clock, no reset and no state. The stock OpenROAD flow builds it for
+sky130hd by flow/run.sh, and ip/ctrl.sp, which every analog bench simulates, holds the same cells
+in the same order. The flow script fails if the two differ.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - 800 MHz
-     - 900 MHz
-     - 1000 MHz
-     - 1800 MHz
-     - 2000 MHz
-     - 2200 MHz
-   * - tt
-     - 2.79
-     - 2.76
-     - 2.93
-     - 2.60
-     - 3.02
-     - 3.92
-   * - ss_hot
-     - 4.60
-     - 4.66
-     - 5.12
-     - 3.85
-     - 4.68
-     - 6.10
-   * - ss_cold
-     - 2.39
-     - 2.30
-     - 2.38
-     - 2.31
-     - 2.52
-     - 3.23
-   * - ff_cold
-     - 1.47
-     - 1.49
-     - 1.62
-     - 1.67
-     - 2.02
-     - 2.65
+   * - Cell
+     - Role
+   * - sky130_fd_sc_hd__clkdlybuf4s15_1
+     - the flow's input port buffer on band
+   * - sky130_fd_sc_hd__inv_2
+     - the decode, lb_on = !band
+   * - sky130_fd_sc_hd__buf_16
+     - drives the 1.79 pF of switch gates
 
-The rows of the specification hold the band centres. At ss_hot the upper edges of both bands
-exceed 5 dB (5.12 and 6.10 dB), which no row judges. At 2 GHz and ss_hot the largest shares of
-the output noise are the source (41 %, counted at the corner temperature in this list), M1
-(33 %, summed over its 220 extracted fingers), the gate inductor Lg (9.9 %), the cascode M2
-(3.4 %), the de-Q resistor Rdeq (2.5 %) and the buffer (3.6 %).
+The flow times band to lb_on against a 100 ns virtual clock, with 5 ns of input delay, 75 ns
+kept outside the macro for the bank switch's gate feed, a 5 % early and late derate, and 1.79 pF
+on lb_on. The load is the charge over a 0 to 1.8 V swing into the extracted core at tt. At the
+slow corner the hd library at ss, 1.60 V and -40 C is used, since it is slower on this path than
+the one at 100 C, and at the fast corner the library at ff, 1.95 V and -40 C.
+
+.. list-table:: Band logic, from the logic and flow benches of the last signoff run
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - testbench, failed checks (of 50)
+     - 0
+   * - power-up test, unknown outputs (303 samples from time zero)
+     - 0
+   * - routing violations, antenna violations
+     - 0, 0
+   * - setup slack, slow and fast
+     - 16.49 ns, 18.73 ns
+   * - hold slack, slow and fast
+     - 1.49 ns, 0.69 ns
+   * - slew and capacitance violations, both corners
+     - 0
+
+The timing uses the flow's one nominal parasitic extraction at both corners. The routed netlist is
+not simulated at gate level. buf_16 gives a supply current peak of about 1.4 mA at a band toggle
+at tt, and lb_on itself switches in under 0.1 ns because the 19 kohm gate feeds shield the gates.
+
+Verilog-A model
+---------------
+
+model/insband.va models the whole amplifier between rfin and rfout in both bands: a series input
+loop whose capacitor voltage drives a transconductor with tanh compression, a parallel drain tank,
+and an output stage with its own compression. Four white sources carry its noise. The band pin
+blends the two bands' parameter sets through a tanh about half the supply. The model bench
+(``python3 -m model``) fits the parameters at each corner from runs of the blocks alone, each with
+its real neighbours as load: the input network with M1 and its drain into an AC short, the tank
+with the buffer's input, and the buffer into the pad and 50 ohm. It then runs the model and
+compares its S21 at the band centres with a sweep of the whole amplifier on transistors, which the
+fit never reads. The rows hold the error to 1 dB at every corner. model/README.md lists the
+equations and parameters.
+
+.. include:: model_table.rst
+
+Because each stage is fitted exactly at the centre, the centre S21 agrees to 0.013 dB. At the band
+edges, which no row judges, the model is up to 0.62 dB off (1800 MHz at ff_cold). Its noise
+figure is within 0.2 dB of the nf bench. Its IIP3 lies between 1.6 dB above the ip3 bench (low
+band at ss_hot) and 2.5 dB below it (high band at ff_cold), because it carries the third-order
+terms of M1 (from a DC sweep) and of the buffer (from a two-tone run) but not the distortion of
+the cascode and of Mbk at zero drain voltage, nor any cancellation between the stages. Records
+made through the model, such as the blocker record below, share that limit.
+
+Blockers
+--------
+
+``make blocker-record`` fits the model at tt with its own run of the model bench and sweeps a
+-50 dBm tone across each band through the model, with a blocker from the same 50 ohm source at
+the other band's centre or 20 MHz outside the band, at -40 to -10 dBm:
+
+.. image:: img/blocker.png
+
+.. include:: blocker_table.rst
+
+A blocker at the other band's centre costs at most 0.25 dB at -10 dBm, because the input
+resonance of the selected band filters it before M1. One 20 MHz outside the band passes the input
+almost as the tone does, and the model puts the 1 dB desensitisation near -16 dBm in the low band
+and -17 dBm in the high band. -10 dBm is the largest level recorded, because at that level the
+off bypass switch still has 0.42 V of margin to its threshold in the high band (``make
+msw-blocker``, schematic core at ss_hot, the lowest-threshold corner).
+
+``make blocker-check`` runs the same case at -20 dBm on transistors (extracted core, tt). There
+the gain drops by 0.54 dB in the low band (780 MHz blocker) and 0.58 dB in the high band
+(2220 MHz blocker), against 0.39 and 0.56 dB through the model. Under a large blocker M1
+rectifies part of the swing and its current rises, which the model does not carry, so the
+record's low-band drops and 1 dB points are optimistic, by about 0.15 dB at -20 dBm and more
+above it.
 
 Design values
 -------------

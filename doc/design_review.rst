@@ -6,7 +6,6 @@ cases. Each finding is listed with its failing case, its severity, what was done
 or run that covers it. Figures are from the signoff runs of signoff/insband.toml and
 signoff/insband_crossings.toml with the core extracted, as listed in the datasheet, unless a row
 says otherwise.
-"Planned" means the covering part is not built yet and stands in signoff/pending.
 
 First review
 ------------
@@ -33,9 +32,13 @@ First review
    * - 2
      - Model rows compared the model with the runs it was fitted to, so they could not fail.
      - serious
-     - Rule kept for the model: parameters only from block benches with real neighbours as
-       load, compared with the whole-LNA sweep.
-     - planned: model_lb, model_hb and fault fit_gm
+     - The model bench fits its parameters only from block runs at the corner, each block with
+       its real neighbours as load (input network with M1, tank with the buffer, buffer into
+       the pad and 50 ohm), and compares the model's band-centre S21 with a sweep of the whole
+       amplifier on transistors that the fit never reads.
+     - rows model_lb and model_hb at every corner (worst 0.013 dB, high band at ss_hot); fault
+       fit_gm, which reads gm at the other band's centre, moves the error to 10 to 12 dB and
+       fails model_lb
    * - 3
      - Tones switched on at t = 0 ring the tank, and a window from 0 ns read a -13 dBm
        intercept as +28 dBm.
@@ -62,13 +65,13 @@ First review
      - serious
      - Lg + Ls is 13.2 nH. The switch is kept narrow, because its junctions, not its
        on-resistance, narrowed the high-band match.
-     - rows s11_lb and s11_hb at every corner (worst -6.52 dB, high band at ss_hot) and at the
-       crossings (-6.09 dB at ff_cold_caplow); on the extracted core the loop was cut to
+     - rows s11_lb and s11_hb at every corner (worst -6.57 dB, high band at ss_hot) and at the
+       crossings (-6.10 dB at ff_cold_caplow); on the extracted core the loop was cut to
        12.3 nH for a wider match (doc/failures/high-band-match-extracted.rst)
    * - 7
      - High-band noise figure at ss_hot did not close on hand numbers (5.3 dB).
      - serious
-     - Met on the extracted core at 4.68 dB (4.74 dB on the first circuit's schematic) after the
+     - Met on the extracted core at 4.66 dB (4.74 dB on the first circuit's schematic) after the
        shunt capacitance at A, B and G was cut (doc/failures/high-band-noise.rst). nf_hb lists
        its contributors in its log and prints the figure at the band edges.
      - row nf_hb at every corner
@@ -136,7 +139,7 @@ Second review
        and s ports and now carry the estimates from the drawn geometry, 1.7 ohm and 0.42 ohm,
        both over the first budget (the breakdown is beside them in ip/insband.sp). xrref
        degenerates the bias reference to match xrw_s, since it carries M1's dc current.
-     - LVS of insband_core (the gate contacts are in the matched layout); row nf_hb (4.68 dB
+     - LVS of insband_core (the gate contacts are in the matched layout); row nf_hb (4.66 dB
        at ss_hot with both resistors)
    * - 2
      - Fast transistors with low MIM capacitance ran nowhere, though gain is highest there.
@@ -146,3 +149,41 @@ Second review
        (doc/failures/ff-low-mim-match.rst).
      - signoff/insband_crossings.toml, run by CI: S21, S11, peak, k, noise figure and IIP3 rows
        at these two crossings and two more (slow and hot with low MIM, fast and hot with high MIM)
+
+Checks added with the later parts
+---------------------------------
+
+These rows are not review findings. They cover cases that the plan left to the parts built after
+the core, in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - A band toggle kicks B and G through the switches' charge, and the gate bias recovers
+       through Rg and Cdc in microseconds, so the gain could stay wrong long after the band pin
+       moves.
+     - moderate
+     - None needed. The toggle into the high band dips G by 2.6 mV at tt and does not excite
+       the slow Rg and Cdc mode. The low band settles with the switch gates' RC and the high
+       band with the bank node's bias resistor. The datasheet gives 200 ns as the band switch
+       time.
+     - mode bench at every corner: rows mode_s21_lb and mode_s21_hb (S21 change from 200 ns to
+       settled, worst 0.26 dB into the high band at ss_hot) and mode_settle_lb and
+       mode_settle_hb (worst 119 ns at ff_cold)
+   * - 2
+     - In the high band, a low-band blocker swings A and B below ground and could turn the off
+       bypass switch on, or forward-bias its junctions, so a blocker record through the model
+       would rest on a switch that conducts.
+     - moderate
+     - None needed at the record's largest level. Under a -10 dBm blocker at 900 MHz the
+       switch's largest gate-source voltage is 0.157 V against a threshold of at least 0.579 V
+       at ss_hot, the lowest-threshold corner, and A swings by 0.237 V about ground, well short
+       of forward bias on the junctions.
+     - make msw-blocker (schematic core at ss_hot, margin 0.42 V)
