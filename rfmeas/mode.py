@@ -25,7 +25,11 @@ def _crossing(time, value, level, start_index):
     changes = np.flatnonzero(above[1:] != above[:-1])
     if changes.size == 0:
         return None
-    index = start_index + int(changes[0])
+    return _between(time, value, start_index + int(changes[0]), level)
+
+
+def _between(time, value, index, level):
+    """Time at which value passes level between samples index and index + 1."""
     t0, t1 = time[index], time[index + 1]
     v0, v1 = value[index], value[index + 1]
     return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
@@ -37,10 +41,7 @@ def toggles(time, band, full, after):
     high = band[first:] > full / 2
     found = []
     for index in np.flatnonzero(high[1:] != high[:-1]):
-        position = first + int(index)
-        t0, t1 = time[position], time[position + 1]
-        v0, v1 = band[position], band[position + 1]
-        found.append((float(t0 + (full / 2 - v0) * (t1 - t0) / (v1 - v0)), bool(high[index + 1])))
+        found.append((_between(time, band, first + int(index), full / 2), bool(high[index + 1])))
     return found, bool(high[0])
 
 
