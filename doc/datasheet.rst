@@ -238,8 +238,9 @@ the one at 100 C, and at the fast corner the library at ff, 1.95 V and -40 C.
      - 0
 
 The timing uses the flow's one nominal parasitic extraction at both corners. The routed netlist is
-not simulated at gate level. buf_16 gives a supply current peak of about 1.4 mA at a band toggle
-at tt, and lb_on itself switches in under 0.1 ns because the 19 kohm gate feeds shield the gates.
+not simulated at gate level. In a single transient of a band toggle on the extracted core at tt,
+run while ctrl was sized and not kept as a bench, buf_16 gave a supply current peak of about
+1.4 mA, and lb_on itself switched in under 0.1 ns because the 19 kohm gate feeds shield the gates.
 
 Verilog-A model
 ---------------
