@@ -19,20 +19,20 @@ rport2 rfout 0 50
 .control
 set num_threads=1
 op
-let vth_op = @m.xdut.xcore.xgatecap.xmsw.msky130_fd_pr__nfet_01v8[vth]
+let vth_op = @m.xdut.xmacro.xcore.xgatecap.xmsw.msky130_fd_pr__nfet_01v8[vth]
 set vth_op = $&vth_op
 
 * the input network and the tank ring out within 40 ns; the last 60 ns are judged, at steps
 * of 1/40 of the blocker's period so that sampled peaks read within 0.3% of the true ones
-save v(xdut.lg) v(xdut.xcore.xgatecap.b) v(xdut.xcore.xgatecap.gsw) @m.xdut.xcore.xgatecap.xmsw.msky130_fd_pr__nfet_01v8[vth]
+save v(xdut.lg) v(xdut.xmacro.xcore.xgatecap.b) v(xdut.xmacro.xcore.xgatecap.gsw) @m.xdut.xmacro.xcore.xgatecap.xmsw.msky130_fd_pr__nfet_01v8[vth]
 tran 10p 100n 0 28p
 
 * gate against the lower of lg and b, since either can act as the source. the threshold falls
 * while that terminal swings below ground, so the margin is also taken sample by sample
 let lg = v(xdut.lg)
-let b = v(xdut.xcore.xgatecap.b)
-let vgs = v(xdut.xcore.xgatecap.gsw) - (lg + b - abs(lg - b)) / 2
-let vth = @m.xdut.xcore.xgatecap.xmsw.msky130_fd_pr__nfet_01v8[vth]
+let b = v(xdut.xmacro.xcore.xgatecap.b)
+let vgs = v(xdut.xmacro.xcore.xgatecap.gsw) - (lg + b - abs(lg - b)) / 2
+let vth = @m.xdut.xmacro.xcore.xgatecap.xmsw.msky130_fd_pr__nfet_01v8[vth]
 let settled = time ge 40n
 let msw_vgs_max_v = vecmax(vgs * settled - 10 * (1 - settled))
 let msw_vth_min_v = vecmin(vth * settled + 10 * (1 - settled))

@@ -20,21 +20,21 @@ set num_threads=1
 
 * low band
 op
-let msw_vov_v = @m.xdut.xcore.xgatecap.xmsw.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xgatecap.xmsw.msky130_fd_pr__nfet_01v8[vth]
-let msw_ron_ohm = 1 / @m.xdut.xcore.xgatecap.xmsw.msky130_fd_pr__nfet_01v8[gds]
-let m1_id_ma = @m.xdut.xcore.xidcs.xm1.msky130_fd_pr__nfet_01v8[id] * 1e3
-let m1_gm_ms = @m.xdut.xcore.xidcs.xm1.msky130_fd_pr__nfet_01v8[gm] * 1e3
+let msw_vov_v = @m.xdut.xmacro.xcore.xgatecap.xmsw.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xmacro.xcore.xgatecap.xmsw.msky130_fd_pr__nfet_01v8[vth]
+let msw_ron_ohm = 1 / @m.xdut.xmacro.xcore.xgatecap.xmsw.msky130_fd_pr__nfet_01v8[gds]
+let m1_id_ma = @m.xdut.xmacro.xcore.xidcs.xm1.msky130_fd_pr__nfet_01v8[id] * 1e3
+let m1_gm_ms = @m.xdut.xmacro.xcore.xidcs.xm1.msky130_fd_pr__nfet_01v8[gm] * 1e3
 * bsim4's cgs and cgd are dQg/dVs and dQg/dVd of the channel alone, negative for a plain capacitor,
 * so the sign is flipped and the overlap added; an ac drive of m1's source or drain agrees to 1%
-let m1_cgs_ff = (@m.xdut.xcore.xidcs.xm1.msky130_fd_pr__nfet_01v8[cgso] - @m.xdut.xcore.xidcs.xm1.msky130_fd_pr__nfet_01v8[cgs]) * 1e15
-let m1_cgd_ff = (@m.xdut.xcore.xidcs.xm1.msky130_fd_pr__nfet_01v8[cgdo] - @m.xdut.xcore.xidcs.xm1.msky130_fd_pr__nfet_01v8[cgd]) * 1e15
+let m1_cgs_ff = (@m.xdut.xmacro.xcore.xidcs.xm1.msky130_fd_pr__nfet_01v8[cgso] - @m.xdut.xmacro.xcore.xidcs.xm1.msky130_fd_pr__nfet_01v8[cgs]) * 1e15
+let m1_cgd_ff = (@m.xdut.xmacro.xcore.xidcs.xm1.msky130_fd_pr__nfet_01v8[cgdo] - @m.xdut.xmacro.xcore.xidcs.xm1.msky130_fd_pr__nfet_01v8[cgd]) * 1e15
 print msw_vov_v msw_ron_ohm m1_id_ma m1_gm_ms m1_cgs_ff m1_cgd_ff
 
 * high band, where only the switch moves: m1's bias does not depend on the band
 alterparam band_high = 1
 reset
 op
-let msw_vov_hb_v = @m.xdut.xcore.xgatecap.xmsw.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xcore.xgatecap.xmsw.msky130_fd_pr__nfet_01v8[vth]
+let msw_vov_hb_v = @m.xdut.xmacro.xcore.xgatecap.xmsw.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xmacro.xcore.xgatecap.xmsw.msky130_fd_pr__nfet_01v8[vth]
 print msw_vov_hb_v
 .endc
 .end

@@ -1,8 +1,5 @@
 .include ind_q12.sp
-.include insband_core.sp
-.include buffer.sp
-.include bias.sp
-.include ctrl.sp
+.include insband_macro.sp
 
 .subckt insband rfin rfout band iref vdd vss
 
@@ -22,8 +19,5 @@ xld vdd d ind_q12 l=2.62n
 xrw_lg lg_ext lg sky130_fd_pr__res_generic_po w=28 l=1
 xrw_s s_ext s sky130_fd_pr__res_generic_po w=115 l=1
 
-xcore lg s d g lb_on vdd vss insband_core
-xbuf d rfout vbn vdd vss buffer
-xbias iref g vbn vdd vss bias
-xctrl band lb_on vdd vss ctrl
+xmacro lg s d rfout band iref vdd vss insband_macro
 .ends insband

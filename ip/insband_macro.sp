@@ -1,0 +1,11 @@
+.include insband_core.sp
+.include buffer.sp
+.include bias.sp
+.include ctrl.sp
+
+.subckt insband_macro lg s d rfout band iref vdd vss
+xcore lg s d g lb_on vdd vss insband_core
+xbuf d rfout vbn vdd vss buffer
+xbias iref g vbn vdd vss bias
+xctrl band lb_on vdd vss ctrl
+.ends insband_macro
