@@ -20,7 +20,48 @@ GDS := build/gds/insband_core.gds
 $(GDS): layout/core.py ip/idcs.sp ip/gatecap.sp ip/tank.sp $(VENV)/.done
 	$(PY) layout/core.py $@
 
-gds: $(GDS)
+# buffer and bias blocks of the macro, drawn with the core's device helpers
+BUFFER_GDS := build/gds/buffer.gds
+$(BUFFER_GDS): layout/buffer.py layout/core.py ip/buffer.sp $(VENV)/.done
+	$(PY) layout/buffer.py $@
+
+BIAS_GDS := build/gds/bias.gds
+$(BIAS_GDS): layout/bias.py layout/core.py ip/bias.sp $(VENV)/.done
+	$(PY) layout/bias.py $@
+
+gds: $(GDS) $(BUFFER_GDS) $(BIAS_GDS)
+
+# band logic's routed gds from the stock openroad flow, placed in the macro as the flow leaves it
+FLOW_GDS := build/flow/orfs/results/sky130hd/insband_ctrl/base/6_final.gds
+CTRL_GDS := build/gds/insband_ctrl.gds
+$(FLOW_GDS): flow/config.mk flow/insband_ctrl.sdc rtl/insband_ctrl.sv
+	flow/run.sh
+
+$(CTRL_GDS): $(FLOW_GDS)
+	mkdir -p $(dir $@)
+	cp $< $@
+
+# the whole macro: core, buffer, bias and ctrl with the straps and pins between them
+MACRO_GDS := build/gds/insband_macro.gds
+$(MACRO_GDS): layout/macro.py layout/core.py layout/buffer.py layout/bias.py $(CTRL_GDS) \
+		ip/idcs.sp ip/gatecap.sp ip/tank.sp ip/buffer.sp ip/bias.sp $(VENV)/.done
+	$(PY) layout/macro.py $@
+
+gds: $(MACRO_GDS)
+
+# lef abstract of the macro, written by magic from its gds
+MACRO_LEF := build/lef/insband_macro.lef
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+$(MACRO_LEF): $(MACRO_GDS) layout/lef.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	MACRO_GDS=$(MACRO_GDS) MACRO_CELL=insband_macro MACRO_LEF=$@ \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef/insband_macro.log 2>&1 \
+		|| { tail -n 20 build/lef/insband_macro.log; exit 1; }
+	test -s $@
+
+.PHONY: lef
+lef: $(MACRO_LEF)
 
 # verilog-a model of the whole lna for decks outside sign-off; the model bench compiles its own copy
 MODEL := build/model/insband.osdi
@@ -31,16 +72,16 @@ $(MODEL): model/insband.va
 .PHONY: model
 model: $(MODEL)
 
-# doc/img/layout.png is generated here, by scripts/layout_png.py from the GDS
+# doc/img/layout.png is generated here, by scripts/layout_png.py: the macro beside the core alone
 .PHONY: layout-png
-layout-png: $(GDS)
-	$(PY) scripts/layout_png.py $(GDS) doc/img/layout.png
+layout-png: $(MACRO_GDS) $(GDS)
+	$(PY) scripts/layout_png.py doc/img/layout.png $(MACRO_GDS) $(GDS)
 
 test: setup
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
 CONFIG ?= signoff/insband.toml
-signoff: setup gds model
+signoff: setup gds model lef
 	signoff run $(CONFIG)
 
 # one bench at one corner, e.g. make sim BENCH=sp_hb CORNER=ss_hot
@@ -93,6 +134,11 @@ power-corners: setup gds
 datasheet: setup
 	$(PY) scripts/datasheet_table.py
 	$(PY) scripts/plots.py
+
+# s2p files of both bands at every corner into build/touchstone, from the sp benches of the last signoff run
+.PHONY: touchstone
+touchstone: setup
+	$(PY) scripts/touchstone.py
 
 clean:
 	rm -rf build spec

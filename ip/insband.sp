@@ -9,15 +9,16 @@ xls s_ext vss ind_q12 l=0.88n
 xld vdd d ind_q12 l=2.62n
 
 * series resistance that neither the kit's transistor model nor a capacitance-only extraction
-* carries, estimated from the drawn core with the kit's sheet and contact values. the gate side
+* carries, estimated from the drawn macro with the kit's sheet and contact values. the gate side
 * comes to about 1.7 ohm, over the 1.5 ohm first budgeted: m1's 220 poly fingers with one 152 ohm
 * contact at each end 1.0, the met1 side collectors and gate bars 0.3, the mim plates and the lg,
-* b and g straps 0.4. the source side comes to about 0.42 ohm, over the 0.3 ohm budget: the
-* diffusion contacts 0.12, the met2 and met3 source straps 0.07, the met3 collector 0.08, the
-* plate and the met4 drop to the port 0.15. xrref in the bias block degenerates the reference
-* to match, since this resistance also carries m1's dc current
+* b and g straps 0.4; the macro's lg stub adds 0.01. the source side comes to about 0.5 ohm, over
+* the 0.3 ohm budget: the diffusion contacts 0.12, the met2 and met3 source straps 0.07, the met3
+* collector 0.08, the plate and the met4 drop to the core's port 0.15, and the macro's 57 um
+* met4 and met5 strap down to the s pin 0.08. xrref in the bias block degenerates the reference
+* to match the core's 0.42 ohm, so the strap lowers m1's current by about 1%
 xrw_lg lg_ext lg sky130_fd_pr__res_generic_po w=28 l=1
-xrw_s s_ext s sky130_fd_pr__res_generic_po w=115 l=1
+xrw_s s_ext s sky130_fd_pr__res_generic_po w=97 l=1
 
 xmacro lg s d rfout band iref vdd vss insband_macro
 .ends insband

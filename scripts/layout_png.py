@@ -2,21 +2,44 @@ import os
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
 PROPS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
-WIDTH, HEIGHT = 1400, 700
+WIDTH, HEIGHT = 1200, 500
+GAP_UM = 40.0
+
+
+def side_by_side(paths):
+    """One layout holding the top cell of each GDS, left to right on a common bottom line."""
+    layout = db.Layout()
+    top = layout.create_cell("layout_png")
+    x = 0
+    for path in paths:
+        part = db.Layout()
+        part.read(str(path))
+        layout.dbu = part.dbu
+        source = part.top_cell()
+        cell = layout.create_cell(source.name)
+        cell.copy_tree(source)
+        box = cell.bbox()
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x - box.left, -box.bottom)))
+        x += box.width() + int(round(GAP_UM / layout.dbu))
+    return layout
 
 
 def main():
-    gds = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "gds" / "insband_core.gds"
-    png = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc" / "img" / "layout.png"
-    if not gds.is_file():
-        sys.exit(f"layout_png: {gds} is missing; run make gds first")
+    if len(sys.argv) < 3:
+        sys.exit("usage: layout_png.py PNG GDS [GDS ...]")
+    png = Path(sys.argv[1])
+    paths = [Path(name) for name in sys.argv[2:]]
+    for path in paths:
+        if not path.is_file():
+            sys.exit(f"layout_png: {path} is missing; run make gds first")
 
     view = lay.LayoutView()
-    view.load_layout(str(gds), True)
+    view.show_layout(side_by_side(paths), True)
     view.max_hier()
 
     # kit colours where the kit is installed, klayout's own otherwise
