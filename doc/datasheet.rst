@@ -6,7 +6,11 @@ SKY130. An inductively degenerated input device M1 with a fixed gate-source capa
 cascode M2 drives an LC tank and a source follower. In the low band the switch Msw bypasses the
 series gate capacitor Cs and the switch Mbk adds the bank Cbank to the tank. In the high band
 both switches are off, Cs is in series with the input loop and the tank resonates with Cfix
-alone. The real part of the input, set by gm·Ls/Ct, is the same in both bands.
+alone. The input resonance sits at 1184 MHz in the low band and at 1905 MHz in the high band at
+tt, 1.61 times apart, so the low band is matched on the upper skirt of its resonance. At
+resonance the real part of the input is 60.5 ohm in the low band against 30.0 ohm in the high
+band, because the on resistance of Msw (21 to 34 ohm over the corners) is in series with the
+loop. The resonance table under Characteristics gives every corner.
 
 Every figure in this datasheet is simulated with ngspice on the kit's models, and each table
 says which netlist it comes from and which run made it. Unless a table says otherwise, the run is
@@ -149,13 +153,40 @@ the reactance seen from the pad rises through zero, and the resistance there:
 
 .. include:: resonance.rst
 
-Only the power at typical is a row of the specification. The power bench was run at the other
-corners too, by ``make power-corners`` outside the rows (extracted core):
+The output is a source follower with an output resistance near 14 ohm (the model's rout at tt),
+so it drives the mixer's input as a voltage and is not matched to 50 ohm. In-band S22 is poor:
+-4.7 dB in the low band and -4.4 dB in the high band at tt, and -2.9 dB at ff_cold, where the
+follower is strongest. No row of the specification judges S22. Reverse isolation is better than
+56 dB in both bands. The greatest S22 and S12 over each band, as the sp_lb and sp_hb benches
+print them:
+
+.. include:: reverse_table.rst
+
+Power
+-----
+
+Only the power at typical is a row of the specification (29.1 mW against 30 mW, extracted
+core). The power bench was run at the other corners too, by ``make power-corners`` outside the
+rows (extracted core):
 
 .. include:: power_table.rst
 
 The fast cold corner draws 41 mW, because the mirrored currents of M1 and the buffer rise with
 the supply and the faster devices.
+
+M1 and the buffer sink both mirror the reference xmref, two 5 um fingers fed with 100 uA, so the
+reference's own mismatch moves the whole supply current. The stretch row power_mm holds the mean
+plus three sigma over 30 mismatch samples at tt to 30 mW. It is missed and gates nothing:
+
+.. include:: spread_table.rst
+
+The reference stays at two fingers and 100 uA. A larger reference halves its mismatch variance
+with each doubling of its area, but it draws its own extra current from vdd out of the 0.9 mW
+that tt leaves under 30 mW. If the reference's mismatch dominates, the share of parts above
+30 mW then stays about the same: about 26 % now, 23 % for four fingers at 200 uA (0.18 mW more,
+sigma 1.0 mW) and 30 % for eight fingers at 400 uA (0.54 mW more, sigma 0.71 mW), with the
+mirror ratios scaled to keep M1's and the sink's currents. These shares are estimated from a
+normal distribution with the mean and sigma of the table above, not simulated.
 
 Noise
 -----
@@ -249,22 +280,24 @@ model/insband.va models the whole amplifier between rfin and rfout in both bands
 loop whose capacitor voltage drives a transconductor with tanh compression, a parallel drain tank,
 and an output stage with its own compression. Four white sources carry its noise. The band pin
 blends the two bands' parameter sets through a tanh about half the supply. The model bench
-(``python3 -m model``) fits the parameters at each corner from runs of the blocks alone, each with
-its real neighbours as load: the input network with M1 and its drain into an AC short, the tank
-with the buffer's input, and the buffer into the pad and 50 ohm. It then runs the model and
-compares its S21 at the band centres with a sweep of the whole amplifier on transistors, which the
-fit never reads. The rows hold the error to 1 dB at every corner. model/README.md lists the
-equations and parameters.
+(``python3 -m model``) fits the parameters at each corner from runs of insband_macro through its
+eight ports, each with its real neighbours: the input network with the drain held in an AC short,
+the tank with Ld and the buffer's input, and the buffer from an ideal source at d into the pad and
+50 ohm. It then runs the model and compares its S21 at the band centres with a sweep of the whole
+amplifier on transistors, which the fit never reads. The rows hold the error to 1 dB at every
+corner. model/README.md lists the equations and parameters.
 
 .. include:: model_table.rst
 
 Because each stage is fitted exactly at the centre, the centre S21 agrees to 0.013 dB. At the band
-edges, which no row judges, the model is up to 0.62 dB off (1800 MHz at ff_cold). Its noise
-figure is within 0.2 dB of the nf bench. Its IIP3 lies between 1.6 dB above the ip3 bench (low
-band at ss_hot) and 2.5 dB below it (high band at ff_cold), because it carries the third-order
-terms of M1 (from a DC sweep) and of the buffer (from a two-tone run) but not the distortion of
-the cascode and of Mbk at zero drain voltage, nor any cancellation between the stages. Records
-made through the model, such as the blocker record below, share that limit.
+edges, which no row judges, the model is up to 0.62 dB off (1800 MHz at ff_cold). Its noise figure
+is within 0.2 dB of the nf bench. Its IIP3 lies between 1.6 dB above the ip3 bench (low band at
+ss_hot) and 2.5 dB below it (high band at ff_cold), because it carries the third-order terms of M1
+and of the buffer (from a two-tone run) but not the distortion of the cascode and of Mbk at zero
+drain voltage, nor any cancellation between the stages. Records made through the model, such as
+the blocker record below, share that limit. M1's term comes from its DC transfer against the
+reference's own gate voltage v(iref), which is M1's gate voltage at DC because Rg carries no DC
+current.
 
 Blockers
 --------

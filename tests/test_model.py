@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -124,7 +125,7 @@ def test_neighbours_of_the_top():
         text = handle.read()
     params = bench.neighbour_params(text)
     assert set(params) == {"lg_l", "ls_l", "ld_l", "rw_lg_w", "rw_lg_l", "rw_s_w", "rw_s_l"}
-    cell = bench.top_cell(text)
+    cell = bench.own_cell(text, "insband")
     assert ".include" not in cell.lower() and ".subckt insband " in cell
     without = "\n".join(line for line in text.splitlines() if not line.startswith("xld "))
     with pytest.raises(FitError, match="no xld"):
@@ -134,7 +135,42 @@ def test_neighbours_of_the_top():
     with pytest.raises(FitError, match="no l="):
         bench.neighbour_params(text.replace("l=0.88n", ""))
     with pytest.raises(FitError, match="no .subckt"):
-        bench.top_cell(text.replace(".subckt insband ", ".subckt other "))
+        bench.own_cell(text.replace(".subckt insband ", ".subckt other "), "insband")
+
+
+LEAVES = "".join(f".subckt {name} a b\n.ends {name}\n" for name in ("insband_core", "buffer", "bias", "ctrl"))
+FLAT = ".subckt insband_macro lg s d rfout band iref vdd vss\n.ends insband_macro\n"
+
+
+@pytest.mark.parametrize("cells, supplied", [(LEAVES, True), (FLAT, False), (LEAVES + FLAT, False)])
+def test_macro_defined_once(tmp_path, cells, supplied):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells)
+    bench.prepare(str(tmp_path), str(tmp_path / "header.spice"), str(netlist))
+    setup = (tmp_path / "setup.spice").read_text()
+    included = [line.split(None, 1)[1] for line in setup.splitlines() if line.startswith(".include")]
+    text = "".join(open(path).read() for path in included if os.path.exists(path))
+    assert len(re.findall(r"^\.subckt insband_macro ", text, re.MULTILINE)) == 1
+    assert ("macro.spice" in setup) == supplied
+    assert ".subckt insband " in (tmp_path / "top.spice").read_text()
+
+
+def test_macro_needs_its_blocks():
+    with pytest.raises(FitError, match="neither insband_macro nor buffer"):
+        bench.macro_cell(LEAVES.replace(".subckt buffer ", ".subckt other "))
+    with pytest.raises(FitError, match="neither insband_macro nor"):
+        bench.macro_cell("")
+
+
+@pytest.mark.parametrize("deck", ["input.sp", "tank.sp", "buffer.sp", "buffer_ip3.sp"])
+def test_block_decks_place_the_macro(deck):
+    with open(os.path.join(bench.DECKS, deck)) as handle:
+        lines = [line.split() for line in handle if line[:1].lower() == "x"]
+    placed = [fields for fields in lines if fields[-1] == "insband_macro"]
+    assert len(placed) == 1 and len(placed[0]) == 10
+    assert not [fields for fields in lines if fields[-1] in ("insband_core", "buffer", "bias", "ctrl")]
+    with open(os.path.join(bench.DECKS, deck)) as handle:
+        assert "xmacro." not in handle.read().lower()
 
 
 def test_card_refuses_nan():

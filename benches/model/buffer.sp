@@ -1,12 +1,23 @@
-model fit: buffer into the pad and 50 ohm
+model fit: buffer of the macro into the pad and 50 ohm
 .include setup.spice
 
-xbuf d rfout vbn vdd 0 buffer
-xbias iref g vbn vdd 0 bias
+* input as in use, from a quiet 50 ohm port
+rport1 rfin 0 50
+cpad1 rfin 0 150f
+xlg rfin lg_ext ind_q12 l={lg_l}
+xrw_lg lg_ext lg sky130_fd_pr__res_generic_po w={rw_lg_w} l={rw_lg_l}
+xmacro lg s d rfout band iref vdd 0 insband_macro
+xrw_s s_ext s sky130_fd_pr__res_generic_po w={rw_s_w} l={rw_s_l}
+xls s_ext 0 ind_q12 l={ls_l}
+
 vdd vdd 0 {vdd}
 iref vdd iref 100u
 
-* the tank's node, held at the supply as ld holds it
+* the band only reaches the core, whose drain vd holds, so one state serves both bands
+vband band 0 0
+
+* the tank's node, held at the supply as ld holds it; it takes the core's current, so the gain
+* from d is the buffer's alone
 vd d 0 dc {vdd} ac 1
 iout 0 rfout dc 0 ac 0
 cpad2 rfout 0 150f

@@ -1,4 +1,4 @@
-model fit: two-tone run of the buffer from the tank's node
+model fit: two-tone run of the macro's buffer from the tank's node
 .include setup.spice
 
 * each tone's level at d is given as the available power of a 50 ohm source, which the two-tone
@@ -8,11 +8,20 @@ model fit: two-tone run of the buffer from the tank's node
 .param atone = {sqrt(8 * 50 * 1e-3 * pwr(10, ptone / 10))}
 .param fc = {900meg + bandv * 1100meg}
 
-xbuf d rfout vbn vdd 0 buffer
-xbias iref g vbn vdd 0 bias
+* input as in use, from a quiet 50 ohm port
+rport1 rfin 0 50
+cpad1 rfin 0 150f
+xlg rfin lg_ext ind_q12 l={lg_l}
+xrw_lg lg_ext lg sky130_fd_pr__res_generic_po w={rw_lg_w} l={rw_lg_l}
+xmacro lg s d rfout band iref vdd 0 insband_macro
+xrw_s s_ext s sky130_fd_pr__res_generic_po w={rw_s_w} l={rw_s_l}
+xls s_ext 0 ind_q12 l={ls_l}
+
 vdd vdd 0 {vdd}
 iref vdd iref 100u
+vband band 0 0
 
+* tones in series with the supply at d, which also takes the core's current
 vtone1 p1 pm dc 0 sin(0 {atone} {fc - 10meg})
 vtone2 pm 0 dc 0 sin(0 {atone} {fc + 10meg})
 vd d p1 dc {vdd}

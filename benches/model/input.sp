@@ -1,4 +1,4 @@
-model fit: input network with m1, drain into an ac short
+model fit: input network of the macro, drain into an ac short
 .include setup.spice
 
 * band 0 is the low band; the control section moves to band 1
@@ -6,16 +6,14 @@ model fit: input network with m1, drain into an ac short
 
 xlg rfin_lna lg_ext ind_q12 l={lg_l}
 xrw_lg lg_ext lg sky130_fd_pr__res_generic_po w={rw_lg_w} l={rw_lg_l}
-xcore lg s d g lb_on vdd 0 insband_core
+xmacro lg s d rfout band iref vdd 0 insband_macro
 xrw_s s_ext s sky130_fd_pr__res_generic_po w={rw_s_w} l={rw_s_l}
 xls s_ext 0 ind_q12 l={ls_l}
-xbias iref gb vbn vdd 0 bias
-xctrl band lb_on vdd 0 ctrl
-
-* offset on m1's gate for the dc transfer, behind the bias feed resistor
-vgate g gb 0
 
 vdd vdd 0 {vdd}
+
+* the reference also sets m1's gate: rg carries no dc current, so the gate sits at v(iref) and a
+* sweep of iref gives m1's dc transfer without a gate pin
 iref vdd iref 100u
 vband band_drive 0 {bandv * vdd}
 rband band_drive band 1k
@@ -30,10 +28,14 @@ rport1 p1 rfin 50
 cpad1 rfin 0 150f
 vsense1 rfin rfin_lna 0
 
+* output as in use
+cpad2 rfout 0 150f
+rport2 rfout 0 50
+
 .control
 set num_threads=1
-dc vgate -0.1 0.1 0.005
-write input_dc.raw v(id)
+dc iref 10u 400u 2u
+write input_dc.raw v(iref) v(id)
 
 ac lin 301 750meg 2250meg
 write input_ac_b0.raw v(rfin) v(id) i(vsense1)

@@ -1,4 +1,4 @@
-model fit: drain tank with the buffer as its load, input terminated as in use
+model fit: drain tank of the macro with the buffer as its load, input terminated as in use
 .include setup.spice
 
 .param bandv = 0
@@ -8,13 +8,10 @@ rport1 rfin 0 50
 cpad1 rfin 0 150f
 xlg rfin lg_ext ind_q12 l={lg_l}
 xrw_lg lg_ext lg sky130_fd_pr__res_generic_po w={rw_lg_w} l={rw_lg_l}
-xcore lg s d g lb_on vdd 0 insband_core
+xmacro lg s d rfout band iref vdd 0 insband_macro
 xrw_s s_ext s sky130_fd_pr__res_generic_po w={rw_s_w} l={rw_s_l}
 xls s_ext 0 ind_q12 l={ls_l}
 xld vdd d ind_q12 l={ld_l}
-xbias iref g vbn vdd 0 bias
-xctrl band lb_on vdd 0 ctrl
-xbuf d rfout vbn vdd 0 buffer
 cpad2 rfout 0 150f
 rport2 rfout 0 50
 

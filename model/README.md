@@ -26,7 +26,7 @@ Noise comes from four white sources: a voltage nin in series with the loop, a cu
 |---|---|---|---|
 | rin, lin, cin | ohm, H, F | input loop | input run: r from Re(Zin) at the centre, l and c from Im(Zin) over the band |
 | gm | S | drain current per volt of cin | input run: drain current per volt at rfin at the centre, times ω·cin·\|Zloop\| |
-| vgm | V | compression voltage of gm | input run: cubic of a DC sweep of M1's gate offset (10 V where the transfer expands) |
+| vgm | V | compression voltage of gm | input run: cubic of M1's drain current against its gate voltage v(iref) over a DC sweep of the reference current (10 V where the transfer expands) |
 | rt, lt, ct | ohm, H, F | drain tank | tank run: 1/Re(Y) at the centre, l and c from Im(Y) over the band |
 | aout, rout | 1, ohm | output stage | buffer runs: rout is Re(Zout) at the centre, aout makes the gain into the pad and 50 ohm exact there |
 | vout | V | compression voltage at d | buffer run: half of the two-tone intercept amplitude at d |
@@ -37,16 +37,20 @@ Noise comes from four white sources: a voltage nin in series with the loop, a cu
 
 ## Block runs
 
-The decks are in benches/model/. Each places the sign-off netlist of the corner (the extracted insband_core, and buffer, bias and ctrl), ind_q12, and the inductor and series-resistor values that `python3 -m model` reads from the top's netlist (xlg, xls, xld, xrw_lg, xrw_s).
+The decks are in benches/model/. Each places insband_macro through its eight ports, with ind_q12 and the inductor and series-resistor values that `python3 -m model` reads from the top's netlist (xlg, xls, xld, xrw_lg, xrw_s). The macro comes from the sign-off netlist of the corner. While that netlist holds the macro's blocks (the extracted insband_core, and buffer, bias and ctrl), the bench adds the insband_macro subcircuit of ip/insband_macro.sp as macro.spice in the run folder, and once the netlist defines insband_macro itself, it adds nothing.
 
 | deck | circuit | analyses |
 |---|---|---|
-| input.sp | 50 ohm port and 150 fF pad, Lg with xrw_lg, insband_core with xrw_s and Ls, bias, ctrl; d held at vdd through a current sense | DC sweep of a gate offset; AC 750 to 2250 MHz; .noise of the drain current over each band; both bands |
-| tank.sp | the same core with Ld, the input terminated as in use, and the buffer loaded by its pad and 50 ohm; an AC current into d | AC, both bands |
-| buffer.sp | buffer and bias, d driven at vdd, rfout loaded by the pad and 50 ohm | AC gain from d, impedance at rfout, .noise at each band |
+| input.sp | 50 ohm port and 150 fF pad, Lg with xrw_lg, the macro with xrw_s and Ls, rfout into the pad and 50 ohm; d held at vdd through a current sense | DC sweep of the reference current; AC 750 to 2250 MHz; .noise of the drain current over each band; both bands |
+| tank.sp | the macro with Ld, the input terminated as in use, and rfout loaded by its pad and 50 ohm; an AC current into d | AC, both bands |
+| buffer.sp | the macro with the input terminated as in use, d driven from an ideal source at vdd, rfout loaded by the pad and 50 ohm | AC gain from d, impedance at rfout, .noise at each band |
 | buffer_ip3.sp | as buffer.sp | two tones at d, 20 MHz apart about each centre, 16 and 50 mV |
 | lna.sp | the insband top with both ports as in the S-parameter benches | AC at the band edges and centres, both drives, both bands |
 | model_sp.sp, model_nf.sp, model_ip3.sp | the model with the same ports | S-parameters, .noise, two tones about each centre |
+
+The source driving d in the buffer runs also holds the core's drain and takes its current, so the gain and noise at rfout are the buffer's alone.
+
+The macro has no gate pin, but at DC the gate needs none: Rg carries no DC current, so M1's gate sits at v(iref), the reference's own gate and drain. The input run therefore sweeps the reference current and fits M1's drain current against v(iref) about its value at 100 uA.
 
 The model's two-tone levels are set 35 and 25 dB below its own estimated intercept, so that a wrongly fitted model can still be measured. The measurements (S-parameters, noise figure with the port at 290 K, and IIP3) are those of rfmeas.
 
@@ -64,7 +68,7 @@ The bench also prints each fitted parameter and both S21 sweeps at the band edge
 
 ## Use
 
-`make model` compiles build/model/insband.osdi. A run of the model bench at a corner leaves the parameter set of that corner as a `.model` card, insband.mod, beside its own insband.osdi in the run folder, for example build/signoff/insband.sim.model/spec/model/tt/ after `signoff sim signoff/insband.toml model --corner tt`. A deck then loads both and places the model as an OSDI device, whose name must begin with N:
+`make model` compiles build/model/insband.osdi. A run of the model bench at a corner leaves the parameter set of that corner as a `.model` card, insband.mod, beside its own insband.osdi in the run folder, for example build/blocker/model/spec/model/tt/ after `signoff sim signoff/insband.toml model --corner tt --samples 0 --out build/blocker/model`, as `make blocker-record` runs it. A deck then loads both and places the model as an OSDI device, whose name must begin with N:
 
 ```
 .control
