@@ -87,8 +87,9 @@ signoff: setup gds model lef
 # one bench at one corner, e.g. make sim BENCH=sp_hb CORNER=ss_hot
 BENCH ?= sp_lb
 CORNER ?= tt
+# into a folder of its own, which keeps the last signoff run for the datasheet and touchstone files
 sim: setup gds
-	signoff sim signoff/insband.toml $(BENCH) --corner $(CORNER) --samples 0
+	signoff sim signoff/insband.toml $(BENCH) --corner $(CORNER) --samples 0 --out build/sim/$(BENCH)_$(CORNER)
 
 # operating point of Msw and M1 on the schematic, e.g. make probes CORNER=ss_hot
 .PHONY: probes

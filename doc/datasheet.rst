@@ -14,15 +14,13 @@ loop. The resonance table under Characteristics gives every corner.
 
 Every figure in this datasheet is simulated with ngspice on the kit's models, and each table
 says which netlist it comes from and which run made it. Unless a table says otherwise, the run is
-the last signoff run of the committed design (signoff/insband.toml, signoff/insband_crossings.toml
-and signoff/insband_core.toml). The core (idcs, gatecap and tank) is drawn by layout/core.py and
-is simulated as Magic extracts it, with wiring capacitance but no wiring resistance. The series
-resistance of the drawn gate and source paths stands in the top level as xrw_lg and xrw_s. The
-buffer, bias and band logic are schematics with junction areas on every transistor, so these
-figures are marked "extracted core". signoff's own tables say "on the schematic" for these runs
-because those three blocks are not drawn. Figures marked "model" come from the Verilog-A model
-fitted at the same corner, and the band logic's figures come from its RTL and its routed
-netlist.
+the last signoff run of the committed design (signoff/insband.toml, signoff/insband_crossings.toml,
+signoff/insband_macro.toml and signoff/insband_core.toml). The whole macro (core, buffer, bias and
+the band logic's routed cells) is drawn by layout/macro.py and simulated as Magic extracts it,
+with wiring capacitance but no wiring resistance, so these figures are marked "extracted macro".
+The series resistance of the drawn gate and source paths stands in the top level as xrw_lg and
+xrw_s. Figures marked "model" come from the Verilog-A model fitted at the same corner, and the
+band logic's figures come from its RTL and its routed netlist.
 
 Pins
 ----
@@ -125,8 +123,8 @@ Operating conditions
 
 The first four are the specification's corners. The other four are crossings of its ranges
 that those corners leave out, held to the same limits by signoff/insband_crossings.toml, which
-CI runs. The least margins there are the low band's S21 of 8.27 dB at ff_hot_caphigh and S11 of
--6.10 dB (low band) and -6.13 dB (high band) at ff_cold_caplow.
+CI runs. The least margins there are the low band's S21 of 8.09 dB at ff_hot_caphigh and S11 of
+-6.10 dB (low band) and -6.19 dB (high band) at ff_cold_caplow (extracted macro).
 
 Characteristics
 ---------------
@@ -138,8 +136,8 @@ a transient after a supply ramp.
 
 .. include:: characteristics.rst
 
-Under mismatch (12 fixed-seed samples at tt) the least in-band S21 is 13.0 dB (low band) and
-13.4 dB (high band), and the greatest in-band S11 is -7.42 dB and -8.20 dB.
+Under mismatch (12 fixed-seed samples at tt, extracted macro) the least in-band S21 is 13.0 dB
+(low band) and 13.2 dB (high band), and the greatest in-band S11 is -7.44 dB and -8.24 dB.
 
 .. image:: img/sparams.png
 
@@ -165,13 +163,13 @@ print them:
 Power
 -----
 
-Only the power at typical is a row of the specification (29.1 mW against 30 mW, extracted
-core). The power bench was run at the other corners too, by ``make power-corners`` outside the
-rows (extracted core):
+Only the power at typical is a row of the specification (28.8 mW against 30 mW, extracted
+macro). The power bench was run at the other corners too, by ``make power-corners`` outside the
+rows (extracted macro):
 
 .. include:: power_table.rst
 
-The fast cold corner draws 41 mW, because the mirrored currents of M1 and the buffer rise with
+The fast cold corner draws 40 mW, because the mirrored currents of M1 and the buffer rise with
 the supply and the faster devices.
 
 M1 and the buffer sink both mirror the reference xmref, two 5 um fingers fed with 100 uA, so the
@@ -182,26 +180,28 @@ plus three sigma over 30 mismatch samples at tt to 30 mW. It is missed and gates
 
 The reference stays at two fingers and 100 uA. A larger reference halves its mismatch variance
 with each doubling of its area, but it draws its own extra current from vdd out of the 0.9 mW
-that tt leaves under 30 mW. If the reference's mismatch dominates, the share of parts above
-30 mW then stays about the same: about 26 % now, 23 % for four fingers at 200 uA (0.18 mW more,
-sigma 1.0 mW) and 30 % for eight fingers at 400 uA (0.54 mW more, sigma 0.71 mW), with the
-mirror ratios scaled to keep M1's and the sink's currents. These shares are estimated from a
-normal distribution with the mean and sigma of the table above, not simulated.
+that the samples' mean (29.1 mW) leaves under 30 mW. If the reference's mismatch dominates, the
+share of parts above 30 mW then stays about the same: about 26 % now, 24 % for four fingers at
+200 uA (0.18 mW more, sigma 1.03 mW) and 30 % for eight fingers at 400 uA (0.54 mW more, sigma
+0.73 mW), with the mirror ratios scaled to keep M1's and the sink's currents. These shares are
+estimated from a normal distribution with the mean and sigma of the table above, not simulated.
 
 Noise
 -----
 
 The noise figure across each band, from the 21-point nf_lb and nf_hb runs of the signoff run
-(extracted core):
+(extracted macro):
 
 .. image:: img/noise.png
 
 The rows of the specification hold the band centres. At ss_hot the upper edges of both bands
-exceed 5 dB (5.12 and 6.07 dB), which no row judges. At 2 GHz and ss_hot the largest single
+exceed 5 dB (5.13 and 6.08 dB), which no row judges. At 2 GHz and ss_hot the largest single
 shares of the output noise are the source (41.5 %, counted at the corner temperature in this
-list), the gate inductor Lg (10.0 %), the de-Q resistor Rdeq (2.4 %) and the buffer's Mn and Msf
-(1.8 and 1.7 %). The rest is spread over the extracted fingers of M1 and M2, each at 0.4 % or
-less.
+list), the gate inductor Lg (10.0 %), the de-Q resistor Rdeq (2.4 %), the drain inductor Ld
+(1.4 %), the gate side's drawn series resistance xrw_lg (1.4 %) and the source inductor Ls
+(0.9 %). Ra, the return of the switch node A, is the largest device inside the macro after Rdeq
+(0.36 %). The rest is spread over the extracted fingers of M1, M2 and the buffer, each at 0.2 %
+or less.
 
 Band switching
 --------------
@@ -219,7 +219,7 @@ the supply current stays within 1 % of its final value. The project's rows hold 
 
 Power-up takes 7 to 9 us, because the gate feed Rg charges the 31 pF Cdc through Rb. The low band
 settles with the switch gates' RC. The high band's slower tail is the bank node recharging through
-its bias resistor, so S21 at 2 GHz is still 0.1 to 0.26 dB from its final value at 200 ns. The
+its bias resistor, so S21 at 2 GHz is still 0.03 to 0.35 dB from its final value at 200 ns. The
 bench keeps its tones off outside short bursts and forces the solver's steps inside them, which
 reads absolute S21 about 0.1 dB low against the AC benches. The change between bursts, which the
 rows judge, is stepped the same way in both.
@@ -317,7 +317,8 @@ and -17 dBm in the high band. -10 dBm is the largest level recorded, because at 
 off bypass switch still has 0.42 V of margin to its threshold in the high band (``make
 msw-blocker``, schematic core at ss_hot, the lowest-threshold corner).
 
-``make blocker-check`` runs the same case at -20 dBm on transistors (extracted core, tt). There
+``make blocker-check`` runs the same case at -20 dBm on transistors (extracted core with the
+buffer, bias and ctrl as schematics, tt, last run before the macro was drawn). There
 the gain drops by 0.54 dB in the low band (780 MHz blocker) and 0.58 dB in the high band
 (2220 MHz blocker), against 0.39 and 0.56 dB through the model. Under a large blocker M1
 rectifies part of the swing and its current rises, which the model does not carry, so the
@@ -334,7 +335,7 @@ Design values
      - Size
      - Block
    * - M1
-     - 220 fingers of 5 um, L 0.15 um, 11.6 mA and 164 mS at tt
+     - 220 fingers of 5 um, L 0.15 um, 11.5 mA and 163 mS at tt
      - idcs
    * - M2
      - 100 fingers of 10 um, L 0.15 um
@@ -376,41 +377,55 @@ Bias
 ----
 
 The bias block holds only nfet_01v8, MIM and res_high_po devices. The reference xmref is two of
-M1's fingers and takes the 100 uA reference, so M1 runs at 110 times iref: 11.1 mA at tt and
-10.0 to 14.2 mA over the four corners, as make probes prints. xrref (47 ohm) degenerates the
-reference by 110 times the drawn source resistance of M1 (xrw_s), so the mirror ratio holds. Rg (30 kohm) feeds the gate. The buffer
-sink takes its gate from the same node through a 20 kohm and 3.2 pF filter. Its drain follows
-vdd, so its current moves with the corner, from 3.7 to 5.7 mA. The bias block itself draws only
-iref.
+M1's fingers and takes the 100 uA reference, so M1 runs at 110 times iref: 11.5 mA at tt and 9.8
+to 13.9 mA over the four corners, as make probes prints on the schematic. xrref (47 ohm)
+degenerates the reference by 110 times the drawn source resistance of the core (0.42 ohm), so the
+mirror ratio holds. The macro's 0.08 ohm strap from the core to the s pin lowers M1's current by
+about 1 %. Rg (30 kohm) feeds the gate. The buffer sink takes its gate from the same node through
+a 20 kohm and 3.2 pF filter. Its drain follows vdd, so its current moves with the corner, from 3.7
+to 5.7 mA. The bias block itself draws only iref.
 
 Layout
 ------
 
 .. image:: img/layout.png
 
-layout/core.py draws insband_core with klayout.db from the kit's layer map: gatecap on the left
-(Cs, Msw, Ra, Rb and Rgsw beside Cdc), idcs in the middle (Cex, M1 and M2 above it) and the tank
-on the right (Mbk, Cfix over Rfix, the seven rows of Rbank, Cbank, Rbk, Rgbk and Rdeq). M1 is
-four rows of 55 fingers with shared contact columns. Every finger is contacted at both ends, on
-poly bars that the rows share, and the bars are joined in met1 at both sides of the array and fed
-along the top and bottom bars in met2 to met4 from the top plate of Cex. M1's source and drain
-columns are strapped in met2 and met3 to 4 um met3 collectors, the source one to s. Each MIM's
-bottom plate is on the net that the schematic gives it, and every transistor array has a p+
-substrate ring on vss. The layout script reads the MIM sizes from the schematics. ``make
-layout-png`` draws the picture above from the built GDS.
+The macro (left in the picture, the core alone on the right) is drawn by layout/macro.py with
+klayout.db. It places insband_core at its own origin, the buffer against the core's right side so
+that the supply and ground rails run straight on, the bias under M1 and the band logic under the
+buffer. The band logic is the routed GDS of the stock OpenROAD flow, placed as the flow writes
+it. Every strap between the blocks is a rectangle drawn by coordinates. The RF straps are short:
+d runs 6 um in met4 from the top of Rdeq to the follower's gate, and the bias's g strap rises in
+met4 to M1's lower gate bar. The pins are listed in the README with their sides, layers and boxes.
+``make lef`` writes the LEF abstract with Magic, and signoff/insband_macro.toml checks it against
+the GDS beside DRC and LVS. ``make layout-png`` draws the picture above from the built GDS.
 
-The extracted netlist holds 526 transistors (one a finger), 81 resistors, 5 MIMs and 46 wiring
-capacitors, 3.58 pF in all, of which 1.8 pF lies across the MIMs themselves. The wiring
-capacitance at the nets that matter most, from ``signoff extract`` of the committed core:
+layout/core.py draws insband_core from the kit's layer map: gatecap on the left (Cs, Msw, Ra, Rb
+and Rgsw beside Cdc), idcs in the middle (Cex, M1 and M2 above it) and the tank on the right (Mbk,
+Cfix over Rfix, the seven rows of Rbank, Cbank, Rbk, Rgbk and Rdeq). M1 is four rows of 55 fingers
+with shared contact columns. Every finger is contacted at both ends, on poly bars that the rows
+share, and the bars are joined in met1 at both sides of the array and fed along the top and bottom
+bars in met2 to met4 from the top plate of Cex. M1's source and drain columns are strapped in met2
+and met3 to 4 um met3 collectors, the source one to s. layout/buffer.py and layout/bias.py draw
+their blocks with the same device helpers. The bias reference xmref is two of M1's 5 um fingers in
+M1's orientation, with two shorted dummy fingers on each side, and sits against the core's bottom
+edge under M1. Each MIM's bottom plate is on the net that the schematic gives it, and every
+transistor array has a p+ substrate ring on vss. The layout scripts read the MIM sizes from the
+schematics.
+
+The extracted macro holds 722 transistors (694 nfet_01v8 fingers and the band logic's 28
+pfet_01v8_hvt), and its wiring capacitance comes to 5.42 pF, much of it across the MIMs
+themselves. The wiring capacitance at the nets that matter most, from the extraction of
+signoff/insband_macro.toml:
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - Extracted
+     - Extracted macro
      - Schematic estimate of the first circuit
    * - g
-     - 66 fF to vss, 68 fF to s, 51 fF to x (M1's drain)
+     - 68 fF to vss, 68 fF to s, 51 fF to x (M1's drain)
      - 20 fF
    * - b
      - 225 fF to vss (Cdc's bottom plate)
@@ -419,27 +434,34 @@ capacitance at the nets that matter most, from ``signoff extract`` of the commit
      - 20 fF to vss
      - 21 fF
    * - d
-     - 209 fF to x, 27 fF to vss, 34 fF to vdd
+     - 209 fF to x, 42 fF to vss, 50 fF to vdd, 12 fF to the follower's output
      - 30 fF
    * - s
-     - 246 fF to x, 12 fF to vss
+     - 246 fF to x, 29 fF to vss
      - 21 fF
+   * - follower output
+     - 229 fF to vss, 64 fF to vdd (Cout's bottom plate and the two arrays' straps)
+     - none
+
+The follower output's capacitance cost the high band 0.4 to 1.2 dB of IIP3 against the runs with
+the buffer as a schematic (doc/failures/macro-wiring.rst).
 
 The series resistance of the drawn paths, which a capacitance-only extraction does not carry, is
 estimated from the drawn geometry with the kit's sheet and contact resistances. The gate side
 comes to about 1.7 ohm (M1's poly fingers and their contacts 1.0, gate collectors and bars 0.3,
-plates and straps 0.4) and the source side to about 0.42 ohm. Both are over the 1.5 ohm and
-0.3 ohm first budgeted, and xrw_lg and xrw_s carry the drawn estimates in every bench.
+plates and straps 0.4) and the source side to about 0.5 ohm, of which the macro's 57 um strap
+from the core's s port to the pin is 0.08 ohm. Both are over the 1.5 ohm and 0.3 ohm first
+budgeted, and xrw_lg and xrw_s carry the drawn estimates in every bench.
 
-With the extracted core the two-tone run ip3_hb at ss_hot takes 2 min 27 s (signoff sim, one
-ngspice thread), against 4 s on the schematic.
+On the extracted macro the two-tone run ip3_hb at ss_hot takes 3 min 51 s (signoff sim, one
+ngspice thread, beside other jobs), against 2 min 27 s with the core alone extracted and 4 s on
+the schematic.
 
 Area
 ----
 
-The drawn core measures 52,358 um2 (0.052 mm2, from LVS of signoff/insband_core.toml) against a
-budget of 0.12 mm2. The buffer, bias and band logic are not drawn. From their device areas they
-would add about 12,000 um2 (Cout's 20 pF MIM 10,000 um2, the bias MIMs 3,200 um2 and about
-600 um2 of transistors), so the macro is estimated at 0.065 mm2 before its own wiring. This is an
-estimate, not a measured figure. The three inductors (Lg 11.45 nH, Ls 0.88 nH, Ld 2.62 nH) are
-outside the macro and not counted.
+The drawn macro measures 464 um by 217.6 um, 100,966 um2 (0.101 mm2, from LVS of
+signoff/insband_macro.toml), against the project's budget of 0.15 mm2. The core inside it
+measures 52,358 um2 (0.052 mm2, from LVS of signoff/insband_core.toml) against its budget of
+0.12 mm2. The three inductors (Lg 11.45 nH, Ls 0.88 nH, Ld 2.62 nH) are outside the macro and
+not counted.

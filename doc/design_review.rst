@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed once before design work, and a second reading of it raised two more
 cases. Each finding is listed with its failing case, its severity, what was done and the test
-or run that covers it. Figures are from the signoff runs of signoff/insband.toml and
-signoff/insband_crossings.toml with the core extracted, as listed in the datasheet, unless a row
-says otherwise.
+or run that covers it. In the first two reviews and the later checks, figures are from the
+signoff runs of signoff/insband.toml and signoff/insband_crossings.toml with the core extracted
+and the buffer, bias and band logic as schematics, unless a row says otherwise. The datasheet
+gives the same rows on the extracted macro. The macro's review quotes runs on the extracted
+macro.
 
 First review
 ------------
@@ -149,6 +151,43 @@ Second review
        (doc/failures/ff-low-mim-match.rst).
      - signoff/insband_crossings.toml, run by CI: S21, S11, peak, k, noise figure and IIP3 rows
        at these two crossings and two more (slow and hot with low MIM, fast and hot with high MIM)
+
+Review of the drawn macro
+-------------------------
+
+The plan for the drawn macro and the fine-tune pin had its own review before either was built.
+The two findings on the macro are covered here. The four on the fine-tune pin are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 17
+     - The fault bypass_inverted patched the lb_on wiring in the schematic top, which no bench
+       reads once the extracted macro is simulated, so the faults check would report it
+       uncaught.
+     - serious
+     - The fault patches layout/macro.py: the strap to the core's lb_on bus is drawn from
+       ctrl's band pin instead of its lb_on output. Its build line redraws the macro in the
+       faults check's copy.
+     - faults check of signoff/insband.toml (spec:s21_tt_lb). On a copy, the patched macro
+       also fails LVS, and sp_lb at tt reads -0.28 dB at 900 MHz against 15.71 dB
+   * - 18
+     - The macro's own configuration held only an area row, and the fallback for ctrl (a
+       schematic beside the macro) could not work while ctrl sat inside the listed macro.
+     - moderate
+     - signoff/insband_macro.toml holds the macro's area beside the S21 peak rows of both
+       bands around the extracted macro, at tt, ss_hot and ff_cold. The fallback was not
+       needed: LVS compares ctrl's standard cells inside the macro. The flow's GDS first
+       failed Magic DRC in two cells, which the flow now takes from the kit's library
+       (doc/failures/platform-cell-gds.rst).
+     - signoff/insband_macro.toml (DRC in Magic and KLayout, LVS, LEF, macro_area,
+       macro_peak_lb, macro_peak_hb)
 
 Checks added with the later parts
 ---------------------------------

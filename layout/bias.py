@@ -4,12 +4,10 @@ Run with a Python that has the klayout module: python3 layout/bias.py build/gds/
 """
 
 import sys
-from pathlib import Path
-
-import klayout.db as db
 
 from core import (BOUNDARY, DIFF, GATE_L, LI, LICON, M1, M2, M3, M4, MCON, NPC, NSDM, PITCH, POLY,
-                  VIA1, Box, Drawing, mim, mim_side, res_high_po, substrate_ring)
+                  VIA1, Box, Drawing, diffusion_column, mim, mim_side, res_high_po, substrate_ring,
+                  write_gds)
 
 TOP = 44.8
 FINGER_W = 5.0
@@ -28,13 +26,7 @@ def island(draw, x, y):
     """Two fingers at (x, y) with shared middle column, contacted gate bars below and above."""
     draw.rect(DIFF, Box(x - 0.145, y, x + 2 * PITCH + 0.145, y + FINGER_W))
     for column in range(3):
-        cx = x + column * PITCH
-        contacts = Box(cx - 0.085, y + 0.06, cx + 0.085, y + FINGER_W - 0.06)
-        draw.cuts(LICON, contacts, 0.17, 0.17)
-        draw.rect(LI, contacts.grow(0, 0.08))
-        strip = Box(cx - 0.085, y + 0.15, cx + 0.085, y + FINGER_W - 0.15)
-        draw.cuts(MCON, strip, 0.17, 0.2)
-        draw.rect(M1, strip.grow(0.06))
+        diffusion_column(draw, x + column * PITCH, y, FINGER_W)
     for finger in range(2):
         gx = x + (finger + 0.5) * PITCH
         draw.rect(POLY, Box(gx - GATE_L / 2, y - 0.11, gx + GATE_L / 2, y + FINGER_W + 0.11))
@@ -160,13 +152,5 @@ def bias(layout):
     return draw, ports
 
 
-def main(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    bias(layout)
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(path)
-
-
 if __name__ == "__main__":
-    main(sys.argv[1])
+    write_gds(sys.argv[1], bias)

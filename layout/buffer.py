@@ -4,11 +4,8 @@ Run with a Python that has the klayout module: python3 layout/buffer.py build/gd
 """
 
 import sys
-from pathlib import Path
 
-import klayout.db as db
-
-from core import BOUNDARY, M1, M2, M3, M4, Box, Drawing, mim, mim_side, nfet, res_high_po, tie
+from core import BOUNDARY, M1, M2, M3, M4, Box, Drawing, mim, mim_side, nfet, res_high_po, tie, write_gds
 
 # rails along the bottom and top edges, at the core's heights so that its buses run straight on
 RAIL_VSS = (-9.0, -7.4)
@@ -82,13 +79,5 @@ def buffer(layout):
     return draw, ports
 
 
-def main(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    buffer(layout)
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(path)
-
-
 if __name__ == "__main__":
-    main(sys.argv[1])
+    write_gds(sys.argv[1], buffer)

@@ -125,6 +125,16 @@ class Mos:
         self.gate, self.source, self.drain, self.ring = gate, source, drain, ring
 
 
+def diffusion_column(draw, cx, y, width):
+    """Licon and mcon up one source or drain column of a finger array, with its li and met1."""
+    contacts = Box(cx - 0.085, y + 0.06, cx + 0.085, y + width - 0.06)
+    draw.cuts(LICON, contacts, 0.17, 0.17)
+    draw.rect(LI, contacts.grow(0, 0.08))
+    strip = Box(cx - 0.085, y + 0.15, cx + 0.085, y + width - 0.15)
+    draw.cuts(MCON, strip, 0.17, 0.2)
+    draw.rect(M1, strip.grow(0.06))
+
+
 def nfet(draw, x, y, fingers, rows, width, collector=2.0, doubled=False):
     """nfet_01v8 array at (x, y): rows of fingers sharing gate bars, with a substrate ring.
 
@@ -141,13 +151,7 @@ def nfet(draw, x, y, fingers, rows, width, collector=2.0, doubled=False):
         base = y + row * row_pitch
         draw.rect(DIFF, Box(x - 0.145, base, x + length + 0.145, base + width))
         for column in range(fingers + 1):
-            cx = x + column * PITCH
-            contacts = Box(cx - 0.085, base + 0.06, cx + 0.085, base + width - 0.06)
-            draw.cuts(LICON, contacts, 0.17, 0.17)
-            draw.rect(LI, contacts.grow(0, 0.08))
-            strip = Box(cx - 0.085, base + 0.15, cx + 0.085, base + width - 0.15)
-            draw.cuts(MCON, strip, 0.17, 0.2)
-            draw.rect(M1, strip.grow(0.06))
+            diffusion_column(draw, x + column * PITCH, base, width)
         for finger in range(fingers):
             gx = x + (finger + 0.5) * PITCH
             draw.rect(POLY, Box(gx - GATE_L / 2, base - 0.11, gx + GATE_L / 2, base + width + 0.11))
@@ -504,13 +508,14 @@ def core(layout):
     return draw
 
 
-def main(path):
+def write_gds(path, draw):
+    """A new layout on the kit's 1 nm database unit, with one top cell drawn by draw(layout)."""
     layout = db.Layout()
     layout.dbu = 0.001
-    core(layout)
+    draw(layout)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(path)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    write_gds(sys.argv[1], core)

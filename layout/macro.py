@@ -12,7 +12,7 @@ import klayout.db as db
 
 from bias import bias
 from buffer import buffer
-from core import BOUNDARY, BUS_LB_ON, BUS_S, M2, M3, M4, Box, Drawing, core, nm
+from core import BOUNDARY, BUS_LB_ON, BUS_S, M2, M3, M4, Box, Drawing, core, nm, write_gds
 
 M5, VIA4 = (72, 20), (71, 44)
 LABELS = {M3: (70, 5), M4: (71, 5), M5: (72, 5)}
@@ -191,13 +191,5 @@ def macro(layout):
     return draw
 
 
-def main(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    macro(layout)
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(path)
-
-
 if __name__ == "__main__":
-    main(sys.argv[1])
+    write_gds(sys.argv[1], macro)

@@ -11,7 +11,7 @@ import tomllib
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from rfmeas import noise, raw, sparams  # noqa: E402
-from datasheet_table import SOURCES, list_table, read  # noqa: E402
+from datasheet_table import list_table, read, sp_source  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 BANDS = {"sp_lb": (800e6, 1000e6, "low band (band = 0)"), "sp_hb": (1800e6, 2200e6, "high band (band = 1)")}
@@ -57,15 +57,7 @@ def input_resonance(frequency, s):
 
 def source(runs):
     """Netlist that the S-parameter rows of the run were simulated on, which must be the same for all."""
-    values = read(runs, "insband")
-    wanted = [(f"{row}_{band}", corner) for row in ("s21", "s11") for band in ("lb", "hb") for corner in CORNERS]
-    missing = [f"{row} at {corner}" for row, corner in wanted if (row, corner) not in values]
-    if missing:
-        sys.exit(f"plots: the insband run under {runs} has no {', '.join(missing)}")
-    netlists = {values[key][1] for key in wanted}
-    if len(netlists) > 1:
-        sys.exit(f"plots: the S-parameter rows of the insband run under {runs} mix {' and '.join(sorted(netlists))}")
-    return SOURCES[netlists.pop()]
+    return sp_source(read(runs, "insband"), CORNERS, ("s21", "s11"), "plots")
 
 
 def arguments():

@@ -2,6 +2,7 @@ import csv
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)")
 PROBES = "benches/probes.toml"
@@ -9,8 +10,11 @@ PROBES = "benches/probes.toml"
 
 def figures(work, config, bench, corner, wanted, options=()):
     """Figures of one signoff sim run; a missed row is expected in a sweep, a missing figure is not."""
-    result = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", *options],
-                            cwd=work, capture_output=True, text=True)
+    # a folder of its own, since signoff sim empties its out folder and the default one is the last
+    # signoff run's, which the datasheet and the touchstone files read
+    out = Path(work) / "build" / "sweeps" / f"{Path(config).stem}_{bench}_{corner}"
+    result = subprocess.run(["signoff", "sim", config, bench, "--corner", corner, "--samples", "0",
+                             "--out", str(out), *options], cwd=work, capture_output=True, text=True)
     line = next((row for row in result.stdout.splitlines() if row.startswith(f"{bench} {corner}:")), "")
     values = dict(FIGURE.findall(line))
     missing = [name for name in wanted if name not in values]

@@ -27,7 +27,9 @@ cpad1 rfin 0 150f
 cpad2 rfout 0 150f
 rport2 rfout 0 50
 
-.option reltol=1e-5 vntol=1e-9 abstol=1e-15
+* far tighter than the transistor decks, and cheap on one device: a model fitted with too little
+* gain puts its im3 at the lower level near -100 dBm, where reltol=1e-5 bent the slope to 2.7
+.option reltol=1e-7 vntol=1e-12 abstol=1e-18
 
 .control
 set num_threads=1

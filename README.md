@@ -10,92 +10,126 @@ with the bypass switch's 21 to 34 ohm in its real part. The macro runs from one 
 supply over -40 to 125 C, takes a 100 uA reference current, and drives the mixer's 50 ohm input.
 
 ```
- 50 ohm source, 150 fF pad                              150 fF pad, 50 ohm mixer input
-        |                                                               ^
- rfin --Lg--rw--[gatecap]--G--[idcs: M1 + Cex, M2 cascode]--D--[buffer]--+-- rfout
-                A Cs||Msw B Cdc          |                   |
-                Ra, Rb to vss           rw--Ls to vss      Ld to vdd, [tank] Cfix + Cbank/Rbank/Mbk
+                     insband_macro (drawn, 0.101 mm2)
+ 50 ohm source,     +-------------------------------------------------------------------+
+ 150 fF pad         |                                                                   |  150 fF pad,
+ rfin --Lg--rw-- lg-+-[gatecap]--G--[idcs: M1 + Cex, M2 cascode]--D--[buffer]----------+- rfout  50 ohm
+                    |  A Cs||Msw B Cdc         |                   |                    |
+                    |  Ra, Rb to vss           s                   d                    |
+                    |                          |   [tank] Cfix/Rfix + Cbank/Rbank/Mbk   |
+                    |  iref --[bias]-- G (Rg), vbn (buffer sink)                        |
+                    |  band --[ctrl]-- lb_on (Msw, Mbk)                                 |
+                    +--------------------------+-------------------+--------------------+
+                                               s                   d
+                                     rw--Ls to vss            Ld to vdd
 
- iref --[bias]-- g (through Rg), vbn (buffer sink)
- band --[ctrl]-- lb_on (Msw, Mbk)           band = 0: 800 to 1000 MHz    band = 1: 1800 to 2200 MHz
+ band = 0: 800 to 1000 MHz    band = 1: 1800 to 2200 MHz
 ```
 
 ## Results
 
-From `signoff run` of signoff/insband.toml, signoff/insband_crossings.toml and
-signoff/insband_core.toml on the committed design (2026-12-23). The Source column says where each
-figure comes from:
+From `signoff run` of signoff/insband.toml, signoff/insband_crossings.toml,
+signoff/insband_macro.toml and signoff/insband_core.toml on the committed design (2026-12-23).
+The Source column says where each figure comes from:
 
-- **extracted core**: simulated on the core (idcs, gatecap and tank) as Magic extracts it from
-  the layout of layout/core.py, with capacitance only, and the buffer, bias and band logic as
-  schematics. signoff's own tables call these runs "on the schematic" because those three blocks
-  are not drawn.
-- **model**: the Verilog-A model fitted at the same corner.
+- **extracted macro**: simulated on the whole macro (core, buffer, bias and the band logic's
+  routed cells, with the straps between them) as Magic extracts it from the GDS of
+  layout/macro.py, with capacitance only. The three inductors and the series-resistance
+  estimates xrw_lg and xrw_s stay outside it.
+- **model**: the Verilog-A model fitted at the same corner to runs of the extracted macro.
 - **RTL, flow**: the band logic's RTL in Icarus, or its netlist routed by the stock OpenROAD flow.
-- **layout**: the drawn core itself.
+- **layout**: the drawn macro or core itself.
 
 The worst value over the four corners (tt, ss_hot, ss_cold, ff_cold) is given, with the corner
 where it occurs.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| S21 at 900 MHz, low band, typical | at least 10 dB | 15.8 dB | tt | extracted core |
-| S21 at 2 GHz, high band, typical | at least 10 dB | 16.1 dB | tt | extracted core |
-| S21, least over 800 to 1000 MHz | at least 8 dB | 8.81 dB | ss_hot | extracted core |
-| S21, least over 1800 to 2200 MHz | at least 8 dB | 10.8 dB | ss_hot | extracted core |
-| S11, greatest over 800 to 1000 MHz | at most -6 dB | -6.95 dB | ff_cold | extracted core |
-| S11, greatest over 1800 to 2200 MHz | at most -6 dB | -6.57 dB | ss_hot | extracted core |
-| S21 peak, low band | 800 to 1000 MHz | 862 to 956 MHz | ff_cold, ss_cold | extracted core |
-| S21 peak, high band | 1800 to 2200 MHz | 1920 to 2025 MHz | ss_hot, ss_cold | extracted core |
-| Noise figure at 900 MHz | at most 5.0 dB | 4.66 dB | ss_hot | extracted core |
-| Noise figure at 2 GHz | at most 5.0 dB | 4.66 dB | ss_hot | extracted core |
-| IIP3 at 900 MHz | at least -12 dBm | -8.1 dBm | ss_cold | extracted core |
-| IIP3 at 2 GHz | at least -12 dBm | -9.6 dBm | ss_cold | extracted core |
-| Rollett k, 10 MHz to 10 GHz, low band | above 1 | 173 | ff_cold | extracted core |
-| Rollett k, 10 MHz to 10 GHz, high band | above 1 | 23.6 | ff_cold | extracted core |
-| Power, greater band, typical | at most 30 mW | 29.1 mW | tt | extracted core |
-| S21 (low, high) and S11 (low, high) under mismatch, 12 samples | as above | 13.0, 13.4, -7.42, -8.19 dB | tt | extracted core |
-| S21, least, at the crossings (low band) | at least 8 dB | 8.27 dB | ff_hot_caphigh | extracted core |
-| S11, greatest, at the crossings (both bands) | at most -6 dB | -6.10 dB | ff_cold_caplow | extracted core |
-| IIP3 at the crossings | at least -12 dBm | -8.7 dBm | ff_cold_caplow | extracted core |
-| Model against transistors, S21 at 900 MHz and 2 GHz | within 1 dB | 0.010 and 0.013 dB | ss_hot | model against extracted core |
+| S21 at 900 MHz, low band, typical | at least 10 dB | 15.7 dB | tt | extracted macro |
+| S21 at 2 GHz, high band, typical | at least 10 dB | 16.2 dB | tt | extracted macro |
+| S21, least over 800 to 1000 MHz | at least 8 dB | 8.69 dB | ss_hot | extracted macro |
+| S21, least over 1800 to 2200 MHz | at least 8 dB | 10.6 dB | ss_hot | extracted macro |
+| S11, greatest over 800 to 1000 MHz | at most -6 dB | -6.94 dB | ff_cold | extracted macro |
+| S11, greatest over 1800 to 2200 MHz | at most -6 dB | -6.62 dB | ss_hot | extracted macro |
+| S21 peak, low band | 800 to 1000 MHz | 861 to 954 MHz | ff_cold, ss_cold | extracted macro |
+| S21 peak, high band | 1800 to 2200 MHz | 1910 to 2013 MHz | ss_hot, ss_cold | extracted macro |
+| Noise figure at 900 MHz | at most 5.0 dB | 4.67 dB | ss_hot | extracted macro |
+| Noise figure at 2 GHz | at most 5.0 dB | 4.65 dB | ss_hot | extracted macro |
+| IIP3 at 900 MHz | at least -12 dBm | -8.5 dBm | ss_cold | extracted macro |
+| IIP3 at 2 GHz | at least -12 dBm | -10.8 dBm | ss_cold | extracted macro |
+| Rollett k, 10 MHz to 10 GHz, low band | above 1 | 167 | ff_cold | extracted macro |
+| Rollett k, 10 MHz to 10 GHz, high band | above 1 | 22.7 | ff_cold | extracted macro |
+| Power, greater band, typical | at most 30 mW | 28.8 mW | tt | extracted macro |
+| S21 (low, high) and S11 (low, high) under mismatch, 12 samples | as above | 13.0, 13.2, -7.44, -8.24 dB | tt | extracted macro |
+| S21, least, at the crossings (low band) | at least 8 dB | 8.09 dB | ff_hot_caphigh | extracted macro |
+| S11, greatest, at the crossings (both bands) | at most -6 dB | -6.10 dB | ff_cold_caplow | extracted macro |
+| IIP3 at the crossings | at least -12 dBm | -9.8 dBm | ss_hot_caplow | extracted macro |
+| Noise figure at the crossings | at most 5.0 dB | 4.62 dB | ff_hot_caphigh | extracted macro |
+| Model against transistors, S21 at 900 MHz and 2 GHz | within 1 dB | 0.010 and 0.013 dB | ss_hot | model against extracted macro |
 | Band logic testbench, failed checks | 0 | 0 of 50 | | RTL |
 | Band logic power-up test, unknown outputs | 0 | 0 of 303 samples | | RTL |
 | Band logic routing violations | 0 | 0 | | flow |
 | Band logic setup slack, slow and fast, 5% derate | at least 0 | 16.5 and 18.7 ns | | flow |
 | Band logic hold slack, slow and fast, 5% derate | at least 0 | 1.49 and 0.69 ns | | flow |
-| S21 change from 200 ns after a band toggle to settled (project row) | at most 1 dB | 0.004 (low), 0.26 (high) dB | ss_cold, ss_hot | extracted core |
-| Supply settling after a band toggle (project row) | at most 200 ns | 37 (low), 119 (high) ns | ss_cold, ff_cold | extracted core |
-| Noise figure at typical, 900 MHz and 2 GHz (stretch) | at most 3.5 dB | 2.76 and 3.02 dB | tt | extracted core |
-| S11 at 900 MHz and 2 GHz (stretch) | at most -10 dB | -10.20 and -10.14 dB | ss_cold, ss_hot | extracted core |
+| S21 change from 200 ns after a band toggle to settled (project row) | at most 1 dB | 0.004 (low), 0.35 (high) dB | ss_cold, ss_hot | extracted macro |
+| Supply settling after a band toggle (project row) | at most 200 ns | 36 (low), 119 (high) ns | ss_cold, ff_cold | extracted macro |
+| Noise figure at typical, 900 MHz and 2 GHz (stretch) | at most 3.5 dB | 2.77 and 3.04 dB | tt | extracted macro |
+| S11 at 900 MHz and 2 GHz (stretch) | at most -10 dB | -10.14 and -10.25 dB | ss_cold, ss_hot | extracted macro |
+| Power under mismatch, mean + 3 sigma of 30 samples (project stretch row) | at most 30 mW | 33.4 mW, **missed** | tt | extracted macro |
+| Macro area (signoff/insband_macro.toml, project row) | at most 0.15 mm2 | 0.101 mm2 | | layout |
 | Core area (signoff/insband_core.toml) | at most 0.12 mm2 | 0.0524 mm2 | | layout |
 
 The amplifier has no feedback loop and no self-biased block: the bias is a current mirror fed
 from the reference current, so Rollett k covers stability and the bias needs no start-up circuit.
 It powers up in 7 to 9 us from the supply ramp (mode bench), because the gate feed charges the DC
-block. The drawn core is clean in Magic's full rules and the kit's KLayout deck and matches its
-schematic in LVS (signoff/insband_core.toml, SIGNOFF PASS). Its extracted netlist holds 526
-transistors, one a finger, which makes the two-tone transient of ip3_hb at ss_hot take 2 min 27 s
-against 4 s on the schematic.
+block. The drawn macro is clean in Magic's full rules and the kit's KLayout deck, matches its
+schematic in LVS and has a LEF abstract that signoff checks against the GDS
+(signoff/insband_macro.toml). Its extracted netlist holds 722 transistors, 694 of them nfet_01v8
+fingers and 28 the band logic's pfet_01v8_hvt. The two-tone transient of ip3_hb at ss_hot takes
+3 min 51 s on it (signoff sim, one ngspice thread, run beside other jobs).
 
-Every row of the specification is built and met, so [signoff/pending](signoff/pending), which CI
-prints, is empty. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+Every row of the specification is built and met. The only figure missed is the project's own
+stretch row for power under mismatch, which gates nothing and is listed in
+[signoff/pending](signoff/pending), which CI prints. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
+
+## Pins of insband_macro
+
+The macro is 464 um by 217.6 um. Coordinates are in the GDS's own frame, whose lower left corner
+is (-1, -69); the LEF gives ORIGIN 1.000 69.000 for the same frame. Every pin is labelled on its
+metal in the top cell and reaches the macro's edge.
+
+| Pin | Side | Layer | Box (um) | Connects to |
+|---|---|---|---|---|
+| lg | left | met3 | -1.0, 84.0 to 0.5, 88.0 | the gate inductor Lg from rfin (50 ohm source, 150 fF pad), through about 1.7 ohm of drawn series resistance |
+| s | bottom | met4, met5 over it | 164.8, -69.0 to 178.8, -11.0 | the source inductor Ls to vss, about 0.5 ohm of drawn series resistance |
+| d | top | met4 | 267.0, 142.0 to 273.0, 148.6 | the drain inductor Ld to vdd |
+| rfout | right | met4 | 454.5, 71.6 to 463.0, 75.6 | the mixer's 50 ohm input through a 150 fF pad; AC coupled, 10 kohm to vss inside |
+| band | bottom | met3 | 337.5, -69.0 to 338.5, -39.95 | band select, 0 for 800 to 1000 MHz, vdd for 1800 to 2200 MHz |
+| iref | bottom | met4 | 216.0, -69.0 to 218.0, -58.3 | 100 uA reference current into the pin |
+| vdd | top | met4 | 325.22, 140.0 to 331.22, 148.6 | 1.62 to 1.98 V supply |
+| vss | bottom | met5 | 219.3, -69.0 to 329.0, -60.0 | ground and substrate |
+
+rtl/insband_macro.v is a port-only Verilog stub of the macro for the chip's netlist. `make lef`
+writes the LEF abstract into build/lef/, and `make touchstone` writes an .s2p file of each band at
+each corner from the last signoff run's sp benches into build/touchstone/.
 
 ## Blocks and ports
 
 One block a file, under ip/. The three inductors are the lumped model ind_q12 and sit outside the
-drawn core.
+drawn macro.
 
 | Cell | Ports | Holds |
 |---|---|---|
-| insband | rfin rfout band iref vdd vss | top: insband_core, buffer, bias, ctrl, Lg, Ls, Ld and the drawn series resistances xrw_lg and xrw_s |
+| insband | rfin rfout band iref vdd vss | top: insband_macro, Lg, Ls, Ld and the drawn series resistances xrw_lg and xrw_s |
+| insband_macro | lg s d rfout band iref vdd vss | insband_core, buffer, bias and ctrl; drawn by layout/macro.py |
 | insband_core | lg s d g lb_on vdd vss | idcs, gatecap and tank; drawn by layout/core.py |
 | idcs | g s d vdd vss | M1 nfet_01v8 with Cex cap_mim_m3_1 from g to s, cascode M2 |
 | gatecap | lg g lb_on vss | Cs, the bypass switch Msw with its poly gate feed, Ra and Rb res_high_po, the DC block Cdc |
 | tank | d vdd lb_on vss | Cfix with Rfix, the bank Cbank with Rbank and its switch Mbk, the de-Q resistor Rdeq |
-| buffer | d rfout vbn vdd vss | source follower Msf, sink Mn, output MIM Cout |
-| bias | iref g vbn vdd vss | mirror reference xmref with xrref, res_high_po gate feed Rg, MIM decoupling, sink filter |
-| ctrl | band lb_on vdd vss | sky130_fd_sc_hd__clkdlybuf4s15_1, inv_2 and buf_16, the cells of insband_ctrl's routed netlist in the same order |
+| buffer | d rfout vbn vdd vss | source follower Msf, sink Mn, output MIM Cout; drawn by layout/buffer.py |
+| bias | iref g vbn vdd vss | mirror reference xmref with xrref and its dummies, res_high_po gate feed Rg, MIM decoupling, sink filter; drawn by layout/bias.py |
+| ctrl | band lb_on vdd vss | sky130_fd_sc_hd__clkdlybuf4s15_1, inv_2 and buf_16, the cells of insband_ctrl's routed netlist in the same order; placed in the macro as the flow's routed GDS |
 | insband_ctrl (rtl/insband_ctrl.sv) | band lb_on | lb_on = !band; the flow's netlist holds the three cells that ctrl holds |
 | ind_q12 | a b | inductor with series and parallel loss, Q of 12 at 900 MHz and 2 GHz |
 | insband (model/insband.va) | rfin rfout band vdd vss | Verilog-A model of the whole amplifier, both bands |
@@ -110,27 +144,30 @@ OPEN`.
 
 Two commands do all the set-up on a fresh machine:
 
-    make signoff     # builds the Python environment, the core's GDS and the model, then signoff run signoff/insband.toml
-    make test        # builds the Python environment, then the tests of rfmeas, the model fit, the blocker record and the logic and flow scripts
+    make signoff     # builds the Python environment, the band logic's flow, the GDS of every block and the macro, its LEF and the model, then signoff run signoff/insband.toml
+    make test        # builds the Python environment, then the tests of rfmeas, the model fit, the blocker record, the datasheet tables, the Touchstone writer, the Verilog stub and the logic and flow scripts
 
 `.ci/run` runs `make test`, then `make signoff` on every configuration in signoff/, then prints
 signoff/pending.
 
 | Target | What it does |
 |---|---|
-| `make gds` | draws the core into build/gds/insband_core.gds |
-| `make layout-png` | renders doc/img/layout.png from the GDS |
+| `make gds` | draws the core, buffer, bias and macro into build/gds/, with the band logic's routed GDS from the flow |
+| `make lef` | the macro's LEF abstract, written by Magic from its GDS, into build/lef/ |
+| `make layout-png` | renders doc/img/layout.png, the macro beside the core, from the GDS |
+| `make touchstone` | .s2p files of both bands at every corner from the last signoff run, into build/touchstone/ |
 | `make model` | compiles model/insband.va into build/model/insband.osdi for decks outside sign-off; the model bench compiles its own copy |
 | `make logic` | the band logic's Icarus testbench and power-up test |
 | `make flow` | the stock OpenROAD flow on insband_ctrl, with OpenSTA at the slow and fast corners |
-| `make sim BENCH=sp_hb CORNER=ss_hot` | one bench at one corner |
+| `make sim BENCH=sp_hb CORNER=ss_hot` | one bench at one corner, into build/sim/ |
+| `make signoff CONFIG=signoff/insband_macro.toml` | DRC, LVS, LEF and extraction of the macro, its area and its S21 peaks |
 | `make signoff CONFIG=signoff/insband_core.toml` | DRC, LVS and extraction of the core alone |
 | `make probes CORNER=ss_hot` | operating point of Msw and M1 on the schematic (benches/probes.toml) |
 | `make msw-blocker` | the off bypass switch under a -10 dBm low-band blocker in the high band, on the schematic core at ss_hot |
-| `make blocker-record` | through the model at tt, each band's gain against a blocker's level into doc/blocker.csv and doc/img/blocker.png |
+| `make blocker-record` | through the model fitted at tt, each band's gain against a blocker's level into doc/blocker.csv and doc/img/blocker.png |
 | `make power-corners` | the power bench at every corner into doc/power.csv |
 | `make sweep-msw` | the width sweep of the band switch into doc/msw_sweep.csv |
-| `make crossings` | every bench at the four crossing corners into doc/crossings.csv |
+| `make crossings` | every bench at the four crossing corners into doc/crossings.csv (last recorded on the extracted core; CI runs the crossings on the macro) |
 | `make datasheet` | the datasheet's generated tables and plots from the last signoff runs |
 
 The longer runs (the last six targets) are outside CI, and their results are kept in doc/.
@@ -139,10 +176,10 @@ The longer runs (the last six targets) are outside CI, and their results are kep
 
 | Folder | Contents |
 |---|---|
-| ip/ | one SPICE subcircuit a block: insband (top), insband_core, idcs, gatecap, tank, buffer, bias, ctrl, ind_q12 |
-| layout/ | core.py, the klayout.db script that draws insband_core, reading its MIM sizes from ip/ |
+| ip/ | one SPICE subcircuit a block: insband (top), insband_macro, insband_core, idcs, gatecap, tank, buffer, bias, ctrl, ind_q12 |
+| layout/ | klayout.db scripts: core.py (insband_core and the shared device helpers), buffer.py, bias.py and macro.py, which places the blocks and the flow's GDS and draws the straps and pins; lef.tcl, Magic's LEF writer |
 | model/ | insband.va, the Verilog-A model, and the package that fits it and runs the model bench |
-| rtl/ | insband_ctrl.sv, the band logic |
+| rtl/ | insband_ctrl.sv, the band logic; insband_macro.v, the macro's port stub |
 | tb/ | the band logic's Icarus testbench, its power-up test and the script that runs both |
 | flow/ | the OpenROAD flow's configuration, constraints, flow script and report reader for insband_ctrl |
 | benches/ | ngspice testbenches: sp_lb, sp_hb, nf_lb, nf_hb, ip3_lb, ip3_hb, power, mode, the model's block decks, the operating point probes and the blocker check |
@@ -156,7 +193,7 @@ Planted faults, each a patch that signoff applies to a copy:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| bypass_inverted | the core's switch input wired to band instead of lb_on | s21_tt_lb |
+| bypass_inverted | layout/macro.py straps the core's lb_on bus to ctrl's band pin instead of its lb_on output | s21_tt_lb |
 | fit_gm | the model's fit reads the transconductance at the other band's centre | model_lb |
 | core_gate_open | the layout script leaves Msw's gate unconnected | LVS of insband_core |
 | ctrl_polarity | lb_on = band in the RTL | logic_bench |
