@@ -6,9 +6,9 @@ SKY130. An inductively degenerated input device M1 with a fixed gate-source capa
 cascode M2 drives an LC tank and a source follower. In the low band the switch Msw bypasses the
 series gate capacitor Cs and the switch Mbk adds the bank Cbank to the tank. In the high band
 both switches are off, Cs is in series with the input loop and the tank resonates with Cfix
-alone. The input resonance sits at 1184 MHz in the low band and at 1905 MHz in the high band at
+alone. The input resonance sits at 1183 MHz in the low band and at 1903 MHz in the high band at
 tt, 1.61 times apart, so the low band is matched on the upper skirt of its resonance. At
-resonance the real part of the input is 60.5 ohm in the low band against 30.0 ohm in the high
+resonance the real part of the input is 60.1 ohm in the low band against 30.0 ohm in the high
 band, because the on resistance of Msw (21 to 34 ohm over the corners) is in series with the
 loop. The resonance table under Characteristics gives every corner.
 
@@ -153,7 +153,7 @@ the reactance seen from the pad rises through zero, and the resistance there:
 
 The output is a source follower with an output resistance near 14 ohm (the model's rout at tt),
 so it drives the mixer's input as a voltage and is not matched to 50 ohm. In-band S22 is poor:
--4.7 dB in the low band and -4.4 dB in the high band at tt, and -2.9 dB at ff_cold, where the
+-4.6 dB in the low band and -4.4 dB in the high band at tt, and -2.9 dB at ff_cold, where the
 follower is strongest. No row of the specification judges S22. Reverse isolation is better than
 56 dB in both bands. The greatest S22 and S12 over each band, as the sp_lb and sp_hb benches
 print them:
@@ -291,8 +291,8 @@ corner. model/README.md lists the equations and parameters.
 
 Because each stage is fitted exactly at the centre, the centre S21 agrees to 0.013 dB. At the band
 edges, which no row judges, the model is up to 0.62 dB off (1800 MHz at ff_cold). Its noise figure
-is within 0.2 dB of the nf bench. Its IIP3 lies between 1.6 dB above the ip3 bench (low band at
-ss_hot) and 2.5 dB below it (high band at ff_cold), because it carries the third-order terms of M1
+is within 0.2 dB of the nf bench. Its IIP3 lies between 1.5 dB above the ip3 bench (low band at
+ss_hot) and 2.1 dB below it (high band at ff_cold), because it carries the third-order terms of M1
 and of the buffer (from a two-tone run) but not the distortion of the cascode and of Mbk at zero
 drain voltage, nor any cancellation between the stages. Records made through the model, such as
 the blocker record below, share that limit. M1's term comes from its DC transfer against the
@@ -310,17 +310,17 @@ the other band's centre or 20 MHz outside the band, at -40 to -10 dBm:
 
 .. include:: blocker_table.rst
 
-A blocker at the other band's centre costs at most 0.25 dB at -10 dBm, because the input
+A blocker at the other band's centre costs at most 0.43 dB at -10 dBm, because the input
 resonance of the selected band filters it before M1. One 20 MHz outside the band passes the input
 almost as the tone does, and the model puts the 1 dB desensitisation near -16 dBm in the low band
-and -17 dBm in the high band. -10 dBm is the largest level recorded, because at that level the
+and -18 dBm in the high band. -10 dBm is the largest level recorded, because at that level the
 off bypass switch still has 0.42 V of margin to its threshold in the high band (``make
-msw-blocker``, schematic core at ss_hot, the lowest-threshold corner).
+msw-blocker``, schematic core at ss_hot, the lowest-threshold corner). The record was made
+through the model fitted to the extracted macro at tt.
 
-``make blocker-check`` runs the same case at -20 dBm on transistors (extracted core with the
-buffer, bias and ctrl as schematics, tt, last run before the macro was drawn). There
-the gain drops by 0.54 dB in the low band (780 MHz blocker) and 0.58 dB in the high band
-(2220 MHz blocker), against 0.39 and 0.56 dB through the model. Under a large blocker M1
+``make blocker-check`` runs the same case at -20 dBm on transistors (extracted macro, tt). There
+the gain drops by 0.56 dB in the low band (780 MHz blocker) and 0.63 dB in the high band
+(2220 MHz blocker), against 0.41 and 0.63 dB through the model. Under a large blocker M1
 rectifies part of the swing and its current rises, which the model does not carry, so the
 record's low-band drops and 1 dB points are optimistic, by about 0.15 dB at -20 dBm and more
 above it.

@@ -3,9 +3,9 @@
 insband is a dual-band low-noise amplifier hard macro in SKY130 for the cellular receiver of an
 automotive telematics gateway. One inductively degenerated common-source (IDCS) core covers
 800 to 1000 MHz and 1800 to 2200 MHz. The band pin bypasses a series MIM gate capacitor and
-switches a MIM bank into the drain tank. The input resonance then sits at 1184 MHz (60.5 ohm) in
-the low band and at 1905 MHz (30.0 ohm) in the high band, 1.61 times apart (extracted core at tt,
-the datasheet's resonance table). The low band is matched on the upper skirt of its resonance,
+switches a MIM bank into the drain tank. The input resonance then sits at 1183 MHz (60.1 ohm) in
+the low band and at 1903 MHz (30.0 ohm) in the high band, 1.61 times apart (extracted macro at
+tt, the datasheet's resonance table). The low band is matched on the upper skirt of its resonance,
 with the bypass switch's 21 to 34 ohm in its real part. The macro runs from one 1.62 to 1.98 V
 supply over -40 to 125 C, takes a 100 uA reference current, and drives the mixer's 50 ohm input.
 
@@ -184,7 +184,7 @@ The longer runs (the last six targets) are outside CI, and their results are kep
 | flow/ | the OpenROAD flow's configuration, constraints, flow script and report reader for insband_ctrl |
 | benches/ | ngspice testbenches: sp_lb, sp_hb, nf_lb, nf_hb, ip3_lb, ip3_hb, power, mode, the model's block decks, the operating point probes and the blocker check |
 | rfmeas/ | measurement package (numpy, scipy, scikit-rf) that turns raw files into figures |
-| tests/ | pytest tests of rfmeas, the model fit and the logic and flow scripts, with their inputs in tests/cases/; planted faults in tests/faults/ |
+| tests/ | pytest tests of rfmeas, the model fit, the datasheet tables, the Touchstone writer, the Verilog stub and the logic and flow scripts, with their inputs in tests/cases/; planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | scripts/ | the sweeps, the blocker record, the datasheet tables and plots, the layout picture |
 | doc/ | datasheet, design review, notes on each design failure, recorded sweeps |
