@@ -24,7 +24,6 @@ LABELS = ("lb", "hb")
 
 # the benches' reference current, about which m1's dc transfer is fitted
 IREF = 100e-6
-GATE_SPAN = 0.1
 
 # the top's neighbours of the macro that the block decks place themselves
 NEIGHBOURS = {"xlg": ("l",), "xls": ("l",), "xld": ("l",), "xrw_lg": ("w", "l"), "xrw_s": ("w", "l")}
@@ -178,18 +177,7 @@ def fit_bands(directory, temp_c):
     dc = [plot for plot in plots_in(directory, "input_dc.raw") if not plot.complex]
     if len(dc) != 1:
         raise FitError("input_dc.raw: expected one dc sweep")
-    gate = np.real(dc[0].vector("v(iref)"))
-    reference = np.real(dc[0].scale)
-    if not reference[0] < IREF < reference[-1]:
-        raise FitError(f"input_dc.raw: the reference sweep does not span {IREF * 1e6:g} uA")
-    bias = float(np.interp(IREF, reference, gate))
-
-    # onto even gate steps, as a gate offset source would sweep, since an uneven spread of points
-    # weights the cubic toward the denser side
-    offset = np.linspace(-GATE_SPAN, GATE_SPAN, 41)
-    if not (gate[0] <= bias - GATE_SPAN and bias + GATE_SPAN <= gate[-1]) or np.any(np.diff(gate) <= 0):
-        raise FitError(f"input_dc.raw: v(iref) does not rise through {GATE_SPAN} V either side of its bias")
-    drain = np.interp(bias + offset, gate, np.real(dc[0].vector("v(id)")))
+    offset, drain = fit.gate_transfer(dc[0].scale, dc[0].vector("v(iref)"), dc[0].vector("v(id)"), IREF)
     vgm = fit.compression_voltage(offset, drain)
     if vgm is None:
         print(f"note: m1's dc transfer expands about the bias point; gm is left linear "

@@ -114,6 +114,24 @@ def compression_voltage(offset, current, span=0.05):
     return math.sqrt(-g1 / (3 * g3))
 
 
+def gate_transfer(reference, gate, drain, bias_current, span=0.1, points=41):
+    """Drain current on even gate offsets about the bias, from a sweep of the reference current.
+
+    The reference sets the gate, so the sweep gives the gate voltage and the drain current at
+    each of its currents, unevenly spaced in gate voltage. They are put onto even offsets, as a
+    gate offset source would sweep, since an uneven spread weights a cubic toward its denser side."""
+    reference, gate, drain = (np.real(np.asarray(vector, dtype=float)) for vector in (reference, gate, drain))
+    if not reference[0] < bias_current < reference[-1]:
+        raise FitError(f"the reference sweep does not span {bias_current * 1e6:g} uA")
+    if np.any(np.diff(gate) <= 0) or not np.all(np.isfinite(drain)):
+        raise FitError("the gate voltage does not rise with the reference current throughout")
+    bias = float(np.interp(bias_current, reference, gate))
+    if not (gate[0] <= bias - span and bias + span <= gate[-1]):
+        raise FitError(f"the gate voltage does not reach {span} V either side of its bias")
+    offset = np.linspace(-span, span, points)
+    return offset, np.interp(bias + offset, gate, drain)
+
+
 def intercept_amplitude(iip3_dbm, ohms=PORT_OHMS):
     """Open-circuit tone amplitude of a source of that resistance at its IIP3."""
     return math.sqrt(8 * ohms * 1e-3 * 10 ** (iip3_dbm / 10))
