@@ -17,7 +17,9 @@ rport2 rfout 0 50
 .control
 set num_threads=1
 save v(vdd) i(vdd) v(band)
-tran 10n 30u 0 10n
+* a 50 ns step ceiling: the supply current settles over microseconds, and a 10 ns ceiling took
+* five times as long for the same figures to 0.001 mW
+tran 10n 30u 0 50n
 write power.raw v(vdd) i(vdd) v(band)
 .endc
 .end

@@ -6,7 +6,7 @@ xcs b lg sky130_fd_pr__cap_mim_m3_1 w=20.45 l=20.45
 
 * bypass switch, 6 fingers of 5 um, from the width sweep: its junctions on lg and b cost high-band
 * noise and match, while its 21 ohm (34 ohm at ss_hot) only adds to the low band's real part
-xmsw lg gsw b vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=6.1 as=4.65 pd=12.44 ps=1.86
+xmsw lg gsw b vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=6.1 as=4.65 pd=42.44 ps=31.86
 
 * gate feed, about 19 kohm: keeps the off switch's gate from being an ac ground across cs
 xrgsw lb_on gsw vss sky130_fd_pr__res_high_po w=0.35 l=20

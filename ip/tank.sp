@@ -9,9 +9,10 @@ xcfix d fx sky130_fd_pr__cap_mim_m3_1 w=16.75 l=16.75
 * almost none from the low band (five stripes of 5.73 um)
 xrfix fx vss vss sky130_fd_pr__res_high_po w=28.65 l=0.52
 
-* cbank 9.43 pF: switched in for the low band, about four times the high-band total, moves the peak to
-* 900 MHz; drawn 4% under its target, which extraction adds back
-xcbank d m sky130_fd_pr__cap_mim_m3_1 w=68.66 l=68.66
+* cbank 9.03 pF: switched in for the low band, about four times the high-band total. it puts the
+* low band's peak near 920 MHz at tt, above the centre, so that at 125 C the high mim corner loses
+* as much at 1000 MHz as the low mim corner loses at 800 MHz
+xcbank d m sky130_fd_pr__cap_mim_m3_1 w=67.2 l=67.2
 
 * about 1.4 ohm in series with the bank: the low band's own de-q, so its gain and q match the high band's
 * (drawn as 70 stripes of 5.73 um; 0.52 um is the shortest body that the rules allow)
@@ -20,7 +21,7 @@ xrbank m bk vss sky130_fd_pr__res_high_po w=401.1 l=0.52
 * bank switch, 200 fingers of 5 um: 0.6 ohm, so little of the tank voltage appears across it at vds = 0,
 * where the model's odd-order distortion grows with that voltage and had bent the low-band im3 slope to 2.4.
 * fingers of 7 um or more give nan channel noise at vds = 0 in the kit's model (ff, -40 C)
-xmbk bk gbk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1000 nf=200 ad=155 as=160.8 pd=62 ps=104.32
+xmbk bk gbk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1000 nf=200 ad=155 as=160.8 pd=1062 ps=1104.32
 
 * gate feed of the bank switch, about 19 kohm
 xrgbk lb_on gbk vss sky130_fd_pr__res_high_po w=0.35 l=20

@@ -30,6 +30,9 @@ ROUTE_VDD = (146.0, 147.6)
 # block origins in the core
 IDCS_X, TANK_X = 182.0, 232.0
 
+# lower edge of cbank's capm in the tank, whose top plate takes the d pin above it
+CBANK_Y = 74.0
+
 # mim sizes come from the schematic, so that a retune of a capacitor is made in one place
 IP = Path(__file__).resolve().parent.parent / "ip"
 
@@ -413,7 +416,7 @@ def tank(layout):
 
     # cbank, bottom plate on m
     side = mim_side("tank", "xcbank")
-    cbank = mim(draw, 4.0, 74.0, side, side)
+    cbank = mim(draw, 4.0, CBANK_Y, side, side)
 
     # m: upper pads of rbank to the bottom plate of cbank
     draw.rect(M3, Box(-1.5, rows[0].ends[1].y1, 3.0, cbank.bottom.y1 + 0.5))

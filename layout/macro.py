@@ -12,7 +12,8 @@ import klayout.db as db
 
 from bias import bias
 from buffer import buffer
-from core import BOUNDARY, BUS_LB_ON, BUS_S, M2, M3, M4, Box, Drawing, core, nm, write_gds
+from core import (BOUNDARY, BUS_LB_ON, BUS_S, CBANK_Y, M2, M3, M4, Box, Drawing, core, mim_side, nm,
+                  write_gds)
 
 M5, VIA4 = (72, 20), (71, 44)
 LABELS = {M3: (70, 5), M4: (71, 5), M5: (72, 5)}
@@ -115,7 +116,7 @@ def macro(layout):
     # d across to the buffer's input, and up from cbank's top plate to the top edge for ld
     buffer_d = at_buffer("d")
     draw.rect(M4, Box(316.5, buffer_d.y1, buffer_d.x1 + 0.5, buffer_d.y2))
-    d = draw.rect(M4, Box(267.0, 142.0, 273.0, TOP))
+    d = draw.rect(M4, Box(267.0, CBANK_Y + mim_side("tank", "xcbank") - 1.0, 273.0, TOP))
 
     # g up to m1's lower gate strap (met4, y -3 to -0.1)
     g = at_bias("g")
