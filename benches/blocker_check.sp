@@ -11,7 +11,7 @@ insband on transistors, a weak tone at each band centre beside a blocker 20 MHz 
 
 xdut rfin rfout band iref vdd 0 insband
 vdd vdd 0 {vdd}
-iref vdd iref 100u
+iref vdd iref 400u
 vband band_drive 0 {bandv * vdd}
 rband band_drive band 1k
 

@@ -5,7 +5,7 @@ xdut rfin rfout band iref vdd 0 insband
 
 * supply and reference ramp up together from an unpowered operating point
 vdd vdd 0 dc 0 pwl(0 0 200n {vdd})
-iref vdd iref dc 0 pwl(0 0 200n 100u)
+iref vdd iref dc 0 pwl(0 0 200n 400u)
 
 * low band from power-up, high band from 20 us, low band again from 30 us
 .param thb = 20u

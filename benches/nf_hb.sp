@@ -3,7 +3,7 @@ insband high band noise figure
 
 xdut rfin rfout band iref vdd 0 insband
 vdd vdd 0 {vdd}
-iref vdd iref 100u
+iref vdd iref 400u
 vband band_drive 0 {vdd}
 rband band_drive band 1k
 

@@ -5,7 +5,7 @@ insband operating point probes
 
 xdut rfin rfout band iref vdd 0 insband
 vdd vdd 0 {vdd}
-iref vdd iref 100u
+iref vdd iref 400u
 vband band_drive 0 {band_high * vdd}
 rband band_drive band 1k
 

@@ -1,6 +1,6 @@
 .subckt idcs g s d vdd vss
 
-* input device, 220 fingers of 5 um at minimum length: gm about 160 mS at 11 mA (110 times iref)
+* input device, 220 fingers of 5 um at minimum length: gm about 160 mS at 11 mA (27.5 times iref)
 * drawn as four rows of 55 with shared contact columns; junction areas are the drawn columns'
 xm1 x g s vss sky130_fd_pr__nfet_01v8 l=0.15 w=1100 nf=220 ad=173.4 as=173.4 pd=89.36 ps=89.36
 

@@ -23,7 +23,7 @@ INDUCTOR = os.path.join(ROOT, "ip", "ind_q12.sp")
 LABELS = ("lb", "hb")
 
 # the benches' reference current, about which m1's dc transfer is fitted
-IREF = 100e-6
+IREF = 400e-6
 
 # the top's neighbours of the macro that the block decks place themselves
 NEIGHBOURS = {"xlg": ("l",), "xls": ("l",), "xld": ("l",), "xrw_lg": ("w", "l"), "xrw_s": ("w", "l")}

@@ -65,21 +65,21 @@ def test_compression_voltage_of_tanh():
 
 def test_gate_transfer_from_reference_sweep():
     # a square-law reference spreads the gate unevenly over even steps of its current
-    reference = np.linspace(10e-6, 400e-6, 196)
-    gate = 0.55 + np.sqrt(reference / 2e-3)
-    bias = 0.55 + np.sqrt(100e-6 / 2e-3)
+    reference = np.linspace(40e-6, 1.6e-3, 196)
+    gate = 0.55 + np.sqrt(reference / 8e-3)
+    bias = 0.55 + np.sqrt(400e-6 / 8e-3)
     drain = 11e-3 + 0.16 * 0.4 * np.tanh((gate - bias) / 0.4)
-    offset, current = fit.gate_transfer(reference, gate, drain, 100e-6)
+    offset, current = fit.gate_transfer(reference, gate, drain, 400e-6)
     assert offset[0] == pytest.approx(-0.1) and offset[-1] == pytest.approx(0.1)
     assert current[offset.size // 2] == pytest.approx(11e-3, rel=1e-4)
     assert fit.compression_voltage(offset, current) == pytest.approx(0.4, rel=0.01)
     # a gate that falls would read the transfer backwards
     with pytest.raises(FitError, match="rise"):
-        fit.gate_transfer(reference, gate[::-1], drain[::-1], 100e-6)
+        fit.gate_transfer(reference, gate[::-1], drain[::-1], 400e-6)
     with pytest.raises(FitError, match="span"):
-        fit.gate_transfer(reference[60:], gate[60:], drain[60:], 100e-6)
+        fit.gate_transfer(reference[60:], gate[60:], drain[60:], 400e-6)
     with pytest.raises(FitError, match="either side"):
-        fit.gate_transfer(reference[:80], gate[:80], drain[:80], 100e-6)
+        fit.gate_transfer(reference[:80], gate[:80], drain[:80], 400e-6)
 
 
 def test_compression_voltage_refusals():

@@ -11,7 +11,7 @@ xrw_s s_ext s sky130_fd_pr__res_generic_po w={rw_s_w} l={rw_s_l}
 xls s_ext 0 ind_q12 l={ls_l}
 
 vdd vdd 0 {vdd}
-iref vdd iref 100u
+iref vdd iref 400u
 
 * the band only reaches the core, whose drain vd holds, so one state serves both bands
 vband band 0 0

@@ -18,7 +18,7 @@ xrw_s s_ext s sky130_fd_pr__res_generic_po w={rw_s_w} l={rw_s_l}
 xls s_ext 0 ind_q12 l={ls_l}
 
 vdd vdd 0 {vdd}
-iref vdd iref 100u
+iref vdd iref 400u
 vband band 0 0
 
 * tones in series with the supply at d, which also takes the core's current

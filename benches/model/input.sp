@@ -14,7 +14,7 @@ vdd vdd 0 {vdd}
 
 * the reference also sets m1's gate: rg carries no dc current, so the gate sits at v(iref) and a
 * sweep of iref gives m1's dc transfer without a gate pin
-iref vdd iref 100u
+iref vdd iref 400u
 vband band_drive 0 {bandv * vdd}
 rband band_drive band 1k
 
@@ -34,7 +34,7 @@ rport2 rfout 0 50
 
 .control
 set num_threads=1
-dc iref 10u 400u 2u
+dc iref 40u 1.6m 8u
 write input_dc.raw v(iref) v(id)
 
 ac lin 301 750meg 2250meg

@@ -6,7 +6,7 @@ whole lna on transistors, band centres and edges, for comparison with the model
 
 xdut rfin rfout band iref vdd 0 insband
 vdd vdd 0 {vdd}
-iref vdd iref 100u
+iref vdd iref 400u
 vband band_drive 0 {bandv * vdd}
 rband band_drive band 1k
 

@@ -16,7 +16,7 @@ cpad2 rfout 0 150f
 rport2 rfout 0 50
 
 vdd vdd 0 {vdd}
-iref vdd iref 100u
+iref vdd iref 400u
 vband band_drive 0 {bandv * vdd}
 rband band_drive band 1k
 

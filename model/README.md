@@ -50,7 +50,7 @@ The decks are in benches/model/. Each places insband_macro through its eight por
 
 The source driving d in the buffer runs also holds the core's drain and takes its current, so the gain and noise at rfout are the buffer's alone.
 
-The macro has no gate pin, but at DC the gate needs none: Rg carries no DC current, so M1's gate sits at v(iref), the reference's own gate and drain. The input run therefore sweeps the reference current and fits M1's drain current against v(iref) about its value at 100 uA.
+The macro has no gate pin, but at DC the gate needs none: Rg carries no DC current, so M1's gate sits at v(iref), the reference's own gate and drain. The input run therefore sweeps the reference current and fits M1's drain current against v(iref) about its value at 400 uA.
 
 The model's two-tone levels are set 35 and 25 dB below its own estimated intercept, so that a wrongly fitted model can still be measured. The measurements (S-parameters, noise figure with the port at 290 K, and IIP3) are those of rfmeas.
 
