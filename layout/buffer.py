@@ -28,10 +28,13 @@ def buffer(layout):
     # out, which gives out the smaller share of the junctions
     msf = nfet(draw, FOLLOWER_X, FOLLOWER_Y, 30, 2, 5.0)
 
-    # out: both right collectors and the bottom plate of cout, which overlaps them
-    draw.rect(M3, Box(msf.drain.x1, mn.drain.y1, msf.drain.x2, msf.drain.y2))
+    # out: both right collectors, up to met4 and across to the top plate of cout. The bottom plate
+    # is rfout and keeps the wide-metal space (0.4 um) from the collectors
+    collector = draw.rect(M3, Box(msf.drain.x1, mn.drain.y1, msf.drain.x2, msf.drain.y2))
     side = mim_side("buffer", "xcout")
-    cout = mim(draw, msf.drain.x2 + 1.3, 24.0, side, side)
+    cout = mim(draw, collector.x2 + 2.0, 24.0, side, side)
+    draw.stack(collector, 3, 4)
+    draw.rect(M4, Box(collector.x1, collector.y1, cout.top.x1 + 0.5, collector.y2))
 
     # d: one narrow met4 run from the left edge to the follower's upper left gate pad
     pad = msf.gate[0]
@@ -41,13 +44,14 @@ def buffer(layout):
     # rout from rfout down to vss, under cout
     rout = res_high_po(draw, 120.0, -2.0, 0.69, 21.0)
     high, low = rout.ends[1], rout.ends[0]
-    draw.stack(high, 1, 4)
-    draw.rect(M4, Box(high.x1, high.y1, high.x2, cout.top.y1 + 0.5))
+    draw.stack(high, 1, 3)
+    draw.rect(M3, Box(high.x1, high.y1, high.x2, cout.bottom.y1 + 0.5))
     draw.stack(low, 1, 2)
     draw.rect(M2, Box(low.x1, RAIL_VSS[0], low.x2, low.y2))
 
-    # rfout: top plate of cout out to the right edge
-    ports["rfout"] = draw.rect(M4, Box(cout.top.x2 - 0.5, 71.6, WIDTH, 75.6))
+    # rfout: bottom plate of cout up to met4 beside the capm, out to the right edge
+    drop = draw.stack(Box(cout.capm.x2 + 0.6, 71.6, cout.bottom.x2 - 0.1, 75.6), 3, 4)
+    ports["rfout"] = draw.rect(M4, Box(drop.x1, drop.y1, WIDTH, drop.y2))
 
     # vbn: down from the sink's lower gate bar, met3 past the vss rail
     bar = mn.gate[2]

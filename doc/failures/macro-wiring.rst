@@ -50,8 +50,48 @@ sets the high band's intercept at the cold corners.
 Fix
 ---
 
-None needed for the locked rows: the high band keeps 1.17 dB of margin at ss_cold and the low
-band 3.45 dB. The extra capacitance is part of the drawn design and stays in every bench. Turning
-Cout over does not help, because rfout sits behind 20 pF and is the same node at RF. A later
-redraw of the buffer can win the margin back by strapping the follower's output on the upper
-metals, away from the substrate.
+The locked rows needed none, since the high band kept 1.17 dB of margin at ss_cold and the low
+band 3.45 dB. Re-strapping the follower's output on the upper metals was not tried, because the
+met3 collector that joins the two arrays is about 50 um2, under 1 fF to substrate. The extracted
+netlist puts 229 fF from that node to vss, 64 fF to vdd and 16 fF to vbn, and about 135 fF of
+the 229 fF is Cout's bottom plate. The rest lies in the arrays' own columns and met2 straps.
+
+Cout was turned over instead, so that its bottom plate sits on rfout. layout/buffer.py now takes
+the follower's output up to met4 onto the top plate and moves Cout 0.7 um to the right, for the
+0.4 um space that the wide plate needs from the collectors. The extracted capacitance from that
+node to vss fell to 94 fF and rfout took 150 fF. Although the two nodes are only 4 ohm apart at
+2 GHz, the follower's intercept improved. The figures below come from signoff sim of
+signoff/insband.toml on the extracted macro, with the 400 uA bias reference in both columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Plate on the follower's output
+     - Plate on rfout
+   * - iip3_hb (dBm)
+     - ss_cold
+     - -10.83
+     - -10.73
+   * - sp_lb s21_min, s22_max (dB)
+     - tt
+     - 13.37, -4.64
+     - 13.34, -4.58
+   * - sp_hb s21_min, s22_max (dB)
+     - tt
+     - 13.55, -4.38
+     - 13.52, -4.32
+   * - sp_lb s21_min, s22_max (dB)
+     - ss_hot
+     - 8.69, -6.14
+     - 8.67, -6.07
+   * - sp_hb s21_min, s22_max (dB)
+     - ss_hot
+     - 10.58, -5.86
+     - 10.56, -5.79
+
+S11 moved by less than 0.01 dB. The change was kept because IIP3 improved and no S21, S11 or
+S22 figure lost more than 0.1 dB. A trial on a hand-edited copy of the extracted netlist, with the
+plate still on the follower's output, removed 80 fF to vss and 32 fF to vdd from the node and
+reached -10.51 dBm. That bounds what a redraw of the arrays' straps could still recover.
