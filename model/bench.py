@@ -120,24 +120,38 @@ def compile_model(directory):
         raise FitError(f"openvaf failed on {SOURCE}:\n{done.stdout}{done.stderr}")
 
 
-def simulate(directory, deck, outputs):
-    """Runs one deck of benches/model in the run folder; every raw file it names must appear."""
+def simulate(directory, deck, outputs, bands=None):
+    """Runs one deck of benches/model in the run folder; every raw file it names must appear.
+    With bands, one ngspice a band runs the deck at the same time, each given -D band=N."""
     shutil.copy(os.path.join(DECKS, deck), os.path.join(directory, deck))
     for name in outputs:
         path = os.path.join(directory, name)
         if os.path.exists(path):
             os.remove(path)
-    log = os.path.join(directory, deck.replace(".sp", ".log"))
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=directory, stdout=handle,
-                              stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        errors = [line.strip() for line in handle
-                  if re.match(r"\s*error\b", line, re.IGNORECASE) or "aborted" in line]
-    missing = [name for name in outputs if not os.path.isfile(os.path.join(directory, name))]
-    if done.returncode != 0 or errors or missing:
-        raise FitError(f"{deck} failed (exit {done.returncode}); " + "; ".join(
-            errors[:3] + [f"no {name}" for name in missing]))
+
+    stem = deck.replace(".sp", "")
+    if bands is None:
+        runs = [(f"{stem}.log", ["ngspice", "-b", deck])]
+    else:
+        runs = [(f"{stem}_b{band}.log", ["ngspice", "-b", "-D", f"band={band}", deck]) for band in bands]
+    started = []
+    for log, command in runs:
+        handle = open(os.path.join(directory, log), "w")
+        started.append((log, handle, subprocess.Popen(command, cwd=directory, stdout=handle,
+                                                      stderr=subprocess.STDOUT)))
+
+    problems = []
+    for log, handle, process in started:
+        code = process.wait()
+        handle.close()
+        with open(os.path.join(directory, log)) as text:
+            errors = [line.strip() for line in text
+                      if re.match(r"\s*error\b", line, re.IGNORECASE) or "aborted" in line]
+        if code != 0 or errors:
+            problems += [f"{log}: exit {code}"] + errors[:3]
+    problems += [f"no {name}" for name in outputs if not os.path.isfile(os.path.join(directory, name))]
+    if problems:
+        raise FitError(f"{deck} failed; " + "; ".join(problems))
 
 
 def ac_vectors(directory, name, *vectors):
@@ -172,7 +186,7 @@ def fit_bands(directory, temp_c):
     simulate(directory, "buffer.sp", ["buffer_gain.raw", "buffer_zout.raw",
                                       "buffer_noise_b0.raw", "buffer_noise_b1.raw"])
     simulate(directory, "buffer_ip3.sp", [f"buffer_ip3_b{band}_{level}.raw" for band in (0, 1)
-                                          for level in ("low", "high")])
+                                          for level in ("low", "high")], bands=(0, 1))
 
     dc = [plot for plot in plots_in(directory, "input_dc.raw") if not plot.complex]
     if len(dc) != 1:

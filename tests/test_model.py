@@ -256,6 +256,24 @@ def test_failed_deck_raises(tmp_path, monkeypatch):
         bench.simulate(str(run), "broken.sp", ["other.raw"])
 
 
+def test_banded_deck_runs_each_band(tmp_path, monkeypatch):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "banded.sp").write_text("banded deck\n.param level = 0\nv1 a 0 {level}\nr1 a 0 1k\n"
+                                     ".control\nalterparam level = $band\nreset\nop\n"
+                                     "write banded_b$band[0].raw a\n.endc\n.end\n")
+    monkeypatch.setattr(bench, "DECKS", str(decks))
+    run = tmp_path / "run"
+    run.mkdir()
+    bench.simulate(str(run), "banded.sp", ["banded_b1.raw", "banded_b3.raw"], bands=(1, 3))
+    for band in (1, 3):
+        plot = [plot for plot in plots_in(str(run), f"banded_b{band}.raw")][0]
+        assert plot.vector("v(a)")[0] == pytest.approx(band)
+        assert (run / f"banded_b{band}.log").is_file()
+    with pytest.raises(FitError, match="no banded_b2.raw"):
+        bench.simulate(str(run), "banded.sp", ["banded_b1.raw", "banded_b2.raw"], bands=(1, 3))
+
+
 def test_command_needs_its_corner(tmp_path):
     environment = {key: value for key, value in os.environ.items()
                    if not key.startswith("SIGNOFF_")}

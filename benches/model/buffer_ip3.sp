@@ -31,26 +31,20 @@ rport2 rfout 0 50
 .option reltol=1e-5 vntol=1e-9 abstol=1e-15
 
 .control
+* one band a run: the bench starts ngspice -D band=0 and -D band=1 side by side, since each pair
+* of two-tone runs on the extracted macro takes minutes. $band[0] ends the variable's name before
+* the underscore
 set num_threads=1
-save v(p1) v(rfout)
-tran 10p 125n 20n 10p
-write buffer_ip3_b0_low.raw v(p1) v(rfout)
-alterparam ptone = -22
-reset
-save v(p1) v(rfout)
-tran 10p 125n 20n 10p
-write buffer_ip3_b0_high.raw v(p1) v(rfout)
-
-alterparam bandv = 1
+alterparam bandv = $band
 alterparam ptone = -32
 reset
 save v(p1) v(rfout)
 tran 10p 125n 20n 10p
-write buffer_ip3_b1_low.raw v(p1) v(rfout)
+write buffer_ip3_b$band[0]_low.raw v(p1) v(rfout)
 alterparam ptone = -22
 reset
 save v(p1) v(rfout)
 tran 10p 125n 20n 10p
-write buffer_ip3_b1_high.raw v(p1) v(rfout)
+write buffer_ip3_b$band[0]_high.raw v(p1) v(rfout)
 .endc
 .end
