@@ -132,7 +132,7 @@ power-corners: setup gds
 	$(PY) scripts/power_corners.py
 
 # mismatch records, outside CI like the sweeps: noise figure at ss_hot and IIP3 at ss_cold into
-# doc/yield.csv (60 two-tone runs at 30 samples, over an hour on 3 cores), and the spread of S21, S11
+# doc/yield.csv (62 two-tone runs at 30 samples, about an hour on 3 cores), and the spread of S21, S11
 # and power at tt, ss_hot and ff_hot_caphigh into doc/mismatch_table.rst and doc/img/mismatch.png.
 # SAMPLES=3 proves the path in minutes; CORES is signoff sim's -j
 SAMPLES ?=
