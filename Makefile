@@ -98,10 +98,10 @@ probes: setup
 
 # longer runs outside CI, with their results kept in doc/
 sweep-msw: setup
-	$(PY) scripts/msw_sweep.py
+	JOBS=$(CORES) $(PY) scripts/msw_sweep.py
 
 crossings: setup
-	$(PY) scripts/crossings.py
+	JOBS=$(CORES) $(PY) scripts/crossings.py
 
 # the off bypass switch under the largest low-band blocker, on the schematic core at ss_hot
 .PHONY: msw-blocker
@@ -129,12 +129,12 @@ flow:
 # the power bench at every corner of signoff/insband.toml into doc/power.csv
 .PHONY: power-corners
 power-corners: setup gds
-	$(PY) scripts/power_corners.py
+	JOBS=$(CORES) $(PY) scripts/power_corners.py
 
 # mismatch records, outside CI like the sweeps: noise figure at ss_hot and IIP3 at ss_cold into
 # doc/yield.csv (62 two-tone runs at 30 samples, about an hour on 3 cores), and the spread of S21, S11
 # and power at tt, ss_hot and ff_hot_caphigh into doc/mismatch_table.rst and doc/img/mismatch.png.
-# SAMPLES=3 proves the path in minutes; CORES is signoff sim's -j
+# SAMPLES=3 proves the path in minutes; CORES is signoff sim's -j here and in the sweeps
 SAMPLES ?=
 CORES ?= 3
 .PHONY: yield mismatch
