@@ -7,7 +7,7 @@ switches a MIM bank into the drain tank. The input resonance then sits at 1183 M
 the low band and at 1903 MHz (30.0 ohm) in the high band, 1.61 times apart (extracted macro at
 tt, the datasheet's resonance table). The low band is matched on the upper skirt of its resonance,
 with the bypass switch's 21 to 34 ohm in its real part. The macro runs from one 1.62 to 1.98 V
-supply over -40 to 125 C, takes a 100 uA reference current, and drives the mixer's 50 ohm input.
+supply over -40 to 125 C, takes a 400 uA reference current, and drives the mixer's 50 ohm input.
 
 ```
                      insband_macro (drawn, 0.101 mm2)
@@ -46,36 +46,38 @@ where it occurs.
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | S21 at 900 MHz, low band, typical | at least 10 dB | 15.7 dB | tt | extracted macro |
-| S21 at 2 GHz, high band, typical | at least 10 dB | 16.2 dB | tt | extracted macro |
-| S21, least over 800 to 1000 MHz | at least 8 dB | 8.69 dB | ss_hot | extracted macro |
+| S21 at 2 GHz, high band, typical | at least 10 dB | 16.1 dB | tt | extracted macro |
+| S21, least over 800 to 1000 MHz | at least 8 dB | 9.44 dB | ss_hot | extracted macro |
 | S21, least over 1800 to 2200 MHz | at least 8 dB | 10.6 dB | ss_hot | extracted macro |
-| S11, greatest over 800 to 1000 MHz | at most -6 dB | -6.94 dB | ff_cold | extracted macro |
+| S11, greatest over 800 to 1000 MHz | at most -6 dB | -6.79 dB | ff_cold | extracted macro |
 | S11, greatest over 1800 to 2200 MHz | at most -6 dB | -6.62 dB | ss_hot | extracted macro |
-| S21 peak, low band | 800 to 1000 MHz | 861 to 954 MHz | ff_cold, ss_cold | extracted macro |
-| S21 peak, high band | 1800 to 2200 MHz | 1910 to 2013 MHz | ss_hot, ss_cold | extracted macro |
-| Noise figure at 900 MHz | at most 5.0 dB | 4.67 dB | ss_hot | extracted macro |
+| S21 peak, low band | 800 to 1000 MHz | 877 to 972 MHz | ff_cold, ss_cold | extracted macro |
+| S21 peak, high band | 1800 to 2200 MHz | 1912 to 2016 MHz | ss_hot, ss_cold | extracted macro |
+| Noise figure at 900 MHz | at most 5.0 dB | 4.63 dB | ss_hot | extracted macro |
 | Noise figure at 2 GHz | at most 5.0 dB | 4.65 dB | ss_hot | extracted macro |
-| IIP3 at 900 MHz | at least -12 dBm | -8.5 dBm | ss_cold | extracted macro |
-| IIP3 at 2 GHz | at least -12 dBm | -10.8 dBm | ss_cold | extracted macro |
-| Rollett k, 10 MHz to 10 GHz, low band | above 1 | 167 | ff_cold | extracted macro |
+| IIP3 at 900 MHz | at least -12 dBm | -8.3 dBm | ff_cold | extracted macro |
+| IIP3 at 2 GHz | at least -12 dBm | -10.7 dBm | ss_cold | extracted macro |
+| Rollett k, 10 MHz to 10 GHz, low band | above 1 | 157 | ff_cold | extracted macro |
 | Rollett k, 10 MHz to 10 GHz, high band | above 1 | 22.7 | ff_cold | extracted macro |
-| Power, greater band, typical | at most 30 mW | 28.8 mW | tt | extracted macro |
-| S21 (low, high) and S11 (low, high) under mismatch, 12 samples | as above | 13.0, 13.2, -7.44, -8.24 dB | tt | extracted macro |
-| S21, least, at the crossings (low band) | at least 8 dB | 8.09 dB | ff_hot_caphigh | extracted macro |
-| S11, greatest, at the crossings (both bands) | at most -6 dB | -6.10 dB | ff_cold_caplow | extracted macro |
-| IIP3 at the crossings | at least -12 dBm | -9.8 dBm | ss_hot_caplow | extracted macro |
-| Noise figure at the crossings | at most 5.0 dB | 4.62 dB | ff_hot_caphigh | extracted macro |
-| Model against transistors, S21 at 900 MHz and 2 GHz | within 1 dB | 0.010 and 0.013 dB | ss_hot | model against extracted macro |
+| Power, greater band, typical | at most 30 mW | 29.35 mW | tt | extracted macro |
+| S21 (low, high) and S11 (low, high) under mismatch, 12 samples | as above | 12.8, 13.4, -7.43, -8.33 dB | tt | extracted macro |
+| S21 (low, high) and S11 (low, high) under mismatch, 30 samples (project rows) | as above | 9.15, 10.3, -7.61, -6.48 dB | ss_hot | extracted macro |
+| S21, least, at the crossings (low band) | at least 8 dB | 8.79 dB | ff_hot_caphigh | extracted macro |
+| S11, greatest, at the crossings (both bands) | at most -6 dB | -6.05 dB | ff_cold_caplow | extracted macro |
+| IIP3 at the crossings | at least -12 dBm | -9.6 dBm | ss_hot_caplow | extracted macro |
+| Noise figure at the crossings | at most 5.0 dB | 4.63 dB | ss_hot_caplow | extracted macro |
+| S21 (low, high) and S11 (low, high) under mismatch at the hot crossings, 30 samples each (project rows) | as above | 8.60, 10.5, -7.31, -6.55 dB | ff_hot_caphigh, ff_hot_caplow | extracted macro |
+| Model against transistors, S21 at 900 MHz and 2 GHz | within 1 dB | 0.009 and 0.013 dB | ss_hot | model against extracted macro |
 | Band logic testbench, failed checks | 0 | 0 of 50 | | RTL |
 | Band logic power-up test, unknown outputs | 0 | 0 of 303 samples | | RTL |
 | Band logic routing violations | 0 | 0 | | flow |
 | Band logic setup slack, slow and fast, 5% derate | at least 0 | 16.5 and 18.7 ns | | flow |
 | Band logic hold slack, slow and fast, 5% derate | at least 0 | 1.49 and 0.69 ns | | flow |
-| S21 change from 200 ns after a band toggle to settled (project row) | at most 1 dB | 0.004 (low), 0.35 (high) dB | ss_cold, ss_hot | extracted macro |
-| Supply settling after a band toggle (project row) | at most 200 ns | 36 (low), 119 (high) ns | ss_cold, ff_cold | extracted macro |
+| S21 change from 200 ns after a band toggle to settled (project row) | at most 1 dB | 0.003 (low), 0.32 (high) dB | ff_cold, ss_hot | extracted macro |
+| Supply settling after a band toggle (project row) | at most 200 ns | 36 (low), 116 (high) ns | ss_cold, ff_cold | extracted macro |
 | Noise figure at typical, 900 MHz and 2 GHz (stretch) | at most 3.5 dB | 2.77 and 3.04 dB | tt | extracted macro |
-| S11 at 900 MHz and 2 GHz (stretch) | at most -10 dB | -10.14 and -10.25 dB | ss_cold, ss_hot | extracted macro |
-| Power under mismatch, mean + 3 sigma of 30 samples (project stretch row) | at most 30 mW | 33.4 mW, **missed** | tt | extracted macro |
+| S11 at 900 MHz and 2 GHz (stretch) | at most -10 dB | -10.06 and -10.24 dB | ss_cold, ss_hot | extracted macro |
+| Power under mismatch, mean + 3 sigma of 30 samples (project stretch row) | at most 30 mW | 31.3 mW, **missed** | tt | extracted macro |
 | Macro area (signoff/insband_macro.toml, project row) | at most 0.15 mm2 | 0.101 mm2 | | layout |
 | Core area (signoff/insband_core.toml) | at most 0.12 mm2 | 0.0524 mm2 | | layout |
 
@@ -84,9 +86,15 @@ from the reference current, so Rollett k covers stability and the bias needs no 
 It powers up in 7 to 9 us from the supply ramp (mode bench), because the gate feed charges the DC
 block. The drawn macro is clean in Magic's full rules and the kit's KLayout deck, matches its
 schematic in LVS and has a LEF abstract that signoff checks against the GDS
-(signoff/insband_macro.toml). Its extracted netlist holds 722 transistors, 694 of them nfet_01v8
-fingers and 28 the band logic's pfet_01v8_hvt. The two-tone transient of ip3_hb at ss_hot takes
-3 min 51 s on it (signoff sim, one ngspice thread, run beside other jobs).
+(signoff/insband_macro.toml). Its extracted netlist holds 728 transistors, 700 of them nfet_01v8
+fingers and 28 the band logic's pfet_01v8_hvt. The two-tone transient of ip3_hb at ss_cold takes
+2 min 53 s of ngspice on it (one thread, run beside other jobs).
+
+M1 and the buffer sink mirror one reference, xmref, eight of M1's 5 um fingers fed with 400 uA, so
+the reference's mismatch sets the spread of every sample's gain. With four times the gate area of
+the first design's reference, the sigma of supply power at tt is 0.65 mW, and every one of 30
+samples holds S21 and S11 in both bands at ss_hot and at the two hot crossings. The datasheet's
+section on mismatch gives the spread at each corner.
 
 Every row of the specification is built and met. The only figure missed is the project's own
 stretch row for power under mismatch, which gates nothing and is listed in
@@ -106,7 +114,7 @@ metal in the top cell and reaches the macro's edge.
 | d | top | met4 | 267.0, 142.0 to 273.0, 148.6 | the drain inductor Ld to vdd |
 | rfout | right | met4 | 454.5, 71.6 to 463.0, 75.6 | the mixer's 50 ohm input through a 150 fF pad; AC coupled, 10 kohm to vss inside |
 | band | bottom | met3 | 337.5, -69.0 to 338.5, -39.95 | band select, 0 for 800 to 1000 MHz, vdd for 1800 to 2200 MHz |
-| iref | bottom | met4 | 216.0, -69.0 to 218.0, -58.3 | 100 uA reference current into the pin |
+| iref | bottom | met4 | 216.0, -69.0 to 218.0, -58.3 | 400 uA reference current into the pin |
 | vdd | top | met4 | 325.22, 140.0 to 331.22, 148.6 | 1.62 to 1.98 V supply |
 | vss | bottom | met5 | 219.3, -69.0 to 329.0, -60.0 | ground and substrate |
 
@@ -145,7 +153,7 @@ OPEN`.
 Two commands do all the set-up on a fresh machine:
 
     make signoff     # builds the Python environment, the band logic's flow, the GDS of every block and the macro, its LEF and the model, then signoff run signoff/insband.toml
-    make test        # builds the Python environment, then the tests of rfmeas, the model fit, the blocker record, the datasheet tables, the Touchstone writer, the Verilog stub and the logic and flow scripts
+    make test        # builds the Python environment, then the tests of rfmeas, the model fit, the blocker record, the datasheet tables, the mismatch records, the Touchstone writer, the Verilog stub and the logic and flow scripts
 
 `.ci/run` runs `make test`, then `make signoff` on every configuration in signoff/, then prints
 signoff/pending.
@@ -167,10 +175,13 @@ signoff/pending.
 | `make blocker-record` | through the model fitted at tt, each band's gain against a blocker's level into doc/blocker.csv and doc/img/blocker.png |
 | `make power-corners` | the power bench at every corner into doc/power.csv |
 | `make sweep-msw` | the width sweep of the band switch into doc/msw_sweep.csv |
-| `make crossings` | every bench at the four crossing corners into doc/crossings.csv (last recorded on the extracted core; CI runs the crossings on the macro) |
+| `make crossings` | every bench at the four crossing corners on the extracted macro into doc/crossings.csv |
+| `make yield` | noise figure at ss_hot and IIP3 at ss_cold under 30 mismatch samples into doc/yield.csv (benches/yield.toml) |
+| `make mismatch` | S21, S11 and power under 30 mismatch samples at tt, ss_hot and ff_hot_caphigh into doc/mismatch_table.rst and doc/img/mismatch.png |
 | `make datasheet` | the datasheet's generated tables and plots from the last signoff runs |
 
-The longer runs (the last six targets) are outside CI, and their results are kept in doc/.
+The longer runs (the last eight targets) are outside CI, and their results are kept in doc/. CORES=N
+gives them N cores (3 by default).
 
 ## Layout of the repository
 
@@ -184,9 +195,9 @@ The longer runs (the last six targets) are outside CI, and their results are kep
 | flow/ | the OpenROAD flow's configuration, constraints, flow script and report reader for insband_ctrl |
 | benches/ | ngspice testbenches: sp_lb, sp_hb, nf_lb, nf_hb, ip3_lb, ip3_hb, power, mode, the model's block decks, the operating point probes and the blocker check |
 | rfmeas/ | measurement package (numpy, scipy, scikit-rf) that turns raw files into figures |
-| tests/ | pytest tests of rfmeas, the model fit, the datasheet tables, the Touchstone writer, the Verilog stub and the logic and flow scripts, with their inputs in tests/cases/; planted faults in tests/faults/ |
+| tests/ | pytest tests of rfmeas, the model fit, the datasheet tables, the mismatch records, the Touchstone writer, the Verilog stub and the logic and flow scripts, with their inputs in tests/cases/; planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| scripts/ | the sweeps, the blocker record, the datasheet tables and plots, the layout picture |
+| scripts/ | the sweeps, the mismatch records, the blocker record, the datasheet tables and plots, the layout picture |
 | doc/ | datasheet, design review, notes on each design failure, recorded sweeps |
 
 Planted faults, each a patch that signoff applies to a copy:
