@@ -42,7 +42,7 @@ Pins
      - 0 selects 800 to 1000 MHz, 1 (vdd) selects 1800 to 2200 MHz
    * - iref
      - input
-     - 100 uA reference current into the pin
+     - 400 uA reference current into the pin
    * - vdd
      - supply
      - 1.62 to 1.98 V
@@ -123,8 +123,9 @@ Operating conditions
 
 The first four are the specification's corners. The other four are crossings of its ranges
 that those corners leave out, held to the same limits by signoff/insband_crossings.toml, which
-CI runs. The least margins there are the low band's S21 of 8.09 dB at ff_hot_caphigh and S11 of
--6.10 dB (low band) and -6.19 dB (high band) at ff_cold_caplow (extracted macro).
+CI runs. The least margins there are the low band's S21 of 8.79 dB at ff_hot_caphigh and at
+ff_hot_caplow and S11 of -6.05 dB (low band) and -6.18 dB (high band) at ff_cold_caplow (extracted
+macro).
 
 Characteristics
 ---------------
@@ -163,28 +164,27 @@ print them:
 Power
 -----
 
-Only the power at typical is a row of the specification (28.8 mW against 30 mW, extracted
+Only the power at typical is a row of the specification (29.35 mW against 30 mW, extracted
 macro). The power bench was run at the other corners too, by ``make power-corners`` outside the
 rows (extracted macro):
 
 .. include:: power_table.rst
 
-The fast cold corner draws 40 mW, because the mirrored currents of M1 and the buffer rise with
+The fast cold corner draws 40.7 mW, because the mirrored currents of M1 and the buffer rise with
 the supply and the faster devices.
 
-M1 and the buffer sink both mirror the reference xmref, two 5 um fingers fed with 100 uA, so the
-reference's own mismatch moves the whole supply current. The stretch row power_mm holds the mean
-plus three sigma over 30 mismatch samples at tt to 30 mW. It is missed and gates nothing:
+M1 and the buffer sink both mirror the reference xmref, so the reference's own mismatch moves the
+whole supply current. The stretch row power_mm holds the mean plus three sigma over 30 mismatch
+samples at tt to 30 mW. It is missed and gates nothing:
 
 .. include:: spread_table.rst
 
-The reference stays at two fingers and 100 uA. A larger reference halves its mismatch variance
-with each doubling of its area, but it draws its own extra current from vdd out of the 0.9 mW
-that the samples' mean (29.1 mW) leaves under 30 mW. If the reference's mismatch dominates, the
-share of parts above 30 mW then stays about the same: about 26 % now, 24 % for four fingers at
-200 uA (0.18 mW more, sigma 1.03 mW) and 30 % for eight fingers at 400 uA (0.54 mW more, sigma
-0.73 mW), with the mirror ratios scaled to keep M1's and the sink's currents. These shares are
-estimated from a normal distribution with the mean and sigma of the table above, not simulated.
+xmref is eight of M1's 5 um fingers and takes 400 uA, four times the gate area and the current of
+the first design's two fingers at 100 uA, at the same current density as M1. Over the same 30
+samples the sigma of supply power fell from 1.45 mW to 0.65 mW, and the reference's extra 0.3 mA
+added 0.54 mW at tt. The row would need a sigma under 0.2 mW at today's mean, or about 1.4 mW less
+mean power, which only M1 and the buffer sink can give, out of the low band's gain at the hot
+corners and the high band's IIP3 at ss_cold.
 
 Noise
 -----
@@ -195,7 +195,7 @@ The noise figure across each band, from the 21-point nf_lb and nf_hb runs of the
 .. image:: img/noise.png
 
 The rows of the specification hold the band centres. At ss_hot the upper edges of both bands
-exceed 5 dB (5.13 and 6.08 dB), which no row judges. At 2 GHz and ss_hot the largest single
+exceed 5 dB (5.03 and 6.07 dB), which no row judges. At 2 GHz and ss_hot the largest single
 shares of the output noise are the source (41.5 %, counted at the corner temperature in this
 list), the gate inductor Lg (10.0 %), the de-Q resistor Rdeq (2.4 %), the drain inductor Ld
 (1.4 %), the gate side's drawn series resistance xrw_lg (1.4 %) and the source inductor Ls
@@ -219,7 +219,7 @@ the supply current stays within 1 % of its final value. The project's rows hold 
 
 Power-up takes 7 to 9 us, because the gate feed Rg charges the 31 pF Cdc through Rb. The low band
 settles with the switch gates' RC. The high band's slower tail is the bank node recharging through
-its bias resistor, so S21 at 2 GHz is still 0.03 to 0.35 dB from its final value at 200 ns. The
+its bias resistor, so S21 at 2 GHz is still 0.04 to 0.32 dB from its final value at 200 ns. The
 bench keeps its tones off outside short bursts and forces the solver's steps inside them, which
 reads absolute S21 about 0.1 dB low against the AC benches. The change between bursts, which the
 rows judge, is stepped the same way in both.
@@ -356,7 +356,7 @@ Design values
      - 0.56 pF, 20 ohm in series
      - tank
    * - Cbank
-     - 9.43 pF
+     - 9.03 pF
      - tank
    * - Mbk, Rbank
      - 200 fingers of 5 um (0.6 ohm), 1.4 ohm
@@ -365,7 +365,7 @@ Design values
      - 260 ohm
      - tank
    * - Msf, Mn
-     - 60 fingers of 5 um; 74 fingers of 5 um mirrored from vb (about 4.3 mA at tt)
+     - 60 fingers of 5 um; 74 fingers of 5 um mirrored from vb (9.25 times xmref, about 4.3 mA at tt)
      - buffer
    * - Cout
      - 20 pF
@@ -407,14 +407,14 @@ with shared contact columns. Every finger is contacted at both ends, on poly bar
 share, and the bars are joined in met1 at both sides of the array and fed along the top and bottom
 bars in met2 to met4 from the top plate of Cex. M1's source and drain columns are strapped in met2
 and met3 to 4 um met3 collectors, the source one to s. layout/buffer.py and layout/bias.py draw
-their blocks with the same device helpers. The bias reference xmref is two of M1's 5 um fingers in
-M1's orientation, with two shorted dummy fingers on each side, and sits against the core's bottom
+their blocks with the same device helpers. The bias reference xmref is eight of M1's 5 um fingers
+in M1's orientation, with two shorted dummy fingers on each side, and sits against the core's bottom
 edge under M1. Each MIM's bottom plate is on the net that the schematic gives it, and every
 transistor array has a p+ substrate ring on vss. The layout scripts read the MIM sizes from the
 schematics.
 
-The extracted macro holds 722 transistors (694 nfet_01v8 fingers and the band logic's 28
-pfet_01v8_hvt), and its wiring capacitance comes to 5.42 pF, much of it across the MIMs
+The extracted macro holds 728 transistors (700 nfet_01v8 fingers and the band logic's 28
+pfet_01v8_hvt), and its wiring capacitance comes to 5.43 pF, much of it across the MIMs
 themselves. The wiring capacitance at the nets that matter most, from the extraction of
 signoff/insband_macro.toml:
 
@@ -440,11 +440,12 @@ signoff/insband_macro.toml:
      - 246 fF to x, 29 fF to vss
      - 21 fF
    * - follower output
-     - 229 fF to vss, 64 fF to vdd (Cout's bottom plate and the two arrays' straps)
+     - 94 fF to vss, 64 fF to vdd (the two arrays' straps; Cout's bottom plate is on rfout)
      - none
 
 The follower output's capacitance cost the high band 0.4 to 1.2 dB of IIP3 against the runs with
-the buffer as a schematic (doc/failures/macro-wiring.rst).
+the buffer as a schematic. With Cout's bottom plate moved to rfout, 0.1 dB of it came back at
+ss_cold (doc/failures/macro-wiring.rst).
 
 The series resistance of the drawn paths, which a capacitance-only extraction does not carry, is
 estimated from the drawn geometry with the kit's sheet and contact resistances. The gate side
@@ -453,8 +454,8 @@ plates and straps 0.4) and the source side to about 0.5 ohm, of which the macro'
 from the core's s port to the pin is 0.08 ohm. Both are over the 1.5 ohm and 0.3 ohm first
 budgeted, and xrw_lg and xrw_s carry the drawn estimates in every bench.
 
-On the extracted macro the two-tone run ip3_hb at ss_hot takes 3 min 51 s (signoff sim, one
-ngspice thread, beside other jobs), against 2 min 27 s with the core alone extracted and 4 s on
+On the extracted macro the two-tone run ip3_hb at ss_cold takes 2 min 53 s of ngspice (one
+thread, beside other jobs), against 2 min 27 s at ss_hot with the core alone extracted and 4 s on
 the schematic.
 
 Area

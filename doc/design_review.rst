@@ -191,21 +191,21 @@ CI's, and changed the plan's bias and its rows.
      - signoff/insband_macro.toml (DRC in Magic and KLayout, LVS, LEF, macro_area,
        macro_peak_lb, macro_peak_hb)
    * - 19
-     - The rows held only at the nominal corners. Under 30 mismatch samples the low band's least
-       S21 reached 7.86 dB at ss_hot, and 10 of 30 samples fell below 8 dB at ff_hot_caphigh,
-       because M1 and the buffer sink both mirrored a two-finger reference (sigma of supply
-       power 1.63 mW at tt).
+     - The rows held only at the nominal corners. Under 30 mismatch samples with CI's seeds the
+       low band's least S21 reached 8.24 dB at ss_hot, and 9 of 30 samples fell below 8 dB at
+       ff_hot_caphigh, because M1 and the buffer sink both mirrored a two-finger reference
+       (sigma of supply power 1.46 mW at tt).
      - serious
      - xmref is eight fingers of 5 um at M1's current density, fed with 400 uA, and Cbank drops
        to 9.03 pF so that the hot corners' band edges balance (doc/failures/mismatch-yield.rst).
-       Sigma of supply power at tt falls to 0.60 mW. The least low-band S21 under mismatch is
-       9.23 dB at ss_hot and 8.66 dB at the hot crossings. The aim of 0.5 dB of nominal margin
+       Sigma of supply power at tt falls to 0.65 mW. The least low-band S21 under mismatch is
+       9.15 dB at ss_hot and 8.60 dB at the hot crossings. The aim of 0.5 dB of nominal margin
        on S11 is not met at ff_cold_caplow (-6.05 dB low band, -6.18 dB high band), where the
        input's own Q sets the match over the MIM corners and neither change moves it.
      - rows s21_lb_mm_hot, s21_hb_mm_hot, s11_lb_mm_hot and s11_hb_mm_hot (30 samples at
        ss_hot in signoff/insband.toml, and at ff_hot_caphigh and ff_hot_caplow in
        signoff/insband_crossings.toml); power_mm; make yield for noise figure and IIP3
-       (doc/yield.csv)
+       (doc/yield.csv); make mismatch (doc/mismatch_table.rst)
 
 Checks added with the later parts
 ---------------------------------
