@@ -1,4 +1,3 @@
-import argparse
 import statistics
 import sys
 import tomllib
@@ -90,13 +89,9 @@ def plot(path, gain, power, title):
 
 
 def arguments():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--samples", type=int, help="samples at every corner (default: the rows' own)")
-    parser.add_argument("-j", "--cores", type=int, default=3)
-    parser.add_argument("--runs", type=Path, default=ROOT / "build" / "mismatch")
+    parser = samples.parser("mismatch")
     parser.add_argument("--table", type=Path, default=ROOT / "doc" / "mismatch_table.rst")
     parser.add_argument("--plot", type=Path, default=ROOT / "doc" / "img" / "mismatch.png")
-    parser.add_argument("--no-sim", action="store_true", help="read the runs left in --runs")
     return parser.parse_args()
 
 

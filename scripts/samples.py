@@ -1,3 +1,4 @@
+import argparse
 import csv
 import math
 import re
@@ -17,6 +18,16 @@ FAILED = re.compile(r"^(\w+) (\w+) mismatch: (\d+) of \d+ runs failed", re.MULTI
 SEED = re.compile(r"^\.option\s+seed=(\d+)\s*$", re.MULTILINE)
 LOG = "signoff.log"
 REVISION = "revision"
+
+
+def parser(runs):
+    """Options that both records take; runs names their folder under build/."""
+    found = argparse.ArgumentParser()
+    found.add_argument("--samples", type=int, help="samples of every row (default: the rows' own)")
+    found.add_argument("-j", "--cores", type=int, default=3)
+    found.add_argument("--runs", type=Path, default=ROOT / "build" / runs)
+    found.add_argument("--no-sim", action="store_true", help="read the runs left in --runs")
+    return found
 
 
 def rows(names, config=ROOT / CONFIG):

@@ -1,4 +1,3 @@
-import argparse
 import sys
 from pathlib import Path
 
@@ -28,12 +27,8 @@ def groups(rows):
 
 
 def arguments():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--samples", type=int, help="samples of every row (default: the rows' own)")
-    parser.add_argument("-j", "--cores", type=int, default=3)
-    parser.add_argument("--runs", type=Path, default=ROOT / "build" / "yield")
+    parser = samples.parser("yield")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "yield.csv")
-    parser.add_argument("--no-sim", action="store_true", help="read the runs left in --runs")
     return parser.parse_args()
 
 
