@@ -137,8 +137,9 @@ a transient after a supply ramp.
 
 .. include:: characteristics.rst
 
-Under mismatch (12 fixed-seed samples at tt, extracted macro) the least in-band S21 is 13.0 dB
-(low band) and 13.2 dB (high band), and the greatest in-band S11 is -7.44 dB and -8.24 dB.
+Under mismatch (12 fixed-seed samples at tt, extracted macro) the least in-band S21 is 12.8 dB
+(low band) and 13.4 dB (high band), and the greatest in-band S11 is -7.43 dB and -8.33 dB. The
+section on mismatch below gives the spread at the hot corners.
 
 .. image:: img/sparams.png
 
@@ -185,6 +186,76 @@ samples the sigma of supply power fell from 1.45 mW to 0.65 mW, and the referenc
 added 0.54 mW at tt. The row would need a sigma under 0.2 mW at today's mean, or about 1.4 mW less
 mean power, which only M1 and the buffer sink can give, out of the low band's gain at the hot
 corners and the high band's IIP3 at ss_cold.
+
+Mismatch
+--------
+
+M1 (27.5 times xmref) and the buffer sink (9.25 times) copy the threshold mismatch of the one
+reference, so a sample's gain follows its supply current. The table gives the worst sample, the
+mean and the sigma over 30 fixed-seed samples on the extracted macro at the typical corner, at
+ss_hot, where the low band has the least gain, and at the crossing ff_hot_caphigh, where it has the
+least of all:
+
+.. include:: mismatch_table.rst
+
+Each sample's least low-band S21 at ss_hot against its own supply power at tt:
+
+.. image:: img/mismatch.png
+
+The reference was sized for this spread. xmref is eight of M1's 5 um fingers at M1's current
+density (400 uA), with shorted dummy fingers on both sides, so the mirror ratio tracks over the
+corners. With two fingers at 100 uA, the same 30 samples gave a sigma of 1.46 mW in supply power and
+0.29 dB in the low band's least S21 at ss_hot, and 9 of 30 samples missed 8 dB at ff_hot_caphigh
+(make mismatch at commit f253f4e). Four times the gate area halves the threshold spread. The low
+band's peak also moved from 904 to 921 MHz at tt, so that at 125 C the high MIM corner loses as much
+at 1000 MHz as the low MIM corner loses at 800 MHz (doc/failures/mismatch-yield.rst). The rows
+s21_lb_mm_hot, s21_hb_mm_hot, s11_lb_mm_hot and s11_hb_mm_hot hold every sample to the
+specification's limits at ss_hot and at the crossings ff_hot_caphigh and ff_hot_caplow in CI. The
+least low-band S21 over those samples is 8.60 dB at both crossings. The greatest high-band S11 is
+-6.48 dB at ss_hot, 0.14 dB above its nominal figure, because the real part of the input in that
+band is gm·Ls/Ct and the reference's spread moves M1's gm by about 1 % (one sigma).
+
+Noise figure and IIP3 under mismatch are recorded outside CI by ``make yield`` (doc/yield.csv,
+30 samples each, extracted macro at commit eff699b):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Worst sample
+     - Mean
+     - Sigma
+     - Samples missing the limit
+   * - noise figure at 900 MHz
+     - ss_hot
+     - 4.68 dB
+     - 4.63 dB
+     - 0.023 dB
+     - 0 of 30
+   * - noise figure at 2 GHz
+     - ss_hot
+     - 4.74 dB
+     - 4.67 dB
+     - 0.036 dB
+     - 0 of 30
+   * - IIP3 about 900 MHz
+     - ss_cold
+     - -8.37 dBm
+     - -8.07 dBm
+     - 0.16 dB
+     - 0 of 30
+   * - IIP3 about 2 GHz
+     - ss_cold
+     - -11.11 dBm
+     - -10.69 dBm
+     - 0.24 dB
+     - 0 of 30
+
+The nominal S11 margin is under 0.5 dB at one corner in each band, -6.05 dB (low band, 800 MHz)
+and -6.18 dB (high band, 1800 MHz), both at ff_cold_caplow. The input's own Q sets the match over
+the MIM corners there, and neither change above moves it. No mismatch run was made at that
+corner.
 
 Noise
 -----
@@ -312,17 +383,17 @@ the other band's centre or 20 MHz outside the band, at -40 to -10 dBm:
 
 A blocker at the other band's centre costs at most 0.43 dB at -10 dBm, because the input
 resonance of the selected band filters it before M1. One 20 MHz outside the band passes the input
-almost as the tone does, and the model puts the 1 dB desensitisation near -16 dBm in the low band
-and -18 dBm in the high band. -10 dBm is the largest level recorded, because at that level the
+almost as the tone does, and the model puts the 1 dB desensitisation between -17.4 and -15.5 dBm
+in the low band and between -18.3 and -17.8 dBm in the high band. -10 dBm is the largest level recorded, because at that level the
 off bypass switch still has 0.42 V of margin to its threshold in the high band (``make
 msw-blocker``, schematic core at ss_hot, the lowest-threshold corner). The record was made
 through the model fitted to the extracted macro at tt.
 
 ``make blocker-check`` runs the same case at -20 dBm on transistors (extracted macro, tt). There
-the gain drops by 0.56 dB in the low band (780 MHz blocker) and 0.63 dB in the high band
-(2220 MHz blocker), against 0.41 and 0.63 dB through the model. Under a large blocker M1
+the gain drops by 0.49 dB in the low band (780 MHz blocker) and 0.62 dB in the high band
+(2220 MHz blocker), against 0.37 and 0.62 dB through the model. Under a large blocker M1
 rectifies part of the swing and its current rises, which the model does not carry, so the
-record's low-band drops and 1 dB points are optimistic, by about 0.15 dB at -20 dBm and more
+record's low-band drops and 1 dB points are optimistic, by about 0.12 dB at -20 dBm and more
 above it.
 
 Design values
@@ -376,14 +447,15 @@ Extraction adds 4 to 6 % across every MIM, which the drawn sizes allow for.
 Bias
 ----
 
-The bias block holds only nfet_01v8, MIM and res_high_po devices. The reference xmref is two of
-M1's fingers and takes the 100 uA reference, so M1 runs at 110 times iref: 11.5 mA at tt and 9.8
-to 13.9 mA over the four corners, as make probes prints on the schematic. xrref (47 ohm)
-degenerates the reference by 110 times the drawn source resistance of the core (0.42 ohm), so the
+The bias block holds only nfet_01v8, MIM and res_high_po devices. The reference xmref is eight of
+M1's fingers and takes the 400 uA reference, so M1 runs at 27.5 times iref: 11.5 mA at tt and 9.7
+to 14.1 mA over the four corners, as make probes prints on the schematic. xrref (11.7 ohm)
+degenerates the reference by 27.5 times the drawn source resistance of the core (0.42 ohm), so the
 mirror ratio holds. The macro's 0.08 ohm strap from the core to the s pin lowers M1's current by
 about 1 %. Rg (30 kohm) feeds the gate. The buffer sink takes its gate from the same node through
-a 20 kohm and 3.2 pF filter. Its drain follows vdd, so its current moves with the corner, from 3.7
-to 5.7 mA. The bias block itself draws only iref.
+a 20 kohm and 3.2 pF filter. Its drain follows vdd, so its current moves with the corner, from
+about 3.7 to 6.0 mA (the extracted power bench's supply current less iref and M1's current from
+the schematic probes). The bias block itself draws only iref.
 
 Layout
 ------
