@@ -232,8 +232,8 @@ the core, in the same form.
        band with the bank node's bias resistor. The datasheet gives 200 ns as the band switch
        time.
      - mode bench at every corner: rows mode_s21_lb and mode_s21_hb (S21 change from 200 ns to
-       settled, worst 0.26 dB into the high band at ss_hot) and mode_settle_lb and
-       mode_settle_hb (worst 119 ns at ff_cold)
+       settled, worst 0.32 dB into the high band at ss_hot) and mode_settle_lb and
+       mode_settle_hb (worst 116 ns at ff_cold)
    * - 2
      - In the high band, a low-band blocker swings A and B below ground and could turn the off
        bypass switch on, or forward-bias its junctions, so a blocker record through the model
