@@ -20,10 +20,11 @@ def run_benches(work, config, wanted, corners, options=()):
     result = subprocess.run(["signoff", "sim", config, *wanted, "--corner", ",".join(corners),
                              "--samples", "0", "-j", cores, "--out", str(out), *options],
                             cwd=work, capture_output=True, text=True)
+    printed = result.stdout.splitlines()
     found = {}
     for bench, names in wanted.items():
         for corner in corners:
-            line = next((row for row in result.stdout.splitlines() if row.startswith(f"{bench} {corner}:")), "")
+            line = next((row for row in printed if row.startswith(f"{bench} {corner}:")), "")
             values = dict(FIGURE.findall(line))
             missing = [name for name in names if name not in values]
             if missing:
