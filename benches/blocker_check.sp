@@ -9,11 +9,13 @@ insband on transistors, a weak tone at each band centre beside a blocker 20 MHz 
 .param atone = {sqrt(8 * 50 * 1e-3 * pwr(10, -50 / 10))}
 .param ablk = {blk * sqrt(8 * 50 * 1e-3 * pwr(10, -20 / 10))}
 
-xdut rfin rfout band iref vdd 0 insband
+xdut rfin rfout band ft iref vdd 0 insband
 vdd vdd 0 {vdd}
 iref vdd iref 400u
 vband band_drive 0 {bandv * vdd}
 rband band_drive band 1k
+vft ft_drive 0 0
+rft ft_drive ft 1k
 
 * tone and blocker in series behind one 50 ohm source
 vtone p1 pm dc 0 sin(0 {atone} {ftone})

@@ -1,11 +1,13 @@
 insband low band two-tone IIP3
 .include ip/insband.sp
 
-xdut rfin rfout band iref vdd 0 insband
+xdut rfin rfout band ft iref vdd 0 insband
 vdd vdd 0 {vdd}
 iref vdd iref 400u
 vband band_drive 0 0
 rband band_drive band 1k
+vft ft_drive 0 0
+rft ft_drive ft 1k
 
 * two tones of ptone dBm available power each, at -42 and -32 dBm: below -42 dBm the switches'
 * distortion at vds = 0, which is not cubic, pulls the low-band im3 slope under 2.7 at ss_hot, and above

@@ -1,7 +1,7 @@
 insband power-up and band toggles with s21 just after each toggle
 .include ip/insband.sp
 
-xdut rfin rfout band iref vdd 0 insband
+xdut rfin rfout band ft iref vdd 0 insband
 
 * supply and reference ramp up together from an unpowered operating point
 vdd vdd 0 dc 0 pwl(0 0 200n {vdd})
@@ -12,6 +12,8 @@ iref vdd iref dc 0 pwl(0 0 200n 400u)
 .param tlb = 30u
 vband band_drive 0 dc 0 pwl(0 0 {thb} 0 {thb + 1n} {vdd} {tlb} {vdd} {tlb + 1n} 0)
 rband band_drive band 1k
+vft ft_drive 0 0
+rft ft_drive ft 1k
 
 * tone bursts of -40 dBm available power at each band's centre. each burst is a sine and its
 * negative started a whole number of cycles later, so the drive is exactly zero outside it. the

@@ -1,11 +1,13 @@
 insband high band with a low-band blocker on the off bypass switch
 .include ip/insband.sp
 
-xdut rfin rfout band iref vdd 0 insband
+xdut rfin rfout band ft iref vdd 0 insband
 vdd vdd 0 {vdd}
 iref vdd iref 400u
 vband band_drive 0 {vdd}
 rband band_drive band 1k
+vft ft_drive 0 0
+rft ft_drive ft 1k
 
 * blocker of pblk dBm available power at 900 MHz, on from the operating point
 .param pblk = -10

@@ -1,13 +1,15 @@
 insband supply power in both bands
 .include ip/insband.sp
 
-xdut rfin rfout band iref vdd 0 insband
+xdut rfin rfout band ft iref vdd 0 insband
 * supply and reference ramp up together; their dc values serve no analysis here
 vdd vdd 0 dc {vdd} pwl(0 0 200n {vdd})
 iref vdd iref dc 400u pwl(0 0 200n 400u)
 * low band, then high band from 15 us, so slow bias nodes have time to settle
 vband band_drive 0 dc 0 pwl(0 0 15u 0 15.001u {vdd})
 rband band_drive band 1k
+vft ft_drive 0 0
+rft ft_drive ft 1k
 
 rport1 rfin 0 50
 cpad1 rfin 0 150f

@@ -3,11 +3,13 @@ insband operating point probes
 
 .param band_high = 0
 
-xdut rfin rfout band iref vdd 0 insband
+xdut rfin rfout band ft iref vdd 0 insband
 vdd vdd 0 {vdd}
 iref vdd iref 400u
 vband band_drive 0 {band_high * vdd}
 rband band_drive band 1k
+vft ft_drive 0 0
+rft ft_drive ft 1k
 
 vport1 p1 0 dc 0
 rport1 p1 rfin 50

@@ -1,11 +1,13 @@
 insband high band S-parameters
 .include ip/insband.sp
 
-xdut rfin rfout band iref vdd 0 insband
+xdut rfin rfout band ft iref vdd 0 insband
 vdd vdd 0 {vdd}
 iref vdd iref 400u
 vband band_drive 0 {vdd}
 rband band_drive band 1k
+vft ft_drive 0 0
+rft ft_drive ft 1k
 
 * port 1 with its pad and current sense
 vport1 p1 0 dc 0 ac 1

@@ -1,7 +1,7 @@
 .include ind_q12.sp
 .include insband_macro.sp
 
-.subckt insband rfin rfout band iref vdd vss
+.subckt insband rfin rfout band ft iref vdd vss
 
 * gate, source and drain inductors
 xlg rfin lg_ext ind_q12 l=11.45n
@@ -20,5 +20,5 @@ xld vdd d ind_q12 l=2.62n
 xrw_lg lg_ext lg sky130_fd_pr__res_generic_po w=28 l=1
 xrw_s s_ext s sky130_fd_pr__res_generic_po w=97 l=1
 
-xmacro lg s d rfout band iref vdd vss insband_macro
+xmacro lg s d rfout band ft iref vdd vss insband_macro
 .ends insband

@@ -1,8 +1,8 @@
-.subckt tank d vdd lb_on vss
+.subckt tank d vdd bk_on lft_on hft_on vss
 
 * cfix 0.56 pF: with the cascode drain, the follower gate, the off bank and about 0.3 pF of drawn
 * wiring at d (most of it m2's drain columns beside its source columns) it tunes ld (2.6 nH) to 2 GHz
-xcfix d fx sky130_fd_pr__cap_mim_m3_1 w=16.75 l=16.75
+xcfix d fx sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 
 * about 20 ohm under cfix: de-qs the high band alone, since its loss grows with frequency squared.
 * it takes nearly 2 dB of gain from the high band, whose iip3 is set at the output at ss_cold, and
@@ -24,10 +24,26 @@ xrbank m bk vss sky130_fd_pr__res_high_po w=401.1 l=0.52
 xmbk bk gbk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1000 nf=200 ad=155 as=160.8 pd=1062 ps=1104.32
 
 * gate feed of the bank switch, about 19 kohm
-xrgbk lb_on gbk vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrgbk bk_on gbk vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * holds the bank node at vdd while the switch is off, so its junction stays reverse biased under the tank swing
 xrbk vdd bk vss sky130_fd_pr__res_high_po w=0.35 l=60
+
+* low ft bank, about 4.7 pF: beside cbank it moves the low band's tank to 766 MHz
+xclft d ml sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* low ft switch, 86 fingers of 5 um: about 1.4 ohm, so wcr stays near 0.03 as for mbk
+xmlft ml glft vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=430 nf=86 ad=66.65 as=68.2 pd=456.7 ps=481.1
+xrglft lft_on glft vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrlft vdd ml vss sky130_fd_pr__res_high_po w=0.35 l=60
+
+* high ft bank, about 2.0 pF: alone with cfix it moves the high band's tank to 1472 MHz
+xchft d mh sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* high ft switch, 70 fingers of 5 um: about 1.7 ohm
+xmhft mh ghft vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=350 nf=70 ad=54.25 as=55.8 pd=371.7 ps=393.5
+xrghft hft_on ghft vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrhft vdd mh vss sky130_fd_pr__res_high_po w=0.35 l=60
 
 * de-q resistor, about 260 ohm: sets the loaded q near 3.5 so that s21 holds across each band at the mim corners
 xrdeq d vdd vss sky130_fd_pr__res_high_po w=5 l=2.72

@@ -13,13 +13,14 @@ rport1 rfin 0 50
 cpad1 rfin 0 150f
 xlg rfin lg_ext ind_q12 l={lg_l}
 xrw_lg lg_ext lg sky130_fd_pr__res_generic_po w={rw_lg_w} l={rw_lg_l}
-xmacro lg s d rfout band iref vdd 0 insband_macro
+xmacro lg s d rfout band ft iref vdd 0 insband_macro
 xrw_s s_ext s sky130_fd_pr__res_generic_po w={rw_s_w} l={rw_s_l}
 xls s_ext 0 ind_q12 l={ls_l}
 
 vdd vdd 0 {vdd}
 iref vdd iref 400u
 vband band 0 0
+vft ft 0 0
 
 * tones in series with the supply at d, which also takes the core's current
 vtone1 p1 pm dc 0 sin(0 {atone} {fc - 10meg})

@@ -6,7 +6,7 @@ model fit: input network of the macro, drain into an ac short
 
 xlg rfin_lna lg_ext ind_q12 l={lg_l}
 xrw_lg lg_ext lg sky130_fd_pr__res_generic_po w={rw_lg_w} l={rw_lg_l}
-xmacro lg s d rfout band iref vdd 0 insband_macro
+xmacro lg s d rfout band ft iref vdd 0 insband_macro
 xrw_s s_ext s sky130_fd_pr__res_generic_po w={rw_s_w} l={rw_s_l}
 xls s_ext 0 ind_q12 l={ls_l}
 
@@ -17,6 +17,8 @@ vdd vdd 0 {vdd}
 iref vdd iref 400u
 vband band_drive 0 {bandv * vdd}
 rband band_drive band 1k
+vft ft_drive 0 0
+rft ft_drive ft 1k
 
 * drain held at the supply; hdrain turns its current into a noiseless voltage
 vdrain vdd d 0

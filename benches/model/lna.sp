@@ -4,11 +4,13 @@ whole lna on transistors, band centres and edges, for comparison with the model
 
 .param bandv = 0
 
-xdut rfin rfout band iref vdd 0 insband
+xdut rfin rfout band ft iref vdd 0 insband
 vdd vdd 0 {vdd}
 iref vdd iref 400u
 vband band_drive 0 {bandv * vdd}
 rband band_drive band 1k
+vft ft_drive 0 0
+rft ft_drive ft 1k
 
 vport1 p1 0 dc 0 ac 1
 rport1 p1 s1 50

@@ -8,7 +8,7 @@ rport1 rfin 0 50
 cpad1 rfin 0 150f
 xlg rfin lg_ext ind_q12 l={lg_l}
 xrw_lg lg_ext lg sky130_fd_pr__res_generic_po w={rw_lg_w} l={rw_lg_l}
-xmacro lg s d rfout band iref vdd 0 insband_macro
+xmacro lg s d rfout band ft iref vdd 0 insband_macro
 xrw_s s_ext s sky130_fd_pr__res_generic_po w={rw_s_w} l={rw_s_l}
 xls s_ext 0 ind_q12 l={ls_l}
 xld vdd d ind_q12 l={ld_l}
@@ -19,6 +19,8 @@ vdd vdd 0 {vdd}
 iref vdd iref 400u
 vband band_drive 0 {bandv * vdd}
 rband band_drive band 1k
+vft ft_drive 0 0
+rft ft_drive ft 1k
 
 * test current into the tank's node
 itank 0 d dc 0 ac 1
