@@ -2,21 +2,21 @@
 
 * cfix 0.56 pF: with the cascode drain, the follower gate, the off bank and about 0.3 pF of drawn
 * wiring at d (most of it m2's drain columns beside its source columns) it tunes ld (2.6 nH) to 2 GHz
-xcfix d fx sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xcfix d fx sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9
 
 * about 20 ohm under cfix: de-qs the high band alone, since its loss grows with frequency squared.
 * it takes nearly 2 dB of gain from the high band, whose iip3 is set at the output at ss_cold, and
 * almost none from the low band (five stripes of 5.73 um)
-xrfix fx vss vss sky130_fd_pr__res_high_po w=28.65 l=0.52
+xrfix fx vss vss sky130_fd_pr__res_high_po w=5.73 l=0.52
 
 * cbank 9.03 pF: switched in for the low band, about four times the high-band total. it puts the
 * low band's peak near 920 MHz at tt, above the centre, so that at 125 C the high mim corner loses
 * as much at 1000 MHz as the low mim corner loses at 800 MHz
-xcbank d m sky130_fd_pr__cap_mim_m3_1 w=67.2 l=67.2
+xcbank d m sky130_fd_pr__cap_mim_m3_1 w=67.3 l=67.3
 
 * about 1.4 ohm in series with the bank: the low band's own de-q, so its gain and q match the high band's
 * (drawn as 70 stripes of 5.73 um; 0.52 um is the shortest body that the rules allow)
-xrbank m bk vss sky130_fd_pr__res_high_po w=401.1 l=0.52
+xrbank m bk vss sky130_fd_pr__res_high_po w=458.4 l=0.52
 
 * bank switch, 200 fingers of 5 um: 0.6 ohm, so little of the tank voltage appears across it at vds = 0,
 * where the model's odd-order distortion grows with that voltage and had bent the low-band im3 slope to 2.4.
@@ -30,7 +30,7 @@ xrgbk bk_on gbk vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrbk vdd bk vss sky130_fd_pr__res_high_po w=0.35 l=60
 
 * low ft bank, about 4.7 pF: beside cbank it moves the low band's tank to 766 MHz
-xclft d ml sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xclft d ml sky130_fd_pr__cap_mim_m3_1 w=53 l=53
 
 * low ft switch, 86 fingers of 5 um: about 1.4 ohm, so wcr stays near 0.03 as for mbk
 xmlft ml glft vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=430 nf=86 ad=66.65 as=68.2 pd=456.7 ps=481.1
