@@ -2,9 +2,16 @@ import argparse
 import json
 import re
 import sys
+from collections import Counter
 from pathlib import Path
 
 CORNERS = ("slow", "fast")
+INPUTS = ("band", "ft")
+OUTPUTS = ("msw_on", "bk_on", "lft_on", "hft_on")
+CELL_PREFIX = "sky130_fd_sc_hd__"
+
+# outputs that each input must reach. ft has no part in bk_on
+PATHS = {"band": OUTPUTS, "ft": ("msw_on", "lft_on", "hft_on")}
 SUPPLY_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 OUTPUT_PINS = {"X", "Y"}
 PHYSICAL_CELLS = re.compile(r"sky130_fd_sc_hd__(tapvpwrvgnd|fill|decap)")
@@ -32,7 +39,7 @@ def route_violations(metrics_text, drc_report_text):
 
 
 def sta_figures(log_text, corner):
-    """Slacks of band to lb_on from one corner's OpenSTA log."""
+    """Least setup and hold slack over the input to output paths in one corner's OpenSTA log."""
     lines = log_text.splitlines()
     try:
         begin = lines.index("check_setup begin")
@@ -47,7 +54,7 @@ def sta_figures(log_text, corner):
         raise ReportError(f"{corner}: {errors[0]}")
 
     figures = {}
-    pattern = re.compile(rf"sta {corner} (\w+) = (.*)")
+    pattern = re.compile(rf"sta {corner} ((?:\w+ \w+ )?\w+) = (.*)")
     for line in lines:
         match = pattern.fullmatch(line.strip())
         if not match:
@@ -59,12 +66,20 @@ def sta_figures(log_text, corner):
 
     result = {}
     for name in ("setup_slack_ns", "hold_slack_ns"):
-        if name not in figures:
-            raise ReportError(f"{corner}: the log lacks {name}")
-        try:
-            result[name] = float(figures[name])
-        except ValueError:
-            raise ReportError(f"{corner}: {name} is {figures[name]!r}, no path from band to lb_on") from None
+        slacks = []
+        for start in INPUTS:
+            for end in OUTPUTS:
+                key = f"{start} {end} {name}"
+                if key not in figures:
+                    raise ReportError(f"{corner}: the log lacks {key}")
+                if figures[key] == "none" and end not in PATHS[start]:
+                    continue
+                try:
+                    slacks.append(float(figures[key]))
+                except ValueError:
+                    raise ReportError(f"{corner}: {key} is {figures[key]!r}, "
+                                      f"no path from {start} to {end}") from None
+        result[name] = min(slacks)
     for name in ("slew_violations", "capacitance_violations"):
         if not re.fullmatch(r"\d+", figures.get(name, "")):
             raise ReportError(f"{corner}: the log lacks {name}")
@@ -72,24 +87,36 @@ def sta_figures(log_text, corner):
     return result
 
 
-def chain(cells, start="band", end="lb_on"):
-    """Cell types in signal order from start to end; every cell must lie on that one path."""
-    order = []
-    net = start
-    for _ in range(len(cells) + 1):
-        if net == end:
-            break
-        loads = [cell for cell in cells if net in cell["inputs"]]
-        if len(loads) != 1:
-            raise ReportError(f"net {net} drives {len(loads)} cells, not one")
-        order.append(loads[0])
-        net = loads[0]["output"]
-    if net != end:
-        raise ReportError(f"no path from {start} to {end}")
-    if len(order) != len(cells):
-        stray = [cell["name"] for cell in cells if cell not in order]
-        raise ReportError(f"cells off the path from {start} to {end}: {' '.join(stray)}")
-    return [cell["type"] for cell in order]
+def cone(cells, net, depth=0):
+    """Logic that drives net, as nested cell types with their input pins, back to the ports."""
+    if net in INPUTS:
+        return net
+    if depth > len(cells):
+        raise ReportError(f"net {net} lies on a loop")
+    drivers = [cell for cell in cells if cell["output"] == net]
+    if len(drivers) != 1:
+        raise ReportError(f"net {net} has {len(drivers)} drivers, not one")
+    cell = drivers[0]
+    pins = ", ".join(f"{pin}={cone(cells, source, depth + 1)}"
+                     for pin, source in sorted(cell["inputs"].items()))
+    return f"{cell['type'].removeprefix(CELL_PREFIX)}({pins})"
+
+
+def cones(cells):
+    """Driving logic of every output. Every cell must lie in one of them."""
+    found = {output: cone(cells, output) for output in OUTPUTS}
+    used = set()
+    nets = list(OUTPUTS)
+    while nets:
+        net = nets.pop()
+        for cell in cells:
+            if cell["output"] == net and cell["name"] not in used:
+                used.add(cell["name"])
+                nets.extend(cell["inputs"].values())
+    stray = [cell["name"] for cell in cells if cell["name"] not in used]
+    if stray:
+        raise ReportError(f"cells that drive no output: {' '.join(stray)}")
+    return found
 
 
 def netlist_cells(verilog_text):
@@ -128,7 +155,7 @@ def spice_cells(spice_text, ports):
     block = re.search(r"^\.subckt\s+ctrl\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I)
     if not block:
         raise ReportError("no ctrl subcircuit")
-    if block.group(1).split() != ["band", "lb_on", "vdd", "vss"]:
+    if block.group(1).split() != [*INPUTS, *OUTPUTS, "vdd", "vss"]:
         raise ReportError(f"ctrl ports are {block.group(1).strip()}")
 
     cells = []
@@ -159,7 +186,7 @@ def pin_roles(cell_type, name, pins):
     outputs = [net for pin, net in pins.items() if pin in OUTPUT_PINS]
     if len(outputs) != 1:
         raise ReportError(f"{name} ({cell_type}) has {len(outputs)} outputs")
-    inputs = [net for pin, net in pins.items() if pin not in OUTPUT_PINS and pin not in SUPPLY_PINS]
+    inputs = {pin: net for pin, net in pins.items() if pin not in OUTPUT_PINS and pin not in SUPPLY_PINS}
     return {"type": cell_type, "name": name, "inputs": inputs, "output": outputs[0]}
 
 
@@ -184,12 +211,19 @@ def main(argv=None):
                                       read(work / "reports" / design / "5_route_drc.rpt"))
         timing = {corner: sta_figures(read(work / f"sta_{corner}.log"), corner) for corner in CORNERS}
 
-        flow_chain = chain(netlist_cells(read(work / "results" / design / "6_final.v")))
-        ctrl_chain = chain(spice_cells(read(arguments.ctrl), kit_ports(read(arguments.kit_spice))))
-        print("final netlist, band to lb_on:", " ".join(flow_chain))
-        print("ctrl subcircuit, band to lb_on:", " ".join(ctrl_chain))
-        if flow_chain != ctrl_chain:
-            raise ReportError("ctrl does not hold the cells of the final netlist")
+        flow_cells = netlist_cells(read(work / "results" / design / "6_final.v"))
+        ctrl_cells = spice_cells(read(arguments.ctrl), kit_ports(read(arguments.kit_spice)))
+        flow_cones, ctrl_cones = cones(flow_cells), cones(ctrl_cells)
+        for output in OUTPUTS:
+            print(f"final netlist, {output} = {flow_cones[output]}")
+            print(f"ctrl subcircuit, {output} = {ctrl_cones[output]}")
+        differ = [output for output in OUTPUTS if flow_cones[output] != ctrl_cones[output]]
+        if differ:
+            raise ReportError(f"ctrl does not hold the cells of the final netlist at {' '.join(differ)}")
+
+        # a cell shared by two outputs reads alike in both cones, so the cells are counted too
+        if Counter(cell["type"] for cell in flow_cells) != Counter(cell["type"] for cell in ctrl_cells):
+            raise ReportError("ctrl holds other cells, or other counts of them, than the final netlist")
     except ReportError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

@@ -12,18 +12,28 @@ puts "check_setup begin"
 check_setup -verbose
 puts "check_setup end"
 
-report_checks -path_delay max -from [get_ports band] -to [get_ports lb_on] -format full_clock_expanded -fields {slew cap}
-report_checks -path_delay min -from [get_ports band] -to [get_ports lb_on] -format full_clock_expanded -fields {slew cap}
+set inputs {band ft}
+set outputs {msw_on bk_on lft_on hft_on}
 
-proc path_slack {delay} {
-  set paths [find_timing_paths -path_delay $delay -from [get_ports band] -to [get_ports lb_on]]
+foreach delay {max min} {
+  report_checks -path_delay $delay -from [get_ports $inputs] -to [get_ports $outputs] \
+    -group_path_count 8 -format full_clock_expanded -fields {slew cap}
+}
+
+# every input and output pair, "none" where the netlist has no path
+proc path_slack {delay from to} {
+  set paths [find_timing_paths -path_delay $delay -from [get_ports $from] -to [get_ports $to]]
   if {[llength $paths] != 1} {
     return "none"
   }
   return [format %.4f [get_property [lindex $paths 0] slack]]
 }
 
-puts "sta $corner setup_slack_ns = [path_slack max]"
-puts "sta $corner hold_slack_ns = [path_slack min]"
+foreach from $inputs {
+  foreach to $outputs {
+    puts "sta $corner $from $to setup_slack_ns = [path_slack max $from $to]"
+    puts "sta $corner $from $to hold_slack_ns = [path_slack min $from $to]"
+  }
+}
 puts "sta $corner slew_violations = [sta::max_slew_violation_count]"
 puts "sta $corner capacitance_violations = [sta::max_capacitance_violation_count]"

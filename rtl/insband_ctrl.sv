@@ -1,9 +1,18 @@
 module insband_ctrl (
   input  logic band,
-  output logic lb_on
+  input  logic ft,
+  output logic msw_on,
+  output logic bk_on,
+  output logic lft_on,
+  output logic hft_on
 );
 
-  // the low band's switches are on while band is low
-  assign lb_on = !band;
+  // gate cap bypass, open only in the plain high band
+  assign msw_on = !band | ft;
+
+  // tank banks
+  assign bk_on  = !band;
+  assign lft_on = !band & ft;
+  assign hft_on = band & ft;
 
 endmodule

@@ -6,6 +6,7 @@ module insband_macro (
   inout wire d,
   inout wire rfout,
   input wire band,
+  input wire ft,
   inout wire iref,
   inout wire vdd,
   inout wire vss
