@@ -2,31 +2,31 @@
 
 module insband_ctrl_powerup_tb;
 
-  logic band_low = 1'b0;
-  logic band_high = 1'b1;
-  logic band_toggle = 1'b0;
-  logic lb_on_low;
-  logic lb_on_high;
-  logic lb_on_toggle;
+  // one instance held in each mode and one whose pins toggle at unrelated rates
+  localparam int INSTANCES = 5;
+
+  logic [INSTANCES-1:0] band = 5'b01010;
+  logic [INSTANCES-1:0] ft = 5'b00110;
+  logic [INSTANCES-1:0] msw_on;
+  logic [INSTANCES-1:0] bk_on;
+  logic [INSTANCES-1:0] lft_on;
+  logic [INSTANCES-1:0] hft_on;
   int samples = 0;
   int unknowns = 0;
 
-  insband_ctrl dut_low (
-    .band (band_low),
-    .lb_on(lb_on_low)
-  );
+  for (genvar i = 0; i < INSTANCES; i++) begin : instance_of
+    insband_ctrl dut (
+      .band  (band[i]),
+      .ft    (ft[i]),
+      .msw_on(msw_on[i]),
+      .bk_on (bk_on[i]),
+      .lft_on(lft_on[i]),
+      .hft_on(hft_on[i])
+    );
+  end
 
-  insband_ctrl dut_high (
-    .band (band_high),
-    .lb_on(lb_on_high)
-  );
-
-  insband_ctrl dut_toggle (
-    .band (band_toggle),
-    .lb_on(lb_on_toggle)
-  );
-
-  always #7 band_toggle = !band_toggle;
+  always #7 band[4] = !band[4];
+  always #5 ft[4] = !ft[4];
 
   // $isunknown on a concatenation reads 1 in this icarus, so each output is tested alone
   function automatic bit known(logic value);
@@ -34,13 +34,17 @@ module insband_ctrl_powerup_tb;
   endfunction
 
   task automatic sample();
-    logic [2:0] outputs = {lb_on_low, lb_on_high, lb_on_toggle};
-    foreach (outputs[i]) begin
-      samples++;
-      if (!known(outputs[i])) unknowns++;
+    logic [3:0] outputs;
+    for (int i = 0; i < INSTANCES; i++) begin
+      outputs = {msw_on[i], bk_on[i], lft_on[i], hft_on[i]};
+      foreach (outputs[j]) begin
+        samples++;
+        if (!known(outputs[j])) unknowns++;
+      end
+      if (!known(msw_on[i]) || !known(bk_on[i]) || !known(lft_on[i]) || !known(hft_on[i]))
+        $display("UNKNOWN at %0t: band = %b, ft = %b, msw_on bk_on lft_on hft_on = %b %b %b %b",
+                 $time, band[i], ft[i], msw_on[i], bk_on[i], lft_on[i], hft_on[i]);
     end
-    if (!known(lb_on_low) || !known(lb_on_high) || !known(lb_on_toggle))
-      $display("UNKNOWN at %0t: lb_on = %b %b %b", $time, lb_on_low, lb_on_high, lb_on_toggle);
   endtask
 
   // one sample at time zero, once its events have run, then every nanosecond

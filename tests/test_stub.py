@@ -34,7 +34,7 @@ def test_stub_ports_follow_the_schematic():
     ports = module_ports(STUB.read_text())
     assert [port for _, port in ports] == subckt_ports(SCHEMATIC.read_text())
     assert dict((port, direction) for direction, port in ports) == {
-        "lg": "inout", "s": "inout", "d": "inout", "rfout": "inout", "band": "input",
+        "lg": "inout", "s": "inout", "d": "inout", "rfout": "inout", "band": "input", "ft": "input",
         "iref": "inout", "vdd": "inout", "vss": "inout"}
 
 
