@@ -20,3 +20,7 @@ export HOLD_SLACK_MARGIN = 0.1
 # the kit's own cell gds, because the platform's copies of clkdlybuf4s15_1 and buf_16 fail Magic's
 # licon.8a. the platform's config.mk sets GDS_FILES after this file, so it must be an override
 override export GDS_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+
+# signal pins on the left and right edges only, so that every one of them is on met3 as the
+# macro's straps expect
+export PLACE_PINS_ARGS = -exclude top:* -exclude bottom:*
