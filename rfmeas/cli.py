@@ -97,9 +97,12 @@ def run_mode(arguments):
     plots = [plot for plot in plots_in(directory, arguments.file) if plot.names[0] == "time"]
     if len(plots) != 1:
         raise MeasureError(f"{arguments.file}: expected one transient plot, found {len(plots)}")
+    centres = {(False, False): arguments.lb, (True, False): arguments.hb,
+               (False, True): arguments.lft, (True, True): arguments.hft}
     figures, notes = mode.measure(
-        plots[0], {False: arguments.lb * 1e6, True: arguments.hb * 1e6},
-        supply=arguments.supply, band=arguments.band_vector, source=arguments.source,
+        plots[0], {key: value * 1e6 for key, value in centres.items()},
+        supply=arguments.supply, band=arguments.band_vector, ft=arguments.ft_vector,
+        source=arguments.source,
         output=arguments.output, tolerance=arguments.tolerance / 100,
         smooth=arguments.smooth * 1e-9, window=arguments.window * 1e-9, steps=arguments.steps,
         flat=arguments.flat)
@@ -155,12 +158,15 @@ def parser():
     sub.add_argument("--supply", default="vdd", help="supply source, named as its node")
     sub.add_argument("--band-vector", default="v(band)", help="band pin voltage")
 
-    sub = command("mode", "power-up, band toggles and S21 just after each toggle", run_mode)
+    sub = command("mode", "power-up, band and ft toggles and S21 just after each toggle", run_mode)
     sub.add_argument("--lb", type=float, required=True, help="low-band tone, MHz")
     sub.add_argument("--hb", type=float, required=True, help="high-band tone, MHz")
+    sub.add_argument("--lft", type=float, required=True, help="low ft mode's tone, MHz")
+    sub.add_argument("--hft", type=float, required=True, help="high ft mode's tone, MHz")
     sub.add_argument("--file", default="mode.raw")
     sub.add_argument("--supply", default="vdd", help="supply source, named as its node")
     sub.add_argument("--band-vector", default="v(band)", help="band pin voltage")
+    sub.add_argument("--ft-vector", default="v(ft)", help="ft pin voltage")
     sub.add_argument("--source", default="v(p1)", help="open-circuit source voltage")
     sub.add_argument("--output", default="v(rfout)", help="voltage across the load")
     sub.add_argument("--tolerance", type=float, default=1.0,

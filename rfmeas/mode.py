@@ -146,21 +146,54 @@ class Window:
     s21_db: float
 
 
+# (band high, ft high) of each mode, with its figure name and its words in messages
+MODES = {
+    (False, False): ("lb", "low band"),
+    (True, False): ("hb", "high band"),
+    (False, True): ("lft", "low ft mode"),
+    (True, True): ("hft", "high ft mode"),
+}
+
+
+def mode_changes(time, pins, full, after, apart):
+    """Crossings of half the supply on any pin after a given time, as (time, mode after it).
+
+    pins is (band, ft), and a mode is the pair of their levels. Crossings of two pins closer than
+    apart are refused, because the stretch between them is too short to judge."""
+    crossings = []
+    start = []
+    for index, pin in enumerate(pins):
+        found, high = toggles(time, pin, full, after)
+        start.append(high)
+        crossings += [(moment, index, level) for moment, level in found]
+    crossings.sort()
+    for earlier, later in zip(crossings, crossings[1:]):
+        if later[0] - earlier[0] < apart:
+            raise MeasureError(f"pins toggle {(later[0] - earlier[0]) * 1e9:.3g} ns apart at "
+                               f"{earlier[0] * 1e6:.6g} us; one pin at a time is judged")
+    level = list(start)
+    events = []
+    for moment, index, high in crossings:
+        level[index] = high
+        events.append((moment, tuple(level)))
+    return events, tuple(start)
+
+
 @dataclass
 class Stretch:
     toggle: float
-    high: bool
+    mode: tuple
     settle: float
     current: float
     windows: list
 
     @property
     def name(self):
-        return "hb" if self.high else "lb"
+        return MODES[self.mode][0]
 
     @property
     def words(self):
-        return "high band" if self.high else "low band"
+        return MODES[self.mode][1]
 
     @property
     def ds21_db(self):
@@ -193,38 +226,44 @@ def _window(time, drive, output, span, frequency, window, steps):
     return begin, 20 * np.log10(abs(s21))
 
 
-def measure(plot, centres, supply="vdd", band="v(band)", source="v(p1)", output="v(rfout)",
-            tolerance=0.01, smooth=10e-9, window=10e-9, steps=16, flat=0.05, tail=0.2):
+def measure(plot, centres, supply="vdd", band="v(band)", ft="v(ft)", source="v(p1)",
+            output="v(rfout)", tolerance=0.01, smooth=10e-9, window=10e-9, steps=16, flat=0.05,
+            tail=0.2):
+    """Figures of a run that toggles band and ft; centres maps each mode (band, ft) to its tone."""
     if plot.complex or plot.names[0] != "time":
         raise MeasureError(f"plot '{plot.name}' is not a transient")
+    missing = [MODES[mode][1] for mode in MODES if mode not in centres]
+    if missing:
+        raise MeasureError(f"no tone frequency for the {', '.join(missing)}")
     time = plot.scale
     voltage = plot.vector(f"v({supply})")
     current = -plot.vector(f"i({supply})")
-    level = plot.vector(band)
+    band_level = plot.vector(band)
+    ft_level = plot.vector(ft)
     drive = plot.vector(source)
     response = plot.vector(output)
 
     # ngspice repeats a time point at some breakpoints
     keep = np.append(np.diff(time) > 0, True)
-    time, voltage, current, level, drive, response = (
-        vector[keep] for vector in (time, voltage, current, level, drive, response))
+    time, voltage, current, band_level, ft_level, drive, response = (
+        vector[keep] for vector in (time, voltage, current, band_level, ft_level, drive, response))
 
     start = ramp_start(time, voltage)
     full = float(voltage.max())
     ramped = _crossing(time, voltage, 0.999 * full, 0)
     if ramped is None:
         raise MeasureError("the supply never reaches its full value")
-    events, first_high = toggles(time, level, full, ramped)
-    if not events:
-        raise MeasureError("the band pin never toggles after the supply ramp")
     smoothed = boxcar(time, current, smooth)
 
-    # the supply answers a toggle before the band pin reaches half way, so every stretch ends
-    # two running means short of the next toggle
+    # the supply answers a toggle before the pin reaches half way, so every stretch ends two
+    # running means short of the next toggle
     margin = 2 * smooth
+    events, first = mode_changes(time, (band_level, ft_level), full, ramped, 2 * margin)
+    if not events:
+        raise MeasureError("neither band nor ft toggles after the supply ramp")
     powerup, _ = settling(time, smoothed, start, events[0][0] - margin, tolerance, tail)
-    notes = [f"power-up in the {'high' if first_high else 'low'} band: supply ramp from "
-             f"{start * 1e9:.3f} ns, settled in {powerup * 1e6:.4g} us"]
+    notes = [f"power-up in the {MODES[first][1]}: supply ramp from {start * 1e9:.3f} ns, "
+             f"settled in {powerup * 1e6:.4g} us"]
 
     spans = bursts(time, drive, 1 / min(centres.values()))
     if any(span[0] < events[0][0] for span in spans):
@@ -232,9 +271,9 @@ def measure(plot, centres, supply="vdd", band="v(band)", source="v(p1)", output=
 
     ends = [toggle for toggle, _ in events[1:]] + [float(time[-1])]
     stretches = []
-    for (toggle, high), end in zip(events, ends):
+    for (toggle, mode), end in zip(events, ends):
         settle, final = settling(time, smoothed, toggle, end - margin, tolerance, tail)
-        frequency = centres[high]
+        frequency = centres[mode]
         windows = []
         for span in spans:
             if span[0] >= toggle and span[0] < end:
@@ -243,7 +282,7 @@ def measure(plot, centres, supply="vdd", band="v(band)", source="v(p1)", output=
                                        f"toggle at {end * 1e6:.6g} us")
                 begin, s21_db = _window(time, drive, response, span, frequency, window, steps)
                 windows.append(Window(begin, begin - toggle, s21_db))
-        stretch = Stretch(toggle, high, settle, final, windows)
+        stretch = Stretch(toggle, mode, settle, final, windows)
         if len(windows) < 3:
             raise MeasureError(f"the toggle into the {stretch.words} at {toggle * 1e6:.6g} us is "
                                f"followed by {len(windows)} tone windows; three are needed, one "
@@ -267,10 +306,10 @@ def measure(plot, centres, supply="vdd", band="v(band)", source="v(p1)", output=
                      f"s21 {timed}")
 
     figures = [("t_powerup_us", powerup * 1e6)]
-    for high, name in ((False, "lb"), (True, "hb")):
-        into = [stretch for stretch in stretches if stretch.high == high]
+    for mode, (name, words) in MODES.items():
+        into = [stretch for stretch in stretches if stretch.mode == mode]
         if not into:
-            raise MeasureError(f"the run never toggles into the {'high' if high else 'low'} band")
+            raise MeasureError(f"the run never toggles into the {words}")
         worst = max(into, key=lambda stretch: abs(stretch.ds21_db))
         figures += [
             (f"t_settle_{name}_ns", max(stretch.settle for stretch in into) * 1e9),

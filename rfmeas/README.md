@@ -6,7 +6,7 @@ rfmeas turns the ngspice raw files of one bench run into figures. It runs as a b
     python3 -m rfmeas nf
     python3 -m rfmeas ip3 --centre 900
     python3 -m rfmeas power
-    python3 -m rfmeas mode --lb 900 --hb 2000
+    python3 -m rfmeas mode --lb 900 --hb 2000 --lft 766 --hft 1472
 
 Frequencies on the command line are in MHz and times in ns. The reader accepts binary and ascii raw files with any number of plots.
 
@@ -18,7 +18,7 @@ Frequencies on the command line are in MHz and times in ns. The reader accepts b
 | `nf` | `nf.raw` | `nf_db`, and `nf_lo_db`, `nf_hi_db` at the band edges |
 | `ip3` | `ip3_low.raw`, `ip3_high.raw` | `iip3_dbm`, `im3_slope`, `fund_slope` |
 | `power` | `power.raw` | `p_lb_mw`, `p_hb_mw`, `p_mw` |
-| `mode` | `mode.raw` | `t_powerup_us`, and for each band (`lb`, `hb`) `t_settle_*_ns`, `t_switch_*_ns`, `s21_*_switch_db`, `s21_*_settled_db`, `ds21_*_db` |
+| `mode` | `mode.raw` | `t_powerup_us`, and for each mode (`lb`, `hb`, `lft`, `hft`) `t_settle_*_ns`, `t_switch_*_ns`, `s21_*_switch_db`, `s21_*_settled_db`, `ds21_*_db` |
 
 `python3 -m rfmeas COMMAND --help` lists the options of each command.
 
@@ -30,7 +30,7 @@ Frequencies on the command line are in MHz and times in ns. The reader accepts b
 | `nf` | the `noise1` plot with every contribution | The noise command needs its points-per-summary argument. The source resistor is `rport1` and the load `rport2`. The sweep holds the centre alone, or the lower edge, centre and upper edge (`lin 3`). |
 | `ip3` | `v(p1)`, `v(rfout)` | `p1` is the open-circuit voltage of the two-tone source. |
 | `power` | `v(vdd)`, `i(vdd)`, `v(band)` | The band pin is held low and high in turn after the supply ramp. |
-| `mode` | `v(vdd)`, `i(vdd)`, `v(band)`, `v(p1)`, `v(rfout)` | The band pin toggles at least once into each band after the supply ramp. `p1` is the open-circuit voltage of the tone source, which is exactly zero outside its bursts, and each toggle is followed by at least three bursts at the new band's centre. |
+| `mode` | `v(vdd)`, `i(vdd)`, `v(band)`, `v(ft)`, `v(p1)`, `v(rfout)` | A mode is the pair of levels of band and ft. After the supply ramp the run enters each of the four modes at least once, and only one pin changes at each toggle. `p1` is the open-circuit voltage of the tone source, which is exactly zero outside its bursts, and each toggle is followed by at least three bursts at the new mode's centre. |
 
 ## Measurements
 
