@@ -186,7 +186,8 @@ def pin_roles(cell_type, name, pins):
     outputs = [net for pin, net in pins.items() if pin in OUTPUT_PINS]
     if len(outputs) != 1:
         raise ReportError(f"{name} ({cell_type}) has {len(outputs)} outputs")
-    inputs = {pin: net for pin, net in pins.items() if pin not in OUTPUT_PINS and pin not in SUPPLY_PINS}
+    inputs = {pin: net for pin, net in pins.items()
+              if pin not in OUTPUT_PINS and pin not in SUPPLY_PINS}
     return {"type": cell_type, "name": name, "inputs": inputs, "output": outputs[0]}
 
 
@@ -219,11 +220,14 @@ def main(argv=None):
             print(f"ctrl subcircuit, {output} = {ctrl_cones[output]}")
         differ = [output for output in OUTPUTS if flow_cones[output] != ctrl_cones[output]]
         if differ:
-            raise ReportError(f"ctrl does not hold the cells of the final netlist at {' '.join(differ)}")
+            raise ReportError("ctrl does not hold the cells of the final netlist at "
+                              + " ".join(differ))
 
         # a cell shared by two outputs reads alike in both cones, so the cells are counted too
-        if Counter(cell["type"] for cell in flow_cells) != Counter(cell["type"] for cell in ctrl_cells):
-            raise ReportError("ctrl holds other cells, or other counts of them, than the final netlist")
+        counts = [Counter(cell["type"] for cell in cells) for cells in (flow_cells, ctrl_cells)]
+        if counts[0] != counts[1]:
+            raise ReportError("ctrl holds other cells, or other counts of them, than the final "
+                              "netlist")
     except ReportError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

@@ -7,7 +7,7 @@ module insband_ctrl (
   output logic hft_on
 );
 
-  // gate cap bypass, open only in the plain high band
+  // the gate cap bypass is off only in the high band with ft low
   assign msw_on = !band | ft;
 
   // tank banks

@@ -178,7 +178,8 @@ def test_netlist_refused_when_garbled():
     with pytest.raises(report.ReportError):
         report.netlist_cells(NETLIST.replace(" input1 (", " input1 ((("))
     with pytest.raises(report.ReportError):
-        report.netlist_cells("module insband_ctrl (band, ft, msw_on, bk_on, lft_on, hft_on);\nendmodule\n")
+        report.netlist_cells("module insband_ctrl (band, ft, msw_on, bk_on, lft_on, hft_on);\n"
+                             "endmodule\n")
     with pytest.raises(report.ReportError):
         report.cones(report.netlist_cells(NETLIST.replace(".X(hft_on)", ".X(net7)")))
 

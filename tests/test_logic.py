@@ -76,8 +76,8 @@ def test_missing_term_fails(tmp_path, output, line):
 
 
 def test_swapped_ft_banks_fail(tmp_path):
-    result = run_logic.bench("check", tmp_path,
-                             rtl(tmp_path, lft_on="lft_on = band & ft", hft_on="hft_on = !band & ft"))
+    swapped = rtl(tmp_path, lft_on="lft_on = band & ft", hft_on="hft_on = !band & ft")
+    result = run_logic.bench("check", tmp_path, swapped)
     assert result["failures"] > 0
 
 
