@@ -27,11 +27,11 @@ rport2 rfout 0 50
 .control
 set num_threads=1
 save v(p1) v(rfout)
-tran 10p 125n 20n 10p
+tran 20p 125n 20n 20p
 write ip3_low.raw v(p1) v(rfout)
 alterparam ptone = -32
 reset
-tran 10p 125n 20n 10p
+tran 20p 125n 20n 20p
 write ip3_high.raw v(p1) v(rfout)
 .endc
 .end
