@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -11,7 +12,7 @@ from rfmeas import MeasureError, noise, sparams, twotone
 from rfmeas.raw import RawError, plots_in
 
 from . import fit
-from .fit import BANDS, CENTRES, FitError
+from .fit import BANDS, CENTRES, LABELS, PINS, FitError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "benches", "model")
@@ -20,10 +21,26 @@ TOP = os.path.join(ROOT, "ip", "insband.sp")
 MACRO = os.path.join(ROOT, "ip", "insband_macro.sp")
 MACRO_NAME = "insband_macro"
 INDUCTOR = os.path.join(ROOT, "ip", "ind_q12.sp")
-LABELS = ("lb", "hb")
 
 # the benches' reference current, about which m1's dc transfer is fitted
 IREF = 400e-6
+
+# the input run that each mode reads: the ft modes' input network is the low band's (msw on, cs
+# bypassed), and the input run holds d, so the tank's state does not reach it
+INPUT_RUNS = ("lb", "hb", "lb", "lb")
+
+# the buffer's two tones are 40 MHz apart about centres on a 20 MHz grid, so that a 50 ns window
+# holds whole cycles; on the schematic at tt its intercept came out within 0.05 dB of 20 MHz
+# spacing in 100 ns windows, at a little over half the run time
+BUFFER_CENTRES = (900e6, 2000e6, 760e6, 1480e6)
+BUFFER_SPACING = 40e6
+BUFFER_WINDOW = 50e-9
+
+# the model's two tones, 20 MHz apart as in the whole-lna ip3 benches
+MODEL_CENTRES = (900e6, 2000e6, 770e6, 1480e6)
+
+# ngspice runs side by side, one thread each
+MAX_RUNS = 2
 
 # the top's neighbours of the macro that the block decks place themselves
 NEIGHBOURS = {"xlg": ("l",), "xls": ("l",), "xld": ("l",), "xrw_lg": ("w", "l"), "xrw_s": ("w", "l")}
@@ -120,9 +137,10 @@ def compile_model(directory):
         raise FitError(f"openvaf failed on {SOURCE}:\n{done.stdout}{done.stderr}")
 
 
-def simulate(directory, deck, outputs, bands=None):
+def simulate(directory, deck, outputs, modes=None):
     """Runs one deck of benches/model in the run folder; every raw file it names must appear.
-    With bands, one ngspice a band runs the deck at the same time, each given -D band=N."""
+    With modes, one ngspice a mode runs the deck, given -D mode, band and ft, at most MAX_RUNS
+    at a time."""
     shutil.copy(os.path.join(DECKS, deck), os.path.join(directory, deck))
     for name in outputs:
         path = os.path.join(directory, name)
@@ -130,20 +148,32 @@ def simulate(directory, deck, outputs, bands=None):
             os.remove(path)
 
     stem = deck.replace(".sp", "")
-    if bands is None:
+    if modes is None:
         runs = [(f"{stem}.log", ["ngspice", "-b", deck])]
     else:
-        runs = [(f"{stem}_b{band}.log", ["ngspice", "-b", "-D", f"band={band}", deck]) for band in bands]
-    started = []
-    for log, command in runs:
-        handle = open(os.path.join(directory, log), "w")
-        started.append((log, handle, subprocess.Popen(command, cwd=directory, stdout=handle,
-                                                      stderr=subprocess.STDOUT)))
+        runs = []
+        for label in modes:
+            band, ft = PINS[LABELS.index(label)]
+            runs.append((f"{stem}_{label}.log", ["ngspice", "-b", "-D", f"mode={label}",
+                                                 "-D", f"band={band}", "-D", f"ft={ft}", deck]))
+
+    waiting, running, finished = list(runs), [], []
+    while waiting or running:
+        while waiting and len(running) < MAX_RUNS:
+            log, command = waiting.pop(0)
+            handle = open(os.path.join(directory, log), "w")
+            running.append((log, handle, subprocess.Popen(command, cwd=directory, stdout=handle,
+                                                          stderr=subprocess.STDOUT)))
+        done = [run for run in running if run[2].poll() is not None]
+        if not done:
+            time.sleep(0.2)
+        for run in done:
+            running.remove(run)
+            run[1].close()
+            finished.append((run[0], run[2].returncode))
 
     problems = []
-    for log, handle, process in started:
-        code = process.wait()
-        handle.close()
+    for log, code in finished:
         with open(os.path.join(directory, log)) as text:
             errors = [line.strip() for line in text
                       if re.match(r"\s*error\b", line, re.IGNORECASE) or "aborted" in line]
@@ -171,22 +201,23 @@ def noise_densities(directory, name, source):
     return plot.scale, total, np.array([part[source] for part in parts])
 
 
-def two_tone(directory, prefix, centre, output):
+def two_tone(directory, prefix, centre, output, spacing=20e6, window=100e-9):
     levels = [(level, plots_in(directory, f"{prefix}_{level}.raw")) for level in ("low", "high")]
-    figures, notes, problems = twotone.measure(levels, centre, source="v(p1)", output=output)
+    figures, notes, problems = twotone.measure(levels, centre, spacing=spacing, window=window,
+                                               source="v(p1)", output=output)
     if problems:
         raise FitError(f"{prefix}: " + "; ".join(problems))
     return dict(figures)["iip3_dbm"]
 
 
-def fit_bands(directory, temp_c):
-    simulate(directory, "input.sp", ["input_dc.raw", "input_ac_b0.raw", "input_ac_b1.raw",
-                                     "input_noise_b0.raw", "input_noise_b1.raw"])
-    simulate(directory, "tank.sp", ["tank_b0.raw", "tank_b1.raw"])
-    simulate(directory, "buffer.sp", ["buffer_gain.raw", "buffer_zout.raw",
-                                      "buffer_noise_b0.raw", "buffer_noise_b1.raw"])
-    simulate(directory, "buffer_ip3.sp", [f"buffer_ip3_b{band}_{level}.raw" for band in (0, 1)
-                                          for level in ("low", "high")], bands=(0, 1))
+def fit_modes(directory, temp_c):
+    simulate(directory, "input.sp", ["input_dc.raw", "input_ac_lb.raw", "input_ac_hb.raw"]
+             + [f"input_noise_{label}.raw" for label in LABELS])
+    simulate(directory, "tank.sp", [f"tank_{label}.raw" for label in LABELS])
+    simulate(directory, "buffer.sp", ["buffer_gain.raw", "buffer_zout.raw"]
+             + [f"buffer_noise_{label}.raw" for label in LABELS])
+    simulate(directory, "buffer_ip3.sp", [f"buffer_ip3_{label}_{level}.raw" for label in LABELS
+                                          for level in ("low", "high")], modes=LABELS)
 
     dc = [plot for plot in plots_in(directory, "input_dc.raw") if not plot.complex]
     if len(dc) != 1:
@@ -205,40 +236,41 @@ def fit_bands(directory, temp_c):
         raise FitError("the buffer's two sweeps differ")
     zout = 1 / (1 / loaded - 1 / fit.load_impedance(buffer_frequency))
 
-    bands = []
-    for band in (0, 1):
-        centre = CENTRES[band]
-        frequency, drain, drive, current = ac_vectors(directory, f"input_ac_b{band}.raw",
+    modes = []
+    for index, label in enumerate(LABELS):
+        centre = CENTRES[index]
+        frequency, drain, drive, current = ac_vectors(directory, f"input_ac_{INPUT_RUNS[index]}.raw",
                                                       "v(id)", "v(rfin)", "i(vsense1)")
         zin = drive / current
         transfer = drain / drive
-        loop = fit.resonator(frequency, zin, BANDS[band], centre, parallel=False)
+        loop = fit.resonator(frequency, zin, BANDS[index], centre, parallel=False)
         gm = fit.gate_transconductance(transfer[fit.point(frequency, centre)], centre, loop)
 
-        points, total, source = noise_densities(directory, f"input_noise_b{band}.raw", "rport1")
+        points, total, source = noise_densities(directory, f"input_noise_{label}.raw", "rport1")
         nin, nd = fit.input_noise(points, total, source, temp_c)
 
-        tank_frequency, zd = ac_vectors(directory, f"tank_b{band}.raw", "v(d)")
-        tank = fit.resonator(tank_frequency, zd, BANDS[band], centre, parallel=True)
+        tank_frequency, zd = ac_vectors(directory, f"tank_{label}.raw", "v(d)")
+        tank = fit.resonator(tank_frequency, zd, BANDS[index], centre, parallel=True)
 
         at = fit.point(buffer_frequency, centre)
         aout, rout = fit.output_stage(gain[at], zout[at], centre)
-        points, total, load = noise_densities(directory, f"buffer_noise_b{band}.raw", "rport2")
+        points, total, load = noise_densities(directory, f"buffer_noise_{label}.raw", "rport2")
         at = fit.point(points, centre)
         nout = fit.output_noise(total[at] - load[at], rout, centre)
-        iip3 = two_tone(directory, f"buffer_ip3_b{band}", centre, "v(rfout)")
+        iip3 = two_tone(directory, f"buffer_ip3_{label}", BUFFER_CENTRES[index], "v(rfout)",
+                        BUFFER_SPACING, BUFFER_WINDOW)
         vout = fit.intercept_amplitude(iip3) / 2
 
-        bands.append(fit.Band(loop, gm, vgm, tank, aout, rout, vout, nin, nd, nout))
-    return bands
+        modes.append(fit.Band(loop, gm, vgm, tank, aout, rout, vout, nin, nd, nout))
+    return modes
 
 
 def s21_sweeps(directory, prefix):
-    """|S21| in dB at the points of each band's two drives."""
+    """|S21| in dB at the points of each mode's two drives, in the order of LABELS."""
     sweeps = []
-    for band in (0, 1):
-        drives = [sparams.sweep(plots_in(directory, f"{prefix}_b{band}_port{port}.raw"),
-                                f"{prefix} band {band} port {port}") for port in (1, 2)]
+    for label in LABELS:
+        drives = [sparams.sweep(plots_in(directory, f"{prefix}_{label}_port{port}.raw"),
+                                f"{prefix} {label} port {port}") for port in (1, 2)]
         frequency, s = sparams.two_port(*drives)
         sweeps.append((frequency, sparams.db(s[:, 1, 0])))
     return sweeps
@@ -247,45 +279,47 @@ def s21_sweeps(directory, prefix):
 def run(directory, header, netlist, temp_c):
     prepare(directory, header, netlist)
     compile_model(directory)
-    bands = fit_bands(directory, temp_c)
+    modes = fit_modes(directory, temp_c)
 
-    text, values = fit.card(bands)
+    text, values = fit.card(modes)
     with open(os.path.join(directory, "insband.mod"), "w") as handle:
         handle.write(GENERATED + text)
     for key, value in values.items():
         print(f"param {key} {value:.6g}")
 
-    simulate(directory, "lna.sp", [f"lna_b{band}_port{port}.raw" for band in (0, 1)
-                                   for port in (1, 2)])
-    simulate(directory, "model_sp.sp", [f"model_sp_b{band}_port{port}.raw" for band in (0, 1)
-                                        for port in (1, 2)])
-    simulate(directory, "model_nf.sp", ["model_nf_b0.raw", "model_nf_b1.raw"])
+    drives = [f"{label}_port{port}.raw" for label in LABELS for port in (1, 2)]
+    simulate(directory, "lna.sp", [f"lna_{name}" for name in drives])
+    simulate(directory, "model_sp.sp", [f"model_sp_{name}" for name in drives])
+    simulate(directory, "model_nf.sp", [f"model_nf_{label}.raw" for label in LABELS])
     with open(os.path.join(directory, "levels.spice"), "w") as handle:
-        lows = [fit.intercept_estimate(band, centre) - 35 for band, centre in zip(bands, CENTRES)]
-        handle.write(f"{GENERATED}.param low_lb={lows[0]:.2f} low_hb={lows[1]:.2f}\n")
-    simulate(directory, "model_ip3.sp", [f"model_ip3_b{band}_{level}.raw" for band in (0, 1)
+        lows = [fit.intercept_estimate(mode, centre) - 35 for mode, centre in zip(modes, MODEL_CENTRES)]
+        handle.write(GENERATED + ".param " + " ".join(f"low_{label}={low:.2f}"
+                                                      for label, low in zip(LABELS, lows)) + "\n")
+    simulate(directory, "model_ip3.sp", [f"model_ip3_{label}_{level}.raw" for label in LABELS
                                          for level in ("low", "high")])
 
+    # the model is swept more finely in the ft modes, so the lna's points are picked from its own
     lna = s21_sweeps(directory, "lna")
     model = s21_sweeps(directory, "model_sp")
-    for label, (frequency, gain), (other, reference) in zip(LABELS, model, lna):
-        if not np.array_equal(frequency, other):
-            raise FitError(f"the model and the lna were swept at other points in the {label}")
+    centres = []
+    for index, label in enumerate(LABELS):
+        (frequency, reference), (finer, gain) = lna[index], model[index]
+        gain = gain[[fit.point(finer, value) for value in frequency]]
         points = " ".join(f"{value / 1e6:.6g}" for value in frequency)
         print(f"s21 {label} at {points} MHz: model "
               + " ".join(f"{value:.3f}" for value in gain) + " dB, lna "
               + " ".join(f"{value:.3f}" for value in reference) + " dB")
-    lna = [float(gain[fit.point(frequency, centre)]) for (frequency, gain), centre in zip(lna, CENTRES)]
-    model = [float(gain[fit.point(frequency, centre)])
-             for (frequency, gain), centre in zip(model, CENTRES)]
+        at = fit.point(frequency, CENTRES[index])
+        centres.append((float(gain[at]), float(reference[at])))
 
     figures = []
-    for band, label in enumerate(LABELS):
-        nf_db = dict(noise.measure(plots_in(directory, f"model_nf_b{band}.raw"), temp_c,
-                                   "rport1", "rport2")[0])["nf_db"]
-        iip3 = two_tone(directory, f"model_ip3_b{band}", CENTRES[band], "v(rfout)")
-        figures += [(f"s21_err_{label}_db", abs(model[band] - lna[band])),
-                    (f"s21_model_{label}_db", model[band]), (f"s21_lna_{label}_db", lna[band]),
+    for index, label in enumerate(LABELS):
+        nf_db = dict(noise.measure(plots_in(directory, f"model_nf_{label}.raw"), temp_c,
+                                   "rport1", "rport2", centre=CENTRES[index])[0])["nf_db"]
+        iip3 = two_tone(directory, f"model_ip3_{label}", MODEL_CENTRES[index], "v(rfout)")
+        model_db, lna_db = centres[index]
+        figures += [(f"s21_err_{label}_db", abs(model_db - lna_db)),
+                    (f"s21_model_{label}_db", model_db), (f"s21_lna_{label}_db", lna_db),
                     (f"nf_model_{label}_db", nf_db), (f"iip3_model_{label}_dbm", iip3)]
     for name, value in figures:
         if not np.isfinite(value):
@@ -297,8 +331,8 @@ def run(directory, header, netlist, temp_c):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m model",
-        description="Fits the Verilog-A model of insband to block runs at one corner, runs it, "
-                    "and compares its S21 with the whole LNA on transistors.")
+        description="Fits the Verilog-A model of insband to block runs at one corner in each band "
+                    "and ft mode, runs it, and compares its S21 with the whole LNA on transistors.")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),

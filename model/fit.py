@@ -4,8 +4,13 @@ from dataclasses import dataclass
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
-CENTRES = (900e6, 2000e6)
-BANDS = ((800e6, 1000e6), (1800e6, 2200e6))
+
+# modes in the order of the model's parameter suffixes: the two bands, then each band's fine-tune
+# neighbour (ft = 1)
+LABELS = ("lb", "hb", "lft", "hft")
+PINS = ((0, 0), (1, 0), (0, 1), (1, 1))
+CENTRES = (900e6, 2000e6, 766e6, 1472e6)
+BANDS = ((800e6, 1000e6), (1800e6, 2200e6), (729e6, 803e6), (1427e6, 1518e6))
 PORT_OHMS = 50.0
 PAD_FARADS = 150e-15
 
@@ -210,9 +215,14 @@ def intercept_estimate(band, centre):
 
 
 def card(bands, name="insband_fit"):
-    """The .model card of a fitted parameter set, low band first."""
+    """The .model card of a fitted parameter set, one Band a mode in the order of LABELS.
+
+    A card of the two bands alone leaves the ft modes at the model's defaults, which suits
+    decks that never raise ft; the model bench always writes all four."""
+    if not 2 <= len(bands) <= len(LABELS):
+        raise FitError(f"the card takes 2 to {len(LABELS)} modes, not {len(bands)}")
     values = {}
-    for suffix, band in zip(("lb", "hb"), bands):
+    for suffix, band in zip(LABELS, bands):
         values.update({
             f"rin_{suffix}": band.loop.r, f"lin_{suffix}": band.loop.l,
             f"cin_{suffix}": band.loop.c, f"gm_{suffix}": band.gm, f"vgm_{suffix}": band.vgm,

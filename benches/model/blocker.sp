@@ -1,4 +1,4 @@
-verilog-a model, a weak tone across one band beside a blocker
+verilog-a model, a weak tone across one band or ft mode beside a blocker
 .include corner.spice
 
 .control
@@ -6,7 +6,7 @@ pre_osdi insband.osdi
 .endc
 .include insband.mod
 
-* sweep.spice sets bandv, the blocker (fblk, pblk, and blk = 0 to leave it out), the tone's
+* sweep.spice sets bandv and ftv, the blocker (fblk, pblk, and blk = 0 to leave it out), the tone's
 * level ptone, the timing (settle, window, step) and the tone grid (fstart, fstep, points)
 .include sweep.spice
 .param ftone = {fstart}
@@ -19,10 +19,12 @@ pre_osdi insband.osdi
 .param atone = {sqrt(8 * 50 * 1e-3 * pwr(10, ptone / 10))}
 .param ablk = {blk * sqrt(8 * 50 * 1e-3 * pwr(10, pblk / 10))}
 
-ndut rfin rfout band vdd 0 insband_fit
+ndut rfin rfout band ft vdd 0 insband_fit
 vdd vdd 0 {vdd}
 vband band_drive 0 {bandv * vdd}
 rband band_drive band 1k
+vft ft_drive 0 {ftv * vdd}
+rft ft_drive ft 1k
 
 * tone and blocker in series behind one 50 ohm source
 vtone p1 pm dc 0 sin(0 {atone} {ftone})

@@ -13,7 +13,7 @@ xls s_ext 0 ind_q12 l={ls_l}
 vdd vdd 0 {vdd}
 iref vdd iref 400u
 
-* the band only reaches the core, whose drain vd holds, so one state serves both bands
+* band and ft only reach the core, whose drain vd holds, so one state serves every mode
 vband band 0 0
 vft ft 0 0
 
@@ -26,19 +26,28 @@ rport2 rfout 0 50
 
 .control
 set num_threads=1
-* gain from d, then the impedance at rfout with d at ac ground
-ac lin 301 750meg 2250meg
+* gain from d, then the impedance at rfout with d at ac ground, in 2 MHz steps that hold every
+* mode's centre
+ac lin 751 750meg 2250meg
 write buffer_gain.raw v(d) v(rfout)
 alter vd ac = 0
 alter iout ac = 1
-ac lin 301 750meg 2250meg
+ac lin 751 750meg 2250meg
 write buffer_zout.raw v(rfout)
 alter iout ac = 0
+
+* three points each, the middle one at the mode's centre
 noise v(rfout) vd lin 3 800meg 1000meg 1
 setplot previous
-write buffer_noise_b0.raw all
+write buffer_noise_lb.raw all
 noise v(rfout) vd lin 3 1800meg 2200meg 1
 setplot previous
-write buffer_noise_b1.raw all
+write buffer_noise_hb.raw all
+noise v(rfout) vd lin 3 729meg 803meg 1
+setplot previous
+write buffer_noise_lft.raw all
+noise v(rfout) vd lin 3 1427meg 1517meg 1
+setplot previous
+write buffer_noise_hft.raw all
 .endc
 .end

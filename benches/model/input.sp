@@ -1,8 +1,11 @@
 model fit: input network of the macro, drain into an ac short
 .include setup.spice
 
-* band 0 is the low band; the control section moves to band 1
+* band 0 is the low band; the control section moves to band 1. ft stays low: the ft modes'
+* input network is the low band's (msw on, cs bypassed) and d is held, so the low band's state
+* serves them, swept over their own bands
 .param bandv = 0
+.param ftv = 0
 
 xlg rfin_lna lg_ext ind_q12 l={lg_l}
 xrw_lg lg_ext lg sky130_fd_pr__res_generic_po w={rw_lg_w} l={rw_lg_l}
@@ -17,7 +20,7 @@ vdd vdd 0 {vdd}
 iref vdd iref 400u
 vband band_drive 0 {bandv * vdd}
 rband band_drive band 1k
-vft ft_drive 0 0
+vft ft_drive 0 {ftv * vdd}
 rft ft_drive ft 1k
 
 * drain held at the supply; hdrain turns its current into a noiseless voltage
@@ -39,18 +42,25 @@ set num_threads=1
 dc iref 40u 1.6m 8u
 write input_dc.raw v(iref) v(id)
 
-ac lin 301 750meg 2250meg
-write input_ac_b0.raw v(rfin) v(id) i(vsense1)
+* 2 MHz steps, so that the sweep holds every mode's centre
+ac lin 751 750meg 2250meg
+write input_ac_lb.raw v(rfin) v(id) i(vsense1)
 noise v(id) vport1 lin 5 800meg 1000meg 1
 setplot previous
-write input_noise_b0.raw all
+write input_noise_lb.raw all
+noise v(id) vport1 lin 5 729meg 803meg 1
+setplot previous
+write input_noise_lft.raw all
+noise v(id) vport1 lin 5 1427meg 1518meg 1
+setplot previous
+write input_noise_hft.raw all
 
 alterparam bandv = 1
 reset
-ac lin 301 750meg 2250meg
-write input_ac_b1.raw v(rfin) v(id) i(vsense1)
+ac lin 751 750meg 2250meg
+write input_ac_hb.raw v(rfin) v(id) i(vsense1)
 noise v(id) vport1 lin 5 1800meg 2200meg 1
 setplot previous
-write input_noise_b1.raw all
+write input_noise_hb.raw all
 .endc
 .end

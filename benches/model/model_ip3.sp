@@ -1,4 +1,4 @@
-verilog-a model, two tones about each band centre
+verilog-a model, two tones about each mode's centre
 .include corner.spice
 
 .control
@@ -6,19 +6,24 @@ pre_osdi insband.osdi
 .endc
 .include insband.mod
 
-* timing as in the whole-lna two-tone benches; levels.spice sets each band's lower level 35 dB
-* under the model's own intercept, so that a model fitted wrongly can still be measured
+* timing as in the whole-lna two-tone benches, about 900 MHz, 2 GHz, 770 MHz and 1480 MHz;
+* levels.spice sets each mode's lower level 35 dB under the model's own intercept, so that a model
+* fitted wrongly can still be measured
 .include levels.spice
 .param bandv = 0
+.param ftv = 0
 .param level = 0
-.param ptone = {low_lb + bandv * (low_hb - low_lb) + 10 * level}
+.param low = {(1 - ftv) * (low_lb + bandv * (low_hb - low_lb)) + ftv * (low_lft + bandv * (low_hft - low_lft))}
+.param ptone = {low + 10 * level}
 .param atone = {sqrt(8 * 50 * 1e-3 * pwr(10, ptone / 10))}
-.param fc = {900meg + bandv * 1100meg}
+.param fc = {(1 - ftv) * (900meg + bandv * 1100meg) + ftv * (770meg + bandv * 710meg)}
 
-ndut rfin rfout band vdd 0 insband_fit
+ndut rfin rfout band ft vdd 0 insband_fit
 vdd vdd 0 {vdd}
 vband band_drive 0 {bandv * vdd}
 rband band_drive band 1k
+vft ft_drive 0 {ftv * vdd}
+rft ft_drive ft 1k
 
 vtone1 p1 pm dc 0 sin(0 {atone} {fc - 10meg})
 vtone2 pm 0 dc 0 sin(0 {atone} {fc + 10meg})
@@ -35,23 +40,48 @@ rport2 rfout 0 50
 set num_threads=1
 save v(p1) v(rfout)
 tran 10p 125n 20n 10p
-write model_ip3_b0_low.raw v(p1) v(rfout)
+write model_ip3_lb_low.raw v(p1) v(rfout)
 alterparam level = 1
 reset
 save v(p1) v(rfout)
 tran 10p 125n 20n 10p
-write model_ip3_b0_high.raw v(p1) v(rfout)
+write model_ip3_lb_high.raw v(p1) v(rfout)
 
 alterparam bandv = 1
 alterparam level = 0
 reset
 save v(p1) v(rfout)
 tran 10p 125n 20n 10p
-write model_ip3_b1_low.raw v(p1) v(rfout)
+write model_ip3_hb_low.raw v(p1) v(rfout)
 alterparam level = 1
 reset
 save v(p1) v(rfout)
 tran 10p 125n 20n 10p
-write model_ip3_b1_high.raw v(p1) v(rfout)
+write model_ip3_hb_high.raw v(p1) v(rfout)
+
+alterparam bandv = 0
+alterparam ftv = 1
+alterparam level = 0
+reset
+save v(p1) v(rfout)
+tran 10p 125n 20n 10p
+write model_ip3_lft_low.raw v(p1) v(rfout)
+alterparam level = 1
+reset
+save v(p1) v(rfout)
+tran 10p 125n 20n 10p
+write model_ip3_lft_high.raw v(p1) v(rfout)
+
+alterparam bandv = 1
+alterparam level = 0
+reset
+save v(p1) v(rfout)
+tran 10p 125n 20n 10p
+write model_ip3_hft_low.raw v(p1) v(rfout)
+alterparam level = 1
+reset
+save v(p1) v(rfout)
+tran 10p 125n 20n 10p
+write model_ip3_hft_high.raw v(p1) v(rfout)
 .endc
 .end

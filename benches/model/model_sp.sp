@@ -6,12 +6,17 @@ pre_osdi insband.osdi
 .endc
 .include insband.mod
 
+* the ft modes in 1 MHz steps: they hold the lna's three points, and the blocker record
+* reads the model's own s21 at its tones on the 20 MHz grid
 .param bandv = 0
+.param ftv = 0
 
-ndut rfin rfout band vdd 0 insband_fit
+ndut rfin rfout band ft vdd 0 insband_fit
 vdd vdd 0 {vdd}
 vband band_drive 0 {bandv * vdd}
 rband band_drive band 1k
+vft ft_drive 0 {ftv * vdd}
+rft ft_drive ft 1k
 
 vport1 p1 0 dc 0 ac 1
 rport1 p1 s1 50
@@ -26,11 +31,11 @@ vport2 p2 0 dc 0 ac 0
 set num_threads=1
 save v(rfin) v(rfout) i(vsense1) i(vsense2)
 ac lin 3 800meg 1000meg
-write model_sp_b0_port1.raw v(rfin) v(rfout) i(vsense1) i(vsense2)
+write model_sp_lb_port1.raw v(rfin) v(rfout) i(vsense1) i(vsense2)
 alter vport1 ac = 0
 alter vport2 ac = 1
 ac lin 3 800meg 1000meg
-write model_sp_b0_port2.raw v(rfin) v(rfout) i(vsense1) i(vsense2)
+write model_sp_lb_port2.raw v(rfin) v(rfout) i(vsense1) i(vsense2)
 
 alterparam bandv = 1
 reset
@@ -38,10 +43,35 @@ save v(rfin) v(rfout) i(vsense1) i(vsense2)
 alter vport1 ac = 1
 alter vport2 ac = 0
 ac lin 3 1800meg 2200meg
-write model_sp_b1_port1.raw v(rfin) v(rfout) i(vsense1) i(vsense2)
+write model_sp_hb_port1.raw v(rfin) v(rfout) i(vsense1) i(vsense2)
 alter vport1 ac = 0
 alter vport2 ac = 1
 ac lin 3 1800meg 2200meg
-write model_sp_b1_port2.raw v(rfin) v(rfout) i(vsense1) i(vsense2)
+write model_sp_hb_port2.raw v(rfin) v(rfout) i(vsense1) i(vsense2)
+
+alterparam bandv = 0
+alterparam ftv = 1
+reset
+save v(rfin) v(rfout) i(vsense1) i(vsense2)
+alter vport1 ac = 1
+alter vport2 ac = 0
+ac lin 75 729meg 803meg
+write model_sp_lft_port1.raw v(rfin) v(rfout) i(vsense1) i(vsense2)
+alter vport1 ac = 0
+alter vport2 ac = 1
+ac lin 75 729meg 803meg
+write model_sp_lft_port2.raw v(rfin) v(rfout) i(vsense1) i(vsense2)
+
+alterparam bandv = 1
+reset
+save v(rfin) v(rfout) i(vsense1) i(vsense2)
+alter vport1 ac = 1
+alter vport2 ac = 0
+ac lin 92 1427meg 1518meg
+write model_sp_hft_port1.raw v(rfin) v(rfout) i(vsense1) i(vsense2)
+alter vport1 ac = 0
+alter vport2 ac = 1
+ac lin 92 1427meg 1518meg
+write model_sp_hft_port2.raw v(rfin) v(rfout) i(vsense1) i(vsense2)
 .endc
 .end

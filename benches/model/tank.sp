@@ -2,6 +2,7 @@ model fit: drain tank of the macro with the buffer as its load, input terminated
 .include setup.spice
 
 .param bandv = 0
+.param ftv = 0
 
 * input as in use, from a quiet 50 ohm port
 rport1 rfin 0 50
@@ -19,7 +20,7 @@ vdd vdd 0 {vdd}
 iref vdd iref 400u
 vband band_drive 0 {bandv * vdd}
 rband band_drive band 1k
-vft ft_drive 0 0
+vft ft_drive 0 {ftv * vdd}
 rft ft_drive ft 1k
 
 * test current into the tank's node
@@ -28,10 +29,21 @@ itank 0 d dc 0 ac 1
 .control
 set num_threads=1
 ac lin 301 750meg 2250meg
-write tank_b0.raw v(d)
+write tank_lb.raw v(d)
 alterparam bandv = 1
 reset
 ac lin 301 750meg 2250meg
-write tank_b1.raw v(d)
+write tank_hb.raw v(d)
+
+* ft modes, 1 MHz steps over their own bands
+alterparam bandv = 0
+alterparam ftv = 1
+reset
+ac lin 75 729meg 803meg
+write tank_lft.raw v(d)
+alterparam bandv = 1
+reset
+ac lin 92 1427meg 1518meg
+write tank_hft.raw v(d)
 .endc
 .end
