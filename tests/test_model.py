@@ -9,15 +9,16 @@ import pytest
 
 import model_params
 from model import bench, fit
-from model.fit import CENTRES, FitError, Resonator
+from model.fit import CENTRES, LABELS, FitError, Resonator
 from rfmeas import noise
 from rfmeas.raw import plots_in
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SWEEP = np.linspace(750e6, 2250e6, 301)
+SWEEP = np.linspace(750e6, 2250e6, 751)
+MODES = range(len(LABELS))
 
 
-@pytest.mark.parametrize("band", [0, 1])
+@pytest.mark.parametrize("band", MODES)
 @pytest.mark.parametrize("parallel", [False, True])
 def test_resonator_recovered(band, parallel):
     chosen = model_params.BANDS[band].tank if parallel else model_params.BANDS[band].loop
@@ -45,7 +46,7 @@ def test_resonator_refuses_bad_sweeps():
         fit.resonator(SWEEP, -impedance, fit.BANDS[0], CENTRES[0], False)
 
 
-@pytest.mark.parametrize("band", [0, 1])
+@pytest.mark.parametrize("band", MODES)
 def test_gate_transconductance_known(band):
     chosen = model_params.BANDS[band]
     centre = CENTRES[band]
@@ -118,7 +119,7 @@ def test_input_noise_refusals():
         fit.input_noise(points, np.full(4, 2e-20), np.full(4, 1e-20), 27)
 
 
-@pytest.mark.parametrize("band", [0, 1])
+@pytest.mark.parametrize("band", MODES)
 def test_output_stage_known(band):
     chosen = model_params.BANDS[band]
     centre = CENTRES[band]
@@ -158,7 +159,7 @@ def test_neighbours_of_the_top():
 
 
 LEAVES = "".join(f".subckt {name} a b\n.ends {name}\n" for name in ("insband_core", "buffer", "bias", "ctrl"))
-FLAT = ".subckt insband_macro lg s d rfout band iref vdd vss\n.ends insband_macro\n"
+FLAT = ".subckt insband_macro lg s d rfout band ft iref vdd vss\n.ends insband_macro\n"
 
 
 @pytest.mark.parametrize("cells, supplied", [(LEAVES, True), (FLAT, False), (LEAVES + FLAT, False)])
@@ -186,19 +187,33 @@ def test_block_decks_place_the_macro(deck):
     with open(os.path.join(bench.DECKS, deck)) as handle:
         lines = [line.split() for line in handle if line[:1].lower() == "x"]
     placed = [fields for fields in lines if fields[-1] == "insband_macro"]
-    assert len(placed) == 1 and len(placed[0]) == 10
+    assert len(placed) == 1 and len(placed[0]) == 11
     assert not [fields for fields in lines if fields[-1] in ("insband_core", "buffer", "bias", "ctrl")]
     with open(os.path.join(bench.DECKS, deck)) as handle:
         assert "xmacro." not in handle.read().lower()
 
 
+@pytest.mark.parametrize("deck", ["input.sp", "tank.sp", "lna.sp", "model_sp.sp", "model_nf.sp",
+                                  "model_ip3.sp", "blocker.sp"])
+def test_decks_drive_ft_through_a_parameter(deck):
+    with open(os.path.join(bench.DECKS, deck)) as handle:
+        text = handle.read()
+    assert re.search(r"^vft ft_drive 0 \{ftv \* vdd\}$", text, re.MULTILINE)
+    assert re.search(r"^rft ft_drive ft 1k$", text, re.MULTILINE)
+
+
 def test_card_refuses_nan():
-    broken = [model_params.BANDS[0], fit.Band(**{**vars(model_params.BANDS[1]), "gm": math.nan})]
-    with pytest.raises(FitError, match="gm_hb"):
+    broken = list(model_params.BANDS)
+    broken[3] = fit.Band(**{**vars(model_params.BANDS[3]), "gm": math.nan})
+    with pytest.raises(FitError, match="gm_hft"):
         fit.card(broken)
     text, values = fit.card(model_params.BANDS)
     assert text.startswith(".model insband_fit insband\n")
-    assert values["gm_lb"] == 0.12 and values["gm_hb"] == 0.03
+    assert [values[f"gm_{label}"] for label in LABELS] == [0.12, 0.03, 0.09, 0.06]
+    with pytest.raises(FitError, match="2 to 4 modes"):
+        fit.card(model_params.BANDS[:1])
+    with pytest.raises(FitError, match="2 to 4 modes"):
+        fit.card(model_params.BANDS + model_params.BANDS[:1])
 
 
 @pytest.fixture
@@ -209,24 +224,26 @@ def compiled(tmp_path):
 
 def test_model_s21_known(compiled):
     model_params.write(compiled)
-    bench.simulate(str(compiled), "model_sp.sp", ["model_sp_b0_port1.raw", "model_sp_b1_port2.raw"])
+    bench.simulate(str(compiled), "model_sp.sp", [f"model_sp_{label}_port{port}.raw"
+                                                  for label in LABELS for port in (1, 2)])
     sweeps = bench.s21_sweeps(str(compiled), "model_sp")
     for band, centre in enumerate(CENTRES):
         frequency, gain = sweeps[band]
         found = float(gain[fit.point(frequency, centre)])
-        exact, other = (20 * math.log10(2 * abs(model_params.output_per_volt(chosen, centre)[0]))
-                        for chosen in (model_params.BANDS[band], model_params.BANDS[1 - band]))
+        exact, *others = (20 * math.log10(2 * abs(model_params.output_per_volt(chosen, centre)[0]))
+                          for chosen in [model_params.BANDS[band]] + [model_params.BANDS[other]
+                                                                      for other in MODES if other != band])
         assert found == pytest.approx(exact, abs=0.01)
-        assert abs(found - other) > 1
+        assert min(abs(found - other) for other in others) > 1
 
 
 @pytest.mark.parametrize("temp", [-40.0, 125.0])
 def test_model_noise_figure_known(compiled, temp):
     model_params.write(compiled, temp_c=temp)
-    bench.simulate(str(compiled), "model_nf.sp", ["model_nf_b0.raw", "model_nf_b1.raw"])
+    bench.simulate(str(compiled), "model_nf.sp", [f"model_nf_{label}.raw" for label in LABELS])
     for band, centre in enumerate(CENTRES):
-        figures, _, _ = noise.measure(plots_in(str(compiled), f"model_nf_b{band}.raw"), temp,
-                                      "rport1", "rport2")
+        figures, _, _ = noise.measure(plots_in(str(compiled), f"model_nf_{LABELS[band]}.raw"), temp,
+                                      "rport1", "rport2", centre=centre)
         exact = model_params.noise_figure_db(model_params.BANDS[band], centre, temp)
         assert dict(figures)["nf_db"] == pytest.approx(exact, abs=0.01)
 
@@ -234,9 +251,9 @@ def test_model_noise_figure_known(compiled, temp):
 def test_model_intercept_known(compiled):
     model_params.write(compiled)
     bench.simulate(str(compiled), "model_ip3.sp",
-                   [f"model_ip3_b{band}_{level}.raw" for band in (0, 1) for level in ("low", "high")])
-    for band, centre in enumerate(CENTRES):
-        found = bench.two_tone(str(compiled), f"model_ip3_b{band}", centre, "v(rfout)")
+                   [f"model_ip3_{label}_{level}.raw" for label in LABELS for level in ("low", "high")])
+    for band, centre in enumerate(bench.MODEL_CENTRES):
+        found = bench.two_tone(str(compiled), f"model_ip3_{LABELS[band]}", centre, "v(rfout)")
         # the estimate takes every gain at the centre, not at the tones and their products
         assert found == pytest.approx(fit.intercept_estimate(model_params.BANDS[band], centre),
                                       abs=0.6)
@@ -256,22 +273,36 @@ def test_failed_deck_raises(tmp_path, monkeypatch):
         bench.simulate(str(run), "broken.sp", ["other.raw"])
 
 
-def test_banded_deck_runs_each_band(tmp_path, monkeypatch):
+@pytest.mark.parametrize("limit", [1, 2])
+def test_deck_runs_each_mode(tmp_path, monkeypatch, limit):
     decks = tmp_path / "decks"
     decks.mkdir()
-    (decks / "banded.sp").write_text("banded deck\n.param level = 0\nv1 a 0 {level}\nr1 a 0 1k\n"
-                                     ".control\nalterparam level = $band\nreset\nop\n"
-                                     "write banded_b$band[0].raw a\n.endc\n.end\n")
+    (decks / "modes.sp").write_text("mode deck\n.param bandv = 0\n.param ftv = 0\n"
+                                    "v1 a 0 {bandv + 10 * ftv}\nr1 a 0 1k\n.control\n"
+                                    "alterparam bandv = $band\nalterparam ftv = $ft\nreset\nop\n"
+                                    "write modes_$mode[0].raw a\n.endc\n.end\n")
     monkeypatch.setattr(bench, "DECKS", str(decks))
+    monkeypatch.setattr(bench, "MAX_RUNS", limit)
+    started, most = [], []
+
+    class Counted(subprocess.Popen):
+        def __init__(self, *args, **kwargs):
+            most.append(1 + sum(process.poll() is None for process in started))
+            super().__init__(*args, **kwargs)
+            started.append(self)
+
+    monkeypatch.setattr(bench.subprocess, "Popen", Counted)
     run = tmp_path / "run"
     run.mkdir()
-    bench.simulate(str(run), "banded.sp", ["banded_b1.raw", "banded_b3.raw"], bands=(1, 3))
-    for band in (1, 3):
-        plot = [plot for plot in plots_in(str(run), f"banded_b{band}.raw")][0]
-        assert plot.vector("v(a)")[0] == pytest.approx(band)
-        assert (run / f"banded_b{band}.log").is_file()
-    with pytest.raises(FitError, match="no banded_b2.raw"):
-        bench.simulate(str(run), "banded.sp", ["banded_b1.raw", "banded_b2.raw"], bands=(1, 3))
+    chosen = ("hb", "lft", "hft")
+    bench.simulate(str(run), "modes.sp", [f"modes_{label}.raw" for label in chosen], modes=chosen)
+    assert len(started) == 3 and max(most) <= limit
+    for label, expected in zip(chosen, (1, 10, 11)):
+        plot = [plot for plot in plots_in(str(run), f"modes_{label}.raw")][0]
+        assert plot.vector("v(a)")[0] == pytest.approx(expected)
+        assert (run / f"modes_{label}.log").is_file()
+    with pytest.raises(FitError, match="no modes_lb.raw"):
+        bench.simulate(str(run), "modes.sp", ["modes_hb.raw", "modes_lb.raw"], modes=("hb",))
 
 
 def test_command_needs_its_corner(tmp_path):
