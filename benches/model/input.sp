@@ -42,7 +42,7 @@ set num_threads=1
 dc iref 40u 1.6m 8u
 write input_dc.raw v(iref) v(id)
 
-* 2 MHz steps, so that the sweep holds every mode's centre
+* 2 MHz steps: the low band's state serves three modes, and the sweep holds their centres
 ac lin 751 750meg 2250meg
 write input_ac_lb.raw v(rfin) v(id) i(vsense1)
 noise v(id) vport1 lin 5 800meg 1000meg 1
@@ -57,7 +57,7 @@ write input_noise_hft.raw all
 
 alterparam bandv = 1
 reset
-ac lin 751 750meg 2250meg
+ac lin 301 750meg 2250meg
 write input_ac_hb.raw v(rfin) v(id) i(vsense1)
 noise v(id) vport1 lin 5 1800meg 2200meg 1
 setplot previous
