@@ -1,14 +1,25 @@
 # insband Verilog-A model
 
-model/insband.va is a small-signal, noise and third-order model of the whole LNA between rfin and rfout, in both bands. It is compiled by OpenVAF and loaded into ngspice through OSDI. Its parameters are fitted at one corner by `python3 -m model`, the command of the `model` bench, from runs of the LNA's blocks at that corner. The same bench then runs the model and compares its band-centre S21 with a run of the whole LNA on transistors, which the fit never reads.
+model/insband.va is a small-signal, noise and third-order model of the whole LNA between rfin and rfout, in both bands and both fine-tune (ft) modes. It is compiled by OpenVAF and loaded into ngspice through OSDI. Its parameters are fitted at one corner by `python3 -m model`, the command of the `model` bench, from runs of the LNA's blocks at that corner. The same bench then runs the model and compares its centre S21 in each mode with a run of the whole LNA on transistors, which the fit never reads.
 
 ## Equations
 
 The input is a series loop from rfin to an inner node `gate`, with resistance rin, inductance lin and a capacitor cin to vss. The capacitor's voltage vc drives a transconductor, which draws gm·vgm·tanh(vc/vgm) from the drain node d. The drain node carries a parallel tank of rt, lt and ct to vss. The output stage is a Norton source at rfout, with the open-circuit voltage aout·vout·tanh(vd/vout) behind rout. Each tanh has the cubic term of its stage, and its intercept lies at an amplitude of 2·vgm at the capacitor and 2·vout at d.
 
-Every parameter has a low-band value (suffix `_lb`) and a high-band value (`_hb`). The model blends the two with w = (1 + tanh((V(band) - V(vdd)/2)/vblend))/2, so that band = 0 gives the low band and band = vdd the high band. The blend is continuous, because OpenVAF compiles cross, timer, transition, idtmod and absdelay wrongly. The model draws no current from band or vdd.
-
 Noise comes from four white sources: a voltage nin in series with the loop, a current nd at d, the thermal noise 4kT/rt of the tank at the run temperature, and a current nout at rfout.
+
+## Modes
+
+Every parameter has one value in each of the four modes, named by its suffix.
+
+| suffix | mode | band | ft | band edges | centre |
+|---|---|---|---|---|---|
+| `_lb` | low band | 0 | 0 | 800 to 1000 MHz | 900 MHz |
+| `_hb` | high band | vdd | 0 | 1800 to 2200 MHz | 2000 MHz |
+| `_lft` | low ft mode | 0 | vdd | 729 to 803 MHz | 766 MHz |
+| `_hft` | high ft mode | vdd | vdd | 1427 to 1518 MHz | 1472 MHz |
+
+The model blends them with w = (1 + tanh((V(band) - V(vdd)/2)/vblend))/2 and u = (1 + tanh((V(ft) - V(vdd)/2)/vblend))/2. A parameter p takes the value (1 - u)·(p_lb + w·(p_hb - p_lb)) + u·(p_lft + w·(p_hft - p_lft)), so each corner of the two pins gives its own mode. The blend is continuous, because OpenVAF compiles cross, timer, transition, idtmod and absdelay wrongly. The model draws no current from band, ft or vdd.
 
 ## Ports
 
@@ -17,38 +28,45 @@ Noise comes from four white sources: a voltage nin in series with the loop, a cu
 | rfin | RF input, DC open through the loop capacitor |
 | rfout | RF output, DC 0 V through rout |
 | band | band select, 0 for 800 to 1000 MHz, vdd for 1800 to 2200 MHz |
-| vdd | supply, sets the blend's threshold only |
+| ft | fine-tune, vdd moves each band to its lower neighbour (table above) |
+| vdd | supply, sets the blends' threshold only |
 | vss | ground |
 
 ## Parameters
+
+Each name below stands for its four values, one a mode.
 
 | name | unit | meaning | fitted from |
 |---|---|---|---|
 | rin, lin, cin | ohm, H, F | input loop | input run: r from Re(Zin) at the centre, l and c from Im(Zin) over the band |
 | gm | S | drain current per volt of cin | input run: drain current per volt at rfin at the centre, times ω·cin·\|Zloop\| |
-| vgm | V | compression voltage of gm | input run: cubic of M1's drain current against its gate voltage v(iref) over a DC sweep of the reference current (10 V where the transfer expands) |
+| vgm | V | compression voltage of gm | input run: cubic of M1's drain current against its gate voltage v(iref) over a DC sweep of the reference current (10 V where the transfer expands), the same in every mode |
 | rt, lt, ct | ohm, H, F | drain tank | tank run: 1/Re(Y) at the centre, l and c from Im(Y) over the band |
 | aout, rout | 1, ohm | output stage | buffer runs: rout is Re(Zout) at the centre, aout makes the gain into the pad and 50 ohm exact there |
 | vout | V | compression voltage at d | buffer run: half of the two-tone intercept amplitude at d |
 | nin | V²/Hz | input series noise | input run: .noise split over five points of the band |
 | nd | A²/Hz | drain noise current | as nin |
 | nout | A²/Hz | output noise current | buffer run: the buffer's own noise at the centre across rout, the pad and 50 ohm |
-| vblend | V | width of the band blend | not fitted, 20 mV |
+| vblend | V | width of both blends | not fitted, 20 mV, one value |
 
 ## Block runs
 
-The decks are in benches/model/. Each places insband_macro through its eight ports, with ind_q12 and the inductor and series-resistor values that `python3 -m model` reads from the top's netlist (xlg, xls, xld, xrw_lg, xrw_s). The macro comes from the sign-off netlist of the corner. While that netlist holds the macro's blocks (the extracted insband_core, and buffer, bias and ctrl), the bench adds the insband_macro subcircuit of ip/insband_macro.sp as macro.spice in the run folder, and once the netlist defines insband_macro itself, it adds nothing.
+The decks are in benches/model/. Each places insband_macro through its nine ports, with ind_q12 and the inductor and series-resistor values that `python3 -m model` reads from the top's netlist (xlg, xls, xld, xrw_lg, xrw_s). The decks set the mode through the parameters bandv and ftv, which drive band and ft through 1 kohm each. The macro comes from the sign-off netlist of the corner. While that netlist holds the macro's blocks (the extracted insband_core, and buffer, bias and ctrl), the bench adds the insband_macro subcircuit of ip/insband_macro.sp as macro.spice in the run folder, and once the netlist defines insband_macro itself, it adds nothing.
 
 | deck | circuit | analyses |
 |---|---|---|
-| input.sp | 50 ohm port and 150 fF pad, Lg with xrw_lg, the macro with xrw_s and Ls, rfout into the pad and 50 ohm; d held at vdd through a current sense | DC sweep of the reference current; AC 750 to 2250 MHz; .noise of the drain current over each band; both bands |
-| tank.sp | the macro with Ld, the input terminated as in use, and rfout loaded by its pad and 50 ohm; an AC current into d | AC, both bands |
-| buffer.sp | the macro with the input terminated as in use, d driven from an ideal source at vdd, rfout loaded by the pad and 50 ohm | AC gain from d, impedance at rfout, .noise at each band |
-| buffer_ip3.sp | as buffer.sp | two tones at d, 20 MHz apart about each centre, 16 and 50 mV |
-| lna.sp | the insband top with both ports as in the S-parameter benches | AC at the band edges and centres, both drives, both bands |
-| model_sp.sp, model_nf.sp, model_ip3.sp | the model with the same ports | S-parameters, .noise, two tones about each centre |
+| input.sp | 50 ohm port and 150 fF pad, Lg with xrw_lg, the macro with xrw_s and Ls, rfout into the pad and 50 ohm; d held at vdd through a current sense | DC sweep of the reference current; AC 750 to 2250 MHz in the low and high bands; .noise of the drain current over each mode's band |
+| tank.sp | the macro with Ld, the input terminated as in use, and rfout loaded by its pad and 50 ohm; an AC current into d | AC in each mode |
+| buffer.sp | the macro with the input terminated as in use, d driven from an ideal source at vdd, rfout loaded by the pad and 50 ohm | AC gain from d and impedance at rfout, 750 to 2250 MHz; .noise about each mode's centre |
+| buffer_ip3.sp | as buffer.sp | two tones at d, 40 MHz apart about 900, 2000, 760 and 1480 MHz, 16 and 50 mV |
+| lna.sp | the insband top with both ports as in the S-parameter benches | AC at each mode's band edges and centre, both drives |
+| model_sp.sp, model_nf.sp, model_ip3.sp | the model with the same ports | S-parameters, .noise, two tones 20 MHz apart about 900, 2000, 770 and 1480 MHz |
+
+Runs are shared where the circuit's state is the same. Both ft modes have the low band's input network (Msw on, Cs bypassed), and the input run holds d, so the low band's input run serves them. Its AC sweep has 2 MHz steps to hold all three centres. The buffer runs hold d as well, and band and ft only reach the core, so one state serves all four modes. The tank runs are made in each mode's own state, the ft modes over their own bands in 1 MHz steps. The whole-LNA sweep is made in each mode's own state too.
 
 The source driving d in the buffer runs also holds the core's drain and takes its current, so the gain and noise at rfout are the buffer's alone.
+
+The buffer's two tones lie 40 MHz apart about centres on a 20 MHz grid, so that a 50 ns window holds whole cycles of the tones, their products and the empty bins beside them. Each run is then 75 ns long rather than 125 ns. On the schematic at tt the intercept at d came out 0.04 to 0.05 dB above that of tones 20 MHz apart in 100 ns windows, at 900, about 770 and 1480 MHz. The four modes' two-tone runs are one ngspice each, two at a time.
 
 The macro has no gate pin, but at DC the gate needs none: Rg carries no DC current, so M1's gate sits at v(iref), the reference's own gate and drain. The input run therefore sweeps the reference current and fits M1's drain current against v(iref) about its value at 400 uA.
 
@@ -56,15 +74,17 @@ The model's two-tone levels are set 35 and 25 dB below its own estimated interce
 
 ## Figures
 
+Each figure is printed for every mode, with its suffix (lb, hb, lft or hft) in place of X.
+
 | figure | meaning |
 |---|---|
-| s21_err_lb_db, s21_err_hb_db | \|S21\| of the model less that of the transistors, absolute, at 900 MHz and 2 GHz |
-| s21_model_lb_db, s21_model_hb_db | the model's S21 at the centres |
-| s21_lna_lb_db, s21_lna_hb_db | the transistors' S21 at the centres |
-| nf_model_lb_db, nf_model_hb_db | the model's noise figure at the centres |
-| iip3_model_lb_dbm, iip3_model_hb_dbm | the model's IIP3 about the centres |
+| s21_err_X_db | \|S21\| of the model less that of the transistors, absolute, at the mode's centre |
+| s21_model_X_db | the model's S21 at the centre |
+| s21_lna_X_db | the transistors' S21 at the centre |
+| nf_model_X_db | the model's noise figure at the centre |
+| iip3_model_X_dbm | the model's IIP3 about 900, 2000, 770 or 1480 MHz |
 
-The bench also prints each fitted parameter and both S21 sweeps at the band edges and centres, as notes.
+The rows model_lb and model_hb (locked) and model_lft and model_hft (the project's own) hold s21_err_X_db to 1 dB. The bench also prints each fitted parameter and the S21 of both at each mode's points, as notes. The high ft mode's points are 1427, 1472 and 1517 MHz, because 1472 MHz is not midway between its band edges. The model is swept in 1 MHz steps in the ft modes, and the transistors' points are picked from that sweep.
 
 ## Use
 
@@ -75,7 +95,7 @@ The bench also prints each fitted parameter and both S21 sweeps at the band edge
 pre_osdi insband.osdi
 .endc
 .include insband.mod
-ndut rfin rfout band vdd 0 insband_fit
+ndut rfin rfout band ft vdd 0 insband_fit
 ```
 
-The card is only valid at the temperature and supply of its corner. The model has no supply current, no reverse transmission and no harmonics other than the odd ones of its two tanh stages.
+The card is only valid at the temperature and supply of its corner. The model has no supply current, no reverse transmission and no harmonics other than the odd ones of its two tanh stages. Between the pins' two levels it blends the modes' values and is no model of the amplifier.
