@@ -296,7 +296,7 @@ def run(directory, header, netlist, temp_c):
         handle.write(GENERATED + ".param " + " ".join(f"low_{label}={low:.2f}"
                                                       for label, low in zip(LABELS, lows)) + "\n")
     simulate(directory, "model_ip3.sp", [f"model_ip3_{label}_{level}.raw" for label in LABELS
-                                         for level in ("low", "high")])
+                                         for level in ("low", "high")], modes=LABELS)
 
     # the model is swept more finely in the ft modes, so the lna's points are picked from its own
     lna = s21_sweeps(directory, "lna")

@@ -251,7 +251,8 @@ def test_model_noise_figure_known(compiled, temp):
 def test_model_intercept_known(compiled):
     model_params.write(compiled)
     bench.simulate(str(compiled), "model_ip3.sp",
-                   [f"model_ip3_{label}_{level}.raw" for label in LABELS for level in ("low", "high")])
+                   [f"model_ip3_{label}_{level}.raw" for label in LABELS for level in ("low", "high")],
+                   modes=LABELS)
     for band, centre in enumerate(bench.MODEL_CENTRES):
         found = bench.two_tone(str(compiled), f"model_ip3_{LABELS[band]}", centre, "v(rfout)")
         # the estimate takes every gain at the centre, not at the tones and their products

@@ -47,12 +47,12 @@ alterparam ftv = $ft
 alterparam ptone = -32
 reset
 save v(p1) v(rfout)
-tran 10p 75n 20n 10p
+tran 10p 70n 19n 10p
 write buffer_ip3_$mode[0]_low.raw v(p1) v(rfout)
 alterparam ptone = -22
 reset
 save v(p1) v(rfout)
-tran 10p 75n 20n 10p
+tran 10p 70n 19n 10p
 write buffer_ip3_$mode[0]_high.raw v(p1) v(rfout)
 .endc
 .end

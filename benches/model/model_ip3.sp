@@ -37,51 +37,19 @@ rport2 rfout 0 50
 .option reltol=1e-7 vntol=1e-12 abstol=1e-18
 
 .control
+* one mode a run, given -D mode, band and ft by the bench, two side by side
 set num_threads=1
-save v(p1) v(rfout)
-tran 10p 125n 20n 10p
-write model_ip3_lb_low.raw v(p1) v(rfout)
-alterparam level = 1
-reset
-save v(p1) v(rfout)
-tran 10p 125n 20n 10p
-write model_ip3_lb_high.raw v(p1) v(rfout)
-
-alterparam bandv = 1
+alterparam bandv = $band
+alterparam ftv = $ft
 alterparam level = 0
 reset
 save v(p1) v(rfout)
 tran 10p 125n 20n 10p
-write model_ip3_hb_low.raw v(p1) v(rfout)
+write model_ip3_$mode[0]_low.raw v(p1) v(rfout)
 alterparam level = 1
 reset
 save v(p1) v(rfout)
 tran 10p 125n 20n 10p
-write model_ip3_hb_high.raw v(p1) v(rfout)
-
-alterparam bandv = 0
-alterparam ftv = 1
-alterparam level = 0
-reset
-save v(p1) v(rfout)
-tran 10p 125n 20n 10p
-write model_ip3_lft_low.raw v(p1) v(rfout)
-alterparam level = 1
-reset
-save v(p1) v(rfout)
-tran 10p 125n 20n 10p
-write model_ip3_lft_high.raw v(p1) v(rfout)
-
-alterparam bandv = 1
-alterparam level = 0
-reset
-save v(p1) v(rfout)
-tran 10p 125n 20n 10p
-write model_ip3_hft_low.raw v(p1) v(rfout)
-alterparam level = 1
-reset
-save v(p1) v(rfout)
-tran 10p 125n 20n 10p
-write model_ip3_hft_high.raw v(p1) v(rfout)
+write model_ip3_$mode[0]_high.raw v(p1) v(rfout)
 .endc
 .end

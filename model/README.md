@@ -60,13 +60,13 @@ The decks are in benches/model/. Each places insband_macro through its nine port
 | buffer.sp | the macro with the input terminated as in use, d driven from an ideal source at vdd, rfout loaded by the pad and 50 ohm | AC gain from d and impedance at rfout, 750 to 2250 MHz; .noise about each mode's centre |
 | buffer_ip3.sp | as buffer.sp | two tones at d, 40 MHz apart about 900, 2000, 760 and 1480 MHz, 16 and 50 mV |
 | lna.sp | the insband top with both ports as in the S-parameter benches | AC at each mode's band edges and centre, both drives |
-| model_sp.sp, model_nf.sp, model_ip3.sp | the model with the same ports | S-parameters, .noise, two tones 20 MHz apart about 900, 2000, 770 and 1480 MHz |
+| model_sp.sp, model_nf.sp, model_ip3.sp | the model with the same ports | S-parameters, .noise, two tones 20 MHz apart about 900, 2000, 770 and 1480 MHz (one ngspice a mode, two at a time) |
 
 Runs are shared where the circuit's state is the same. Both ft modes have the low band's input network (Msw on, Cs bypassed), and the input run holds d, so the low band's input run serves them. Its AC sweep has 2 MHz steps to hold all three centres. The buffer runs hold d as well, and band and ft only reach the core, so one state serves all four modes. The tank runs are made in each mode's own state, the ft modes over their own bands in 1 MHz steps. The whole-LNA sweep is made in each mode's own state too.
 
 The source driving d in the buffer runs also holds the core's drain and takes its current, so the gain and noise at rfout are the buffer's alone.
 
-The buffer's two tones lie 40 MHz apart about centres on a 20 MHz grid, so that a 50 ns window holds whole cycles of the tones, their products and the empty bins beside them. Each run is then 75 ns long rather than 125 ns. On the schematic at tt the intercept at d came out 0.04 to 0.05 dB above that of tones 20 MHz apart in 100 ns windows, at 900, about 770 and 1480 MHz. The four modes' two-tone runs are one ngspice each, two at a time.
+The buffer's two tones lie 40 MHz apart about centres on a 20 MHz grid, so that a 50 ns window holds whole cycles of the tones, their products and the empty bins beside them. Each run is then 70 ns long, 20 ns of settling and the window, rather than 125 ns. On the schematic at tt the intercept at d came out 0.04 to 0.05 dB above that of tones 20 MHz apart in 100 ns windows, at 900, about 770 and 1480 MHz. The four modes' two-tone runs are one ngspice each, two at a time.
 
 The macro has no gate pin, but at DC the gate needs none: Rg carries no DC current, so M1's gate sits at v(iref), the reference's own gate and drain. The input run therefore sweeps the reference current and fits M1's drain current against v(iref) about its value at 400 uA.
 
