@@ -25,13 +25,13 @@ INDUCTOR = os.path.join(ROOT, "ip", "ind_q12.sp")
 # the benches' reference current, about which m1's dc transfer is fitted
 IREF = 400e-6
 
-# the input run that each mode reads: the ft modes' input network is the low band's (msw on, cs
+# the input run that each mode reads. The ft modes' input network is the low band's (msw on, cs
 # bypassed), and the input run holds d, so the tank's state does not reach it
 INPUT_RUNS = ("lb", "hb", "lb", "lb")
 
 # the buffer's two tones are 40 MHz apart about centres on a 20 MHz grid, so that a 50 ns window
-# holds whole cycles; on the schematic at tt its intercept came out within 0.05 dB of 20 MHz
-# spacing in 100 ns windows, at a little over half the run time
+# holds whole cycles. On the schematic at tt its intercept came out within 0.05 dB of tones 20 MHz
+# apart in 100 ns windows, at a little over half the run time
 BUFFER_CENTRES = (900e6, 2000e6, 760e6, 1480e6)
 BUFFER_SPACING = 40e6
 BUFFER_WINDOW = 50e-9
