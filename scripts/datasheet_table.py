@@ -16,7 +16,17 @@ ROWS = [
     ("iip3_lb", "IIP3 about 900 MHz", "dBm"), ("iip3_hb", "IIP3 about 2 GHz", "dBm"),
     ("k_lb", "Rollett k, least, low band", ""), ("k_hb", "Rollett k, least, high band", ""),
     ("power", "supply power, greater band", "mW"),
+    ("s21_lft", "S21, least over 729 to 803 MHz, low ft mode", "dB"),
+    ("s21_hft", "S21, least over 1427 to 1518 MHz, high ft mode", "dB"),
+    ("s11_lft", "S11, greatest over 729 to 803 MHz, low ft mode", "dB"),
+    ("s11_hft", "S11, greatest over 1427 to 1518 MHz, high ft mode", "dB"),
+    ("peak_lft", "S21 peak, low ft mode", "MHz"), ("peak_hft", "S21 peak, high ft mode", "MHz"),
+    ("nf_lft", "noise figure at 766 MHz, low ft mode", "dB"), ("nf_hft", "noise figure at 1472 MHz, high ft mode", "dB"),
+    ("iip3_lft", "IIP3 about 770 MHz, low ft mode", "dBm"), ("iip3_hft", "IIP3 about 1480 MHz, high ft mode", "dBm"),
+    ("k_lft", "Rollett k, least, low ft mode", ""), ("k_hft", "Rollett k, least, high ft mode", ""),
+    ("power_ft", "supply power, greater ft mode", "mW"),
 ]
+MODES = [("lb", "low band", 0, 0), ("hb", "high band", 1, 0), ("lft", "low ft mode", 0, 1), ("hft", "high ft mode", 1, 1)]
 LAST_RUN = "the last signoff run of signoff/insband.toml"
 SOURCES = {"schematic": "schematic", "layout": "extracted layout", "macro": "extracted macro",
            "configured": "band logic's RTL and routed netlist"}
@@ -30,6 +40,38 @@ def macro_drawn(name):
         return False
     cells = tomllib.loads(config.read_text()).get("cell", [])
     return any(cell.get("name") == "insband_macro" and cell.get("layout") for cell in cells)
+
+
+def configuration(name):
+    """Corners and rows of one configuration, with its included files."""
+    path = ROOT / "signoff" / f"{name}.toml"
+    if not path.is_file():
+        sys.exit(f"datasheet_table: {path} is missing")
+    config = tomllib.loads(path.read_text())
+    included = config.get("include", [])
+    if isinstance(included, str):
+        included = [included]
+    corners, rows = [], []
+    for part in [config] + [tomllib.loads((ROOT / include).read_text()) for include in included]:
+        corners += [corner["name"] for corner in part.get("corner", [])]
+        rows += part.get("spec", [])
+    return corners, rows
+
+
+def scheduled(name):
+    """Corners at which the configuration runs each row, leaving out the mismatch rows."""
+    corners, rows = configuration(name)
+    return {row["name"]: row.get("corners", corners) for row in rows if "samples" not in row}
+
+
+def check_complete(values, name, rows=ROWS):
+    """Stop on a row of the table that the configuration runs at a corner but the run lacks."""
+    plan = scheduled(name)
+    missing = [f"{row} at {corner}" for row, _, _ in rows for corner in plan.get(row, [])
+               if (row, corner) not in values]
+    if missing:
+        sys.exit(f"datasheet_table: signoff/{name}.toml runs {', '.join(missing)}, but its last run "
+                 "holds no value there; run signoff run on it again")
 
 
 def label(netlist, drawn):
@@ -61,7 +103,7 @@ def cell(entry, marked):
     return f"{value:.4g} ({SOURCES[netlist]})" if marked else f"{value:.4g}"
 
 
-def printed(runs, bench, corner, log, wanted):
+def printed(runs, bench, corner, log, wanted, hint=""):
     """Figures that one bench printed at one corner of the insband run, from its own log."""
     path = Path(runs) / "insband" / "spec" / bench / corner / log
     if not path.is_file():
@@ -76,7 +118,7 @@ def printed(runs, bench, corner, log, wanted):
                 sys.exit(f"datasheet_table: {path}: {name.strip()} = {value.strip()!r} is not a number")
     missing = [name for name in wanted if name not in found]
     if missing:
-        sys.exit(f"datasheet_table: {path} has no {', '.join(missing)}")
+        sys.exit(f"datasheet_table: {path} has no {', '.join(missing)}{hint}")
     return found
 
 
@@ -105,32 +147,63 @@ def model_table(runs, values, corners):
                          f"{values[(f'iip3_{band}', corner)][0]:.1f}"])
     header = ["corner", "centre", "S21, model (dB)", "S21, transistors (dB)", "error (dB)", "NF, model (dB)",
               "NF, nf bench (dB)", "IIP3, model (dBm)", "IIP3, ip3 bench (dBm)"]
+
+    # the ft modes are compared on s21 alone, whatever else the model bench prints for them
+    wanted = [f"{name}_{mode}_db" for mode in ("lft", "hft") for name in ("s21_model", "s21_lna", "s21_err")]
+    hint = ("; the model bench must print the ft modes' S21 at 766 and 1472 MHz "
+            "before the datasheet can compare them")
+    ft_rows = []
+    for corner in corners:
+        model = printed(runs, "model", corner, "command.log", wanted, hint)
+        for mode, centre in (("lft", "766 MHz"), ("hft", "1472 MHz")):
+            ft_rows.append([corner, centre, f"{model[f's21_model_{mode}_db']:.2f}",
+                            f"{model[f's21_lna_{mode}_db']:.2f}", f"{model[f's21_err_{mode}_db']:.3f}"])
     return [".. generated by scripts/datasheet_table.py from the model, nf and ip3 benches of the last signoff",
             "   run of signoff/insband.toml. The model is fitted at each corner to block runs on the extracted macro,",
             "   and the transistor figures are from the same netlist.", ""] + \
-        list_table("The Verilog-A model against the transistors", header, rows)
+        list_table("The Verilog-A model against the transistors", header, rows) + [""] + \
+        list_table("The Verilog-A model against the transistors in the ft modes, S21 only",
+                   ["corner", "centre", "S21, model (dB)", "S21, transistors (dB)", "error (dB)"], ft_rows)
 
 
 def mode_table(runs, corners):
-    wanted = ["t_powerup_us"] + [f"{name}_{band}_{unit}" for band in ("lb", "hb")
+    wanted = ["t_powerup_us"] + [f"{name}_{mode}_{unit}" for mode, _, _, _ in MODES
                                  for name, unit in (("t_settle", "ns"), ("s21", "switch_db"), ("s21", "settled_db"), ("ds21", "db"))]
-    rows = []
+    powerup, rows = [], []
     for corner in corners:
         mode = printed(runs, "mode", corner, "post.log", wanted)
-        rows.append([corner, f"{mode['t_powerup_us']:.2f}"] +
-                    [text for band in ("lb", "hb") for text in (
-                        f"{mode[f't_settle_{band}_ns']:.0f}", f"{mode[f's21_{band}_switch_db']:.2f}",
-                        f"{mode[f's21_{band}_settled_db']:.2f}", f"{mode[f'ds21_{band}_db']:.3f}")])
-    header = ["corner", "power-up (us)"] + [text for band in ("into the low band", "into the high band") for text in (
-        f"settling, {band} (ns)", "S21 at 200 ns (dB)", "S21 settled (dB)", "change (dB)")]
+        powerup.append([corner, f"{mode['t_powerup_us']:.2f}"])
+        rows += [[corner, words, f"{mode[f't_settle_{name}_ns']:.0f}", f"{mode[f's21_{name}_switch_db']:.2f}",
+                  f"{mode[f's21_{name}_settled_db']:.2f}", f"{mode[f'ds21_{name}_db']:.3f}"]
+                 for name, words, _, _ in MODES]
+    header = ["corner", "toggle into", "settling (ns)", "S21 at 200 ns (dB)", "S21 settled (dB)", "change (dB)"]
     return [".. generated by scripts/datasheet_table.py from the mode bench of the last signoff run of",
             "   signoff/insband.toml, on the extracted macro.", ""] + \
-        list_table("Power-up and band toggles", header, rows)
+        list_table("Power-up from the supply ramp, into the low band", ["corner", "power-up (us)"], powerup) + [""] + \
+        list_table("Toggles into each mode, S21 at the mode's centre", header, rows)
 
 
-def sp_source(values, corners, rows=("s11",), caller="datasheet_table"):
+def mode_power_table(runs, values, corner="tt", run=LAST_RUN):
+    """Supply power in each of the four modes: the power bench holds ft low, power_ft holds it high."""
+    missing = [row for row in ("power", "power_ft") if (row, corner) not in values]
+    if missing:
+        sys.exit(f"datasheet_table: the insband run has no {' or '.join(missing)} at {corner}")
+    netlists = {values[(row, corner)][1] for row in ("power", "power_ft")}
+    if len(netlists) > 1:
+        sys.exit(f"datasheet_table: the power rows mix {' and '.join(sorted(netlists))}")
+    found = {ft: printed(runs, bench, corner, "post.log", ["p_lb_mw", "p_hb_mw"])
+             for ft, bench in ((0, "power"), (1, "power_ft"))}
+    rows = [[words, f"{band}", f"{ft}", f"{found[ft]['p_hb_mw' if band else 'p_lb_mw']:.2f}"]
+            for _, words, band, ft in MODES]
+    return comment(f"generated by scripts/datasheet_table.py from p_lb_mw and p_hb_mw, which the power bench "
+                   f"(ft low) and the power_ft bench (ft high) printed at {corner} in {run}. Every value is "
+                   f"simulated on the {SOURCES[netlists.pop()]}.") + \
+        list_table(f"Supply power in each mode at {corner}", ["mode", "band", "ft", "power (mW)"], rows)
+
+
+def sp_source(values, corners, rows=("s11",), caller="datasheet_table", modes=("lb", "hb")):
     """Netlist of the S-parameter rows at these corners, which must be one for all."""
-    wanted = [(f"{row}_{band}", corner) for row in rows for band in ("lb", "hb") for corner in corners]
+    wanted = [(f"{row}_{mode}", corner) for row in rows for mode in modes for corner in corners]
     missing = [f"{row} at {corner}" for row, corner in wanted if (row, corner) not in values]
     if missing:
         sys.exit(f"{caller}: the insband run has no {', '.join(missing)}")
@@ -246,23 +319,11 @@ def blocker_table(path):
                    ["tone, blocker"] + [f"{level} dBm" for level in levels], rows)
 
 
-def arguments():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--runs", type=Path, default=ROOT / "build" / "signoff",
-                        help="folder that holds the signoff runs")
-    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "characteristics.rst")
-    return parser.parse_args()
-
-
-def main():
-    options = arguments()
-    values, corners = {}, []
-    for name, wanted in RUNS:
-        values.update(read(options.runs, name))
-        corners += wanted
+def characteristics(values, corners, runs):
+    """The characteristics table. A cell stays empty where no run holds the row at that corner."""
     shown = {values[(row, corner)][1] for row, _, _ in ROWS for corner in corners if (row, corner) in values}
     if not shown:
-        sys.exit(f"datasheet_table: no row of the table is in the runs under {options.runs}")
+        sys.exit(f"datasheet_table: no row of the table is in the runs under {runs}")
 
     marked = len(shown) > 1
     if marked:
@@ -278,6 +339,26 @@ def main():
     lines = [".. generated by scripts/datasheet_table.py from spec/values.csv of the last signoff runs of",
              "   signoff/insband.toml and signoff/insband_crossings.toml. " + note, ""] + \
         list_table(caption, ["figure", "unit"] + corners, rows)
+    return lines
+
+
+def arguments():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--runs", type=Path, default=ROOT / "build" / "signoff",
+                        help="folder that holds the signoff runs")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "characteristics.rst")
+    return parser.parse_args()
+
+
+def main():
+    options = arguments()
+    values, corners = {}, []
+    for name, wanted in RUNS:
+        found = read(options.runs, name)
+        check_complete(found, name)
+        values.update(found)
+        corners += wanted
+    lines = characteristics(values, corners, options.runs)
     options.out.write_text("\n".join(lines) + "\n")
     print(f"wrote {options.out}")
 
@@ -286,6 +367,7 @@ def main():
                         ("reverse_table.rst", reverse_table(options.runs, values, main_corners)),
                         ("spread_table.rst", spread_table(options.runs)),
                         ("mode_table.rst", mode_table(options.runs, main_corners)),
+                        ("mode_power_table.rst", mode_power_table(options.runs, values)),
                         ("power_table.rst", power_table(ROOT / "doc" / "power.csv")),
                         ("blocker_table.rst", blocker_table(ROOT / "doc" / "blocker.csv"))):
         path = options.out.parent / name

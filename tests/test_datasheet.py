@@ -44,7 +44,7 @@ def table(lines):
     for line in lines:
         if line.startswith("   * - "):
             rows.append([line[7:]])
-        elif line.startswith("     - "):
+        elif line.startswith("     -"):
             rows[-1].append(line[7:])
     return rows
 
@@ -94,3 +94,168 @@ def test_reverse_table_refuses_missing_figure(tmp_path):
     values = datasheet_table.read(tmp_path, "insband")
     with pytest.raises(SystemExit, match="has no s12_max_db"):
         datasheet_table.reverse_table(tmp_path, values, CORNERS)
+
+
+def write_values(runs, name, drop=()):
+    """values.csv of one run with every row of the table at each corner that its configuration runs."""
+    spec = runs / name / "spec"
+    spec.mkdir(parents=True, exist_ok=True)
+    plan = datasheet_table.scheduled(name)
+    with (spec / "values.csv").open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["row", "where", "value", "unit", "netlist"])
+        for index, (row, _, _) in enumerate(datasheet_table.ROWS):
+            for corner in plan.get(row, []):
+                if (row, corner) not in drop:
+                    writer.writerow([row, corner, 10.0 + index, "", "configured"])
+    return spec
+
+
+def read_runs(runs):
+    values = {}
+    for name, _ in datasheet_table.RUNS:
+        found = datasheet_table.read(runs, name)
+        datasheet_table.check_complete(found, name)
+        values.update(found)
+    return values
+
+
+def test_ft_rows_scheduled():
+    main = datasheet_table.scheduled("insband")
+    crossings = datasheet_table.scheduled("insband_crossings")
+    for mode in ("lft", "hft"):
+        for row in ("s21", "s11", "peak", "k", "nf", "iip3"):
+            assert main[f"{row}_{mode}"] == ["tt", "ss_hot", "ss_cold", "ff_cold"]
+        for row in ("s21", "s11", "peak", "k"):
+            assert len(crossings[f"{row}_{mode}"]) == 4
+        assert f"nf_{mode}" not in crossings and f"iip3_{mode}" not in crossings
+    assert main["power_ft"] == ["tt"]
+
+
+def test_ft_rows_in_table(tmp_path):
+    for name, _ in datasheet_table.RUNS:
+        write_values(tmp_path, name)
+    values = read_runs(tmp_path)
+    corners = [corner for _, wanted in datasheet_table.RUNS for corner in wanted]
+    names = [row for row, _, _ in datasheet_table.ROWS]
+    for row in ("s21_lft", "s11_hft", "peak_lft", "k_hft"):
+        assert all((row, corner) in values for corner in corners)
+    for row in ("nf_lft", "iip3_hft"):
+        assert [corner for corner in corners if (row, corner) in values] == corners[:4]
+    assert [corner for corner in corners if ("power_ft", corner) in values] == ["tt"]
+    assert len(names) == len(set(names))
+
+    rows = {row[0]: row[2:] for row in table(datasheet_table.characteristics(values, corners, tmp_path))}
+    about = {row: text for row, text, _ in datasheet_table.ROWS}
+    assert rows[about["nf_lft"]][4:] == ["", "", "", ""]
+    assert all(rows[about["s11_hft"]])
+    assert rows[about["power_ft"]][1:] == [""] * 7
+
+
+@pytest.mark.parametrize("name, row, corner", [("insband", "nf_hft", "ss_hot"), ("insband", "power_ft", "tt"),
+                                               ("insband_crossings", "s11_lft", "ff_cold_caplow")])
+def test_missing_ft_row_stops(tmp_path, name, row, corner):
+    for run, _ in datasheet_table.RUNS:
+        write_values(tmp_path, run, drop=[(row, corner)] if run == name else [])
+    with pytest.raises(SystemExit, match=f"runs {row} at {corner}, but"):
+        read_runs(tmp_path)
+
+
+MODE_FIGURES = {"lb": (29.0, 15.58, 15.57), "hb": (99.0, 16.05, 16.0), "lft": (41.0, 14.2, 14.1),
+                "hft": (63.0, 15.3, 15.1)}
+
+
+def write_mode(runs, skip=()):
+    for offset, corner in enumerate(CORNERS):
+        folder = runs / "insband" / "spec" / "mode" / corner
+        folder.mkdir(parents=True)
+        lines = [f"t_powerup_us = {7.0 + offset}"]
+        for mode, (settle, switch, settled) in MODE_FIGURES.items():
+            lines += [f"t_settle_{mode}_ns = {settle + offset}", f"t_switch_{mode}_ns = 200.5",
+                      f"s21_{mode}_switch_db = {switch - offset}", f"s21_{mode}_settled_db = {settled - offset}",
+                      f"ds21_{mode}_db = {abs(switch - settled)}"]
+        lines = [line for line in lines if line.split(" = ")[0] not in skip]
+        (folder / "post.log").write_text("\n".join(lines) + "\n")
+
+
+def test_mode_table_four_toggles(tmp_path):
+    write_mode(tmp_path)
+    lines = datasheet_table.mode_table(tmp_path, CORNERS)
+    rows = table(lines)
+    assert rows[1:3] == [["tt", "7.00"], ["ss_hot", "8.00"]]
+    toggles = rows[4:]
+    assert [row[:2] for row in toggles[:4]] == [["tt", "low band"], ["tt", "high band"],
+                                                ["tt", "low ft mode"], ["tt", "high ft mode"]]
+    assert toggles[2] == ["tt", "low ft mode", "41", "14.20", "14.10", "0.100"]
+    assert toggles[7] == ["ss_hot", "high ft mode", "64", "14.30", "14.10", "0.200"]
+
+
+def test_mode_table_refuses_missing_toggle(tmp_path):
+    write_mode(tmp_path, skip=("ds21_hft_db",))
+    with pytest.raises(SystemExit, match="has no ds21_hft_db"):
+        datasheet_table.mode_table(tmp_path, CORNERS)
+
+
+def write_model(runs, ft=True):
+    for offset, corner in enumerate(CORNERS):
+        folder = runs / "insband" / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        lines = []
+        for band in ("lb", "hb"):
+            lines += [f"s21_model_{band}_db = {15.5 - offset}", f"s21_lna_{band}_db = {15.49 - offset}",
+                      f"s21_err_{band}_db = 0.01", f"nf_model_{band}_db = 3.1", f"iip3_model_{band}_dbm = -9.0"]
+        if ft:
+            for mode, gain in (("lft", 14.0), ("hft", 15.0)):
+                lines += [f"s21_model_{mode}_db = {gain - offset}", f"s21_lna_{mode}_db = {gain - offset - 0.02}",
+                          f"s21_err_{mode}_db = 0.02"]
+        (folder / "command.log").write_text("\n".join(lines) + "\n")
+    values = {}
+    for index, corner in enumerate(CORNERS):
+        for band in ("lb", "hb"):
+            values[(f"nf_{band}", corner)] = (3.0 + index, "layout")
+            values[(f"iip3_{band}", corner)] = (-8.0 - index, "layout")
+    return values
+
+
+def test_model_table_ft_part(tmp_path):
+    values = write_model(tmp_path)
+    lines = datasheet_table.model_table(tmp_path, values, CORNERS)
+    rows = table(lines)
+    ft = rows[rows.index(["corner", "centre", "S21, model (dB)", "S21, transistors (dB)", "error (dB)"]):]
+    assert ft[1:] == [["tt", "766 MHz", "14.00", "13.98", "0.020"], ["tt", "1472 MHz", "15.00", "14.98", "0.020"],
+                      ["ss_hot", "766 MHz", "13.00", "12.98", "0.020"],
+                      ["ss_hot", "1472 MHz", "14.00", "13.98", "0.020"]]
+    assert rows[1][:5] == ["tt", "900 MHz", "15.50", "15.49", "0.010"]
+
+
+def test_model_table_refuses_without_ft(tmp_path):
+    values = write_model(tmp_path, ft=False)
+    with pytest.raises(SystemExit, match="must print the ft modes' S21"):
+        datasheet_table.model_table(tmp_path, values, CORNERS)
+
+
+def write_power(runs, ft_log="p_lb_mw = 27.61\np_hb_mw = 27.02\np_mw = 27.61\n"):
+    for bench, text in (("power", "p_lb_mw = 29.35\np_hb_mw = 29.31\np_mw = 29.35\n"), ("power_ft", ft_log)):
+        folder = runs / "insband" / "spec" / bench / "tt"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(text)
+    return {("power", "tt"): (29.35, "layout"), ("power_ft", "tt"): (27.61, "layout")}
+
+
+def test_mode_power_table(tmp_path):
+    values = write_power(tmp_path)
+    lines = datasheet_table.mode_power_table(tmp_path, values)
+    assert table(lines)[1:] == [["low band", "0", "0", "29.35"], ["high band", "1", "0", "29.31"],
+                                ["low ft mode", "0", "1", "27.61"], ["high ft mode", "1", "1", "27.02"]]
+    assert "extracted layout" in " ".join(lines)
+
+
+def test_mode_power_table_refuses(tmp_path):
+    values = write_power(tmp_path / "short", ft_log="p_lb_mw = 27.61\n")
+    with pytest.raises(SystemExit, match="has no p_hb_mw"):
+        datasheet_table.mode_power_table(tmp_path / "short", values)
+
+    values = write_power(tmp_path / "norow")
+    del values[("power_ft", "tt")]
+    with pytest.raises(SystemExit, match="no power_ft at tt"):
+        datasheet_table.mode_power_table(tmp_path / "norow", values)
