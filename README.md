@@ -9,22 +9,42 @@ tt, the datasheet's resonance table). The low band is matched on the upper skirt
 with the bypass switch's 21 to 34 ohm in its real part. The macro runs from one 1.62 to 1.98 V
 supply over -40 to 125 C, takes a 400 uA reference current, and drives the mixer's 50 ohm input.
 
+A fine-tune pin ft moves each band down to its lower LTE neighbour, 729 to 803 MHz and 1427 to
+1518 MHz. Each ft mode switches a bank of its own into the drain tank and takes the low band's
+input, with Msw on.
+
 ```
-                     insband_macro (drawn, 0.101 mm2)
+                     insband_macro (drawn, FIGURE mm2)
  50 ohm source,     +-------------------------------------------------------------------+
  150 fF pad         |                                                                   |  150 fF pad,
  rfin --Lg--rw-- lg-+-[gatecap]--G--[idcs: M1 + Cex, M2 cascode]--D--[buffer]----------+- rfout  50 ohm
                     |  A Cs||Msw B Cdc         |                   |                    |
                     |  Ra, Rb to vss           s                   d                    |
-                    |                          |   [tank] Cfix/Rfix + Cbank/Rbank/Mbk   |
+                    |                          |   [tank] Cfix/Rfix, Cbank/Rbank/Mbk,   |
+                    |                          |     low ft bank Clft/Mlft,             |
+                    |                          |     high ft bank Chft/Mhft             |
                     |  iref --[bias]-- G (Rg), vbn (buffer sink)                        |
-                    |  band --[ctrl]-- lb_on (Msw, Mbk)                                 |
+                    |  band, ft --[ctrl]-- msw_on (Msw), bk_on (Mbk),                   |
+                    |                      lft_on (Mlft), hft_on (Mhft)                 |
                     +--------------------------+-------------------+--------------------+
                                                s                   d
                                      rw--Ls to vss            Ld to vdd
 
- band = 0: 800 to 1000 MHz    band = 1: 1800 to 2200 MHz
+ msw_on = !band | ft    bk_on = !band    lft_on = !band & ft    hft_on = band & ft
 ```
+
+## Modes
+
+| band | ft | Band edges | Centre | LTE downlink bands | Msw | Mbk and Cbank | ft banks |
+|---|---|---|---|---|---|---|---|
+| 0 | 0 | 800 to 1000 MHz | 900 MHz | 5, 8, 18, 19, 20 (upper part), 26 | on | on | off |
+| 0 | 1 | 729 to 803 MHz | 766 MHz | 12, 13, 14, 17, 28 | on | on | low ft bank on |
+| 1 | 0 | 1800 to 2200 MHz | 2000 MHz | 1, 2, 3, 4, 25, 39, 66 | off | off | off |
+| 1 | 1 | 1427 to 1518 MHz | 1472 MHz | 11, 21, 32, 74, 75, 76 | on | off | high ft bank on |
+
+The low ft mode differs from the low band only in its tank. The high ft mode takes the low band's
+input with the high band's tank and the high ft bank, since no switch is added at lg, b or g: one
+there would cost the 2 GHz mode its noise figure and match.
 
 ## Results
 
@@ -60,12 +80,28 @@ where it occurs.
 | Rollett k, 10 MHz to 10 GHz, low band | above 1 | 157 | ff_cold | extracted macro |
 | Rollett k, 10 MHz to 10 GHz, high band | above 1 | 22.7 | ff_cold | extracted macro |
 | Power, greater band, typical | at most 30 mW | 29.35 mW | tt | extracted macro |
+| S21, least over 729 to 803 MHz, low ft mode (project row) | at least 8 dB | FIGURE dB | FIGURE | extracted macro |
+| S21, least over 1427 to 1518 MHz, high ft mode (project row) | at least 8 dB | FIGURE dB | FIGURE | extracted macro |
+| S11, greatest over 729 to 803 MHz, low ft mode (project row) | at most -6 dB | FIGURE dB, **missed** | FIGURE | extracted macro |
+| S11, greatest over 1427 to 1518 MHz, high ft mode (project row) | at most -6 dB | FIGURE dB | FIGURE | extracted macro |
+| S21 peak, low ft mode (project row) | 689.4 to 842.6 MHz | FIGURE to FIGURE MHz | FIGURE | extracted macro |
+| S21 peak, high ft mode (project row) | 1324.8 to 1619.2 MHz | FIGURE to FIGURE MHz | FIGURE | extracted macro |
+| Noise figure at 766 MHz, low ft mode (project row) | at most 5.0 dB | FIGURE dB | FIGURE | extracted macro |
+| Noise figure at 1472 MHz, high ft mode (project row) | at most 5.0 dB | FIGURE dB, **missed** | ss_hot | extracted macro |
+| IIP3, tones at 760 and 780 MHz, low ft mode (project row) | at least -12 dBm | FIGURE dBm | FIGURE | extracted macro |
+| IIP3, tones at 1470 and 1490 MHz, high ft mode (project row) | at least -12 dBm | FIGURE dBm | FIGURE | extracted macro |
+| Rollett k, 10 MHz to 10 GHz, low ft mode (project row) | above 1 | FIGURE | FIGURE | extracted macro |
+| Rollett k, 10 MHz to 10 GHz, high ft mode (project row) | above 1 | FIGURE | FIGURE | extracted macro |
+| Power, greater ft mode, typical (project row) | at most 30 mW | FIGURE mW | tt | extracted macro |
 | S21 (low, high) and S11 (low, high) under mismatch, 12 samples | as above | 12.8, 13.4, -7.43, -8.33 dB | tt | extracted macro |
 | S21 (low, high) and S11 (low, high) under mismatch, 30 samples (project rows) | as above | 9.15, 10.3, -7.61, -6.48 dB | ss_hot | extracted macro |
 | S21, least, at the crossings (low band) | at least 8 dB | 8.79 dB | ff_hot_caphigh | extracted macro |
 | S11, greatest, at the crossings (both bands) | at most -6 dB | -6.05 dB | ff_cold_caplow | extracted macro |
 | IIP3 at the crossings | at least -12 dBm | -9.6 dBm | ss_hot_caplow | extracted macro |
 | Noise figure at the crossings | at most 5.0 dB | 4.63 dB | ss_hot_caplow | extracted macro |
+| S21 (low ft, high ft), least, at the crossings (project rows) | at least 8 dB | FIGURE, FIGURE dB | FIGURE | extracted macro |
+| S11 (low ft, high ft), greatest, at the crossings (project rows) | at most -6 dB | FIGURE, FIGURE dB | FIGURE | extracted macro |
+| S21 peak (low ft, high ft) at the crossings (project rows) | within 10 % of the centre | FIGURE to FIGURE, FIGURE to FIGURE MHz | FIGURE | extracted macro |
 | S21 (low, high) and S11 (low, high) under mismatch at the hot crossings, 30 samples each (project rows) | as above | 8.60, 10.5, -7.31, -6.55 dB | ff_hot_caphigh, ff_hot_caplow | extracted macro |
 | Model against transistors, S21 at 900 MHz and 2 GHz | within 1 dB | 0.009 and 0.013 dB | ss_hot | model against extracted macro |
 | Band logic testbench, failed checks | 0 | 0 of 50 | | RTL |
@@ -75,10 +111,12 @@ where it occurs.
 | Band logic hold slack, slow and fast, 5% derate | at least 0 | 1.49 and 0.69 ns | | flow |
 | S21 change from 200 ns after a band toggle to settled (project row) | at most 1 dB | 0.003 (low), 0.32 (high) dB | ff_cold, ss_hot | extracted macro |
 | Supply settling after a band toggle (project row) | at most 200 ns | 36 (low), 116 (high) ns | ss_cold, ff_cold | extracted macro |
+| S21 change from 200 ns after a toggle into an ft mode to settled (project rows) | at most 1 dB | FIGURE (low ft), FIGURE (high ft) dB | FIGURE | extracted macro |
+| Supply settling after a toggle into an ft mode (project rows) | at most 200 ns | FIGURE (low ft), FIGURE (high ft) ns | FIGURE | extracted macro |
 | Noise figure at typical, 900 MHz and 2 GHz (stretch) | at most 3.5 dB | 2.77 and 3.04 dB | tt | extracted macro |
 | S11 at 900 MHz and 2 GHz (stretch) | at most -10 dB | -10.06 and -10.24 dB | ss_cold, ss_hot | extracted macro |
 | Power under mismatch, mean + 3 sigma of 30 samples (project stretch row) | at most 30 mW | 31.3 mW, **missed** | tt | extracted macro |
-| Macro area (signoff/insband_macro.toml, project row) | at most 0.15 mm2 | 0.101 mm2 | | layout |
+| Macro area (signoff/insband_macro.toml, project row) | at most 0.15 mm2 | FIGURE mm2 | | layout |
 | Core area (signoff/insband_core.toml) | at most 0.12 mm2 | 0.0524 mm2 | | layout |
 
 The amplifier has no feedback loop and no self-biased block: the bias is a current mirror fed
@@ -86,8 +124,8 @@ from the reference current, so Rollett k covers stability and the bias needs no 
 It powers up in 7 to 9 us from the supply ramp (mode bench), because the gate feed charges the DC
 block. The drawn macro is clean in Magic's full rules and the kit's KLayout deck, matches its
 schematic in LVS and has a LEF abstract that signoff checks against the GDS
-(signoff/insband_macro.toml). Its extracted netlist holds 728 transistors, 700 of them nfet_01v8
-fingers and 28 the band logic's pfet_01v8_hvt. The two-tone transient of ip3_hb at ss_cold takes
+(signoff/insband_macro.toml). Its extracted netlist holds FIGURE transistors, FIGURE of them nfet_01v8
+fingers and FIGURE the band logic's pfet_01v8_hvt. The two-tone transient of ip3_hb at ss_cold takes
 2 min 53 s of ngspice on it (one thread, run beside other jobs).
 
 M1 and the buffer sink mirror one reference, xmref, eight of M1's 5 um fingers fed with 400 uA, so
@@ -96,14 +134,15 @@ the first design's reference, the sigma of supply power at tt is 0.65 mW, and ev
 samples holds S21 and S11 in both bands at ss_hot and at the two hot crossings. The datasheet's
 section on mismatch gives the spread at each corner.
 
-Every row of the specification is built and met. The only figure missed is the project's own
-stretch row for power under mismatch, which gates nothing and is listed in
-[signoff/pending](signoff/pending), which CI prints. The datasheet is
-[doc/datasheet.rst](doc/datasheet.rst).
+Every row of the specification is built and met with ft low. Three of the project's own rows are
+missed, and each is listed in [signoff/pending](signoff/pending), which CI prints: the stretch row
+for power under mismatch, which gates nothing, the low ft mode's S11 near 729 MHz at the low-MIM
+and cold corners, and the high ft mode's noise figure at ss_hot. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst) and gives the reasons.
 
 ## Pins of insband_macro
 
-The macro is 464 um by 217.6 um. Coordinates are in the GDS's own frame, whose lower left corner
+The macro is FIGURE um by FIGURE um. Coordinates are in the GDS's own frame, whose lower left corner
 is (-1, -69); the LEF gives ORIGIN 1.000 69.000 for the same frame. Every pin is labelled on its
 metal in the top cell and reaches the macro's edge.
 
@@ -114,12 +153,13 @@ metal in the top cell and reaches the macro's edge.
 | d | top | met4 | 267.0, 142.0 to 273.0, 148.6 | the drain inductor Ld to vdd |
 | rfout | right | met4 | 454.5, 71.6 to 463.0, 75.6 | the mixer's 50 ohm input through a 150 fF pad; AC coupled, 10 kohm to vss inside |
 | band | bottom | met3 | 337.5, -69.0 to 338.5, -39.95 | band select, 0 for 800 to 1000 MHz, vdd for 1800 to 2200 MHz |
+| ft | FIGURE | FIGURE | FIGURE | fine tune, vdd moves the selected band to 729 to 803 MHz or 1427 to 1518 MHz |
 | iref | bottom | met4 | 216.0, -69.0 to 218.0, -58.3 | 400 uA reference current into the pin |
 | vdd | top | met4 | 325.22, 140.0 to 331.22, 148.6 | 1.62 to 1.98 V supply |
 | vss | bottom | met5 | 219.3, -69.0 to 329.0, -60.0 | ground and substrate |
 
 rtl/insband_macro.v is a port-only Verilog stub of the macro for the chip's netlist. `make lef`
-writes the LEF abstract into build/lef/, and `make touchstone` writes an .s2p file of each band at
+writes the LEF abstract into build/lef/, and `make touchstone` writes an .s2p file of each band (ft low) at
 each corner from the last signoff run's sp benches into build/touchstone/.
 
 ## Blocks and ports
@@ -129,16 +169,16 @@ drawn macro.
 
 | Cell | Ports | Holds |
 |---|---|---|
-| insband | rfin rfout band iref vdd vss | top: insband_macro, Lg, Ls, Ld and the drawn series resistances xrw_lg and xrw_s |
-| insband_macro | lg s d rfout band iref vdd vss | insband_core, buffer, bias and ctrl; drawn by layout/macro.py |
-| insband_core | lg s d g lb_on vdd vss | idcs, gatecap and tank; drawn by layout/core.py |
+| insband | rfin rfout band ft iref vdd vss | top: insband_macro, Lg, Ls, Ld and the drawn series resistances xrw_lg and xrw_s |
+| insband_macro | lg s d rfout band ft iref vdd vss | insband_core, buffer, bias and ctrl; drawn by layout/macro.py |
+| insband_core | lg s d g msw_on bk_on lft_on hft_on vdd vss | idcs, gatecap and tank; drawn by layout/core.py |
 | idcs | g s d vdd vss | M1 nfet_01v8 with Cex cap_mim_m3_1 from g to s, cascode M2 |
-| gatecap | lg g lb_on vss | Cs, the bypass switch Msw with its poly gate feed, Ra and Rb res_high_po, the DC block Cdc |
-| tank | d vdd lb_on vss | Cfix with Rfix, the bank Cbank with Rbank and its switch Mbk, the de-Q resistor Rdeq |
+| gatecap | lg g msw_on vss | Cs, the bypass switch Msw with its poly gate feed, Ra and Rb res_high_po, the DC block Cdc |
+| tank | d vdd bk_on lft_on hft_on vss | Cfix with Rfix, the bank Cbank with Rbank and its switch Mbk, the low ft bank Clft with its switch Mlft, the high ft bank Chft with its switch Mhft, the de-Q resistor Rdeq |
 | buffer | d rfout vbn vdd vss | source follower Msf, sink Mn, output MIM Cout; drawn by layout/buffer.py |
 | bias | iref g vbn vdd vss | mirror reference xmref with xrref and its dummies, res_high_po gate feed Rg, MIM decoupling, sink filter; drawn by layout/bias.py |
-| ctrl | band lb_on vdd vss | sky130_fd_sc_hd__clkdlybuf4s15_1, inv_2 and buf_16, the cells of insband_ctrl's routed netlist in the same order; placed in the macro as the flow's routed GDS |
-| insband_ctrl (rtl/insband_ctrl.sv) | band lb_on | lb_on = !band; the flow's netlist holds the three cells that ctrl holds |
+| ctrl | band ft msw_on bk_on lft_on hft_on vdd vss | the cells of insband_ctrl's routed netlist in the same order: port buffers, the decode and a buffer for each switch gate; placed in the macro as the flow's routed GDS |
+| insband_ctrl (rtl/insband_ctrl.sv) | band ft msw_on bk_on lft_on hft_on | msw_on = !band \| ft, bk_on = !band, lft_on = !band & ft, hft_on = band & ft; the flow's netlist holds the cells that ctrl holds |
 | ind_q12 | a b | inductor with series and parallel loss, Q of 12 at 900 MHz and 2 GHz |
 | insband (model/insband.va) | rfin rfout band vdd vss | Verilog-A model of the whole amplifier, both bands |
 
@@ -193,7 +233,7 @@ gives them N cores (3 by default).
 | rtl/ | insband_ctrl.sv, the band logic; insband_macro.v, the macro's port stub |
 | tb/ | the band logic's Icarus testbench, its power-up test and the script that runs both |
 | flow/ | the OpenROAD flow's configuration, constraints, flow script and report reader for insband_ctrl |
-| benches/ | ngspice testbenches: sp_lb, sp_hb, nf_lb, nf_hb, ip3_lb, ip3_hb, power, mode, the model's block decks, the operating point probes and the blocker check |
+| benches/ | ngspice testbenches: sp_lb, sp_hb, nf_lb, nf_hb, ip3_lb, ip3_hb, power, the ft modes' sp_lft, sp_hft, nf_lft, nf_hft, ip3_lft, ip3_hft and power_ft, mode, the model's block decks, the operating point probes and the blocker check |
 | rfmeas/ | measurement package (numpy, scipy, scikit-rf) that turns raw files into figures |
 | tests/ | pytest tests of rfmeas, the model fit, the datasheet tables, the mismatch records, the Touchstone writer, the Verilog stub and the logic and flow scripts, with their inputs in tests/cases/; planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
@@ -204,7 +244,8 @@ Planted faults, each a patch that signoff applies to a copy:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| bypass_inverted | layout/macro.py straps the core's lb_on bus to ctrl's band pin instead of its lb_on output | s21_tt_lb |
+| bypass_inverted | layout/macro.py straps the core's switch bus to ctrl's band pin instead of its decoded output | s21_tt_lb |
 | fit_gm | the model's fit reads the transconductance at the other band's centre | model_lb |
 | core_gate_open | the layout script leaves Msw's gate unconnected | LVS of insband_core |
-| ctrl_polarity | lb_on = band in the RTL | logic_bench |
+| ctrl_polarity | bk_on = band in the RTL, so the bank switch closes in the high band | logic_bench |
+| hft_band_term | hft_on = ft in the RTL, without the band term, so the high ft bank also switches in the low band | logic_bench |
