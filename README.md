@@ -117,7 +117,7 @@ where it occurs.
 | S11 at 900 MHz and 2 GHz (stretch) | at most -10 dB | -10.06 and -10.24 dB | ss_cold, ss_hot | extracted macro |
 | Power under mismatch, mean + 3 sigma of 30 samples (project stretch row) | at most 30 mW | 31.3 mW, **missed** | tt | extracted macro |
 | Macro area (signoff/insband_macro.toml, project row) | at most 0.15 mm2 | FIGURE mm2 | | layout |
-| Core area (signoff/insband_core.toml) | at most 0.12 mm2 | 0.0524 mm2 | | layout |
+| Core area (signoff/insband_core.toml) | at most 0.12 mm2 | FIGURE mm2 | | layout |
 
 The amplifier has no feedback loop and no self-biased block: the bias is a current mirror fed
 from the reference current, so Rollett k covers stability and the bias needs no start-up circuit.
