@@ -12,6 +12,10 @@ resonance the real part of the input is 60.1 ohm in the low band against 30.0 oh
 band, because the on resistance of Msw (21 to 34 ohm over the corners) is in series with the
 loop. The resonance table under Characteristics gives every corner.
 
+The fine-tune pin ft moves each band down to its lower LTE neighbour, 729 to 803 MHz and 1427 to
+1518 MHz. Each of these ft modes switches a bank of its own into the drain tank, and both use the
+low band's input with Msw on.
+
 Every figure in this datasheet is simulated with ngspice on the kit's models, and each table
 says which netlist it comes from and which run made it. Unless a table says otherwise, the run is
 the last signoff run of the committed design (signoff/insband.toml, signoff/insband_crossings.toml,
@@ -40,6 +44,9 @@ Pins
    * - band
      - input
      - 0 selects 800 to 1000 MHz, 1 (vdd) selects 1800 to 2200 MHz
+   * - ft
+     - input
+     - 1 (vdd) moves the selected band to 729 to 803 MHz (band = 0) or 1427 to 1518 MHz (band = 1)
    * - iref
      - input
      - 400 uA reference current into the pin
@@ -68,6 +75,75 @@ inductor with series and parallel loss giving a Q of 12 at 900 MHz and at 2 GHz.
    * - Ld
      - 2.62 nH
      - vdd and the core's d port
+
+Modes
+-----
+
+The band and ft pins select one of four modes. The band logic decodes them into four switch nets,
+each buffered for its own switch gates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - band
+     - ft
+     - Band edges
+     - Centre
+     - LTE downlink bands
+     - Msw
+     - Mbk and Cbank
+     - ft banks
+   * - 0
+     - 0
+     - 800 to 1000 MHz
+     - 900 MHz
+     - 5, 8, 18, 19, 20 (upper part), 26
+     - on
+     - on
+     - off
+   * - 0
+     - 1
+     - 729 to 803 MHz
+     - 766 MHz
+     - 12, 13, 14, 17, 28
+     - on
+     - on
+     - low ft bank on
+   * - 1
+     - 0
+     - 1800 to 2200 MHz
+     - 2000 MHz
+     - 1, 2, 3, 4, 25, 39, 66
+     - off
+     - off
+     - off
+   * - 1
+     - 1
+     - 1427 to 1518 MHz
+     - 1472 MHz
+     - 11, 21, 32, 74, 75, 76
+     - on
+     - off
+     - high ft bank on
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch net
+     - Decode
+     - Drives
+   * - msw_on
+     - !band | ft
+     - Msw, the bypass of Cs
+   * - bk_on
+     - !band
+     - Mbk, the switch of Cbank
+   * - lft_on
+     - !band & ft
+     - Mlft, the switch of the low ft bank Clft
+   * - hft_on
+     - band & ft
+     - Mhft, the switch of the high ft bank Chft
 
 Operating conditions
 --------------------
@@ -131,9 +207,15 @@ Characteristics
 ---------------
 
 S-parameter figures are taken with 50 ohm ports through 150 fF pads. Noise figure is from .noise
-with the source counted at 290 K. IIP3 is from two tones 20 MHz apart about the band centre at
--42 and -32 dBm each, and the lower of the two intercepts is given. Power is the supply power from
-a transient after a supply ramp.
+with the source counted at 290 K. IIP3 is from two tones 20 MHz apart at -42 and -32 dBm each,
+and the lower of the two intercepts is given. The tones sit about the band centre in the two bands,
+and on the 10 MHz grid in the ft modes (760 and 780 MHz, 1470 and 1490 MHz). Power is the supply
+power from a transient after a supply ramp.
+
+The rows of the ft modes are the project's own and use the bands' limits, except that the S21
+peak must lie within 10 % of the mode's centre (689.4 to 842.6 MHz and 1324.8 to 1619.2 MHz).
+The crossings run only their S-parameter rows, so their noise figure and IIP3 cells there are
+empty, and the ft modes' power is held at tt only.
 
 .. include:: characteristics.rst
 
@@ -142,6 +224,8 @@ Under mismatch (12 fixed-seed samples at tt, extracted macro) the least in-band 
 section on mismatch below gives the spread at the hot corners.
 
 .. image:: img/sparams.png
+
+.. image:: img/sparams_ft.png
 
 The tables and plots of this section are made by ``make datasheet`` (scripts/datasheet_table.py
 and scripts/plots.py) from the last signoff runs.
@@ -166,7 +250,12 @@ Power
 -----
 
 Only the power at typical is a row of the specification (29.35 mW against 30 mW, extracted
-macro). The power bench was run at the other corners too, by ``make power-corners`` outside the
+macro). The project's row power_ft holds the greater of the two ft modes to the same 30 mW at tt
+(FIGURE mW). The power bench runs both bands with ft low and the power_ft bench both ft modes:
+
+.. include:: mode_power_table.rst
+
+The power bench (ft low) was run at the other corners too, by ``make power-corners`` outside the
 rows (extracted macro):
 
 .. include:: power_table.rst
@@ -260,10 +349,12 @@ corner.
 Noise
 -----
 
-The noise figure across each band, from the 21-point nf_lb and nf_hb runs of the signoff run
-(extracted macro):
+The noise figure across each band, from the 21-point nf_lb and nf_hb runs of the signoff run,
+and across each ft mode in 1 MHz steps, from the nf_lft and nf_hft runs (extracted macro):
 
 .. image:: img/noise.png
+
+.. image:: img/noise_ft.png
 
 The rows of the specification hold the band centres. At ss_hot the upper edges of both bands
 exceed 5 dB (5.03 and 6.07 dB), which no row judges. At 2 GHz and ss_hot the largest single
@@ -274,23 +365,85 @@ list), the gate inductor Lg (10.0 %), the de-Q resistor Rdeq (2.4 %), the drain 
 (0.36 %). The rest is spread over the extracted fingers of M1, M2 and the buffer, each at 0.2 %
 or less.
 
+Fine-tune modes
+---------------
+
+The ft modes keep the low band's input and retune only the drain tank. In the low ft mode Mlft
+adds Clft (FIGURE pF) beside Cbank, which moves the tank from 900 to 766 MHz. In the high ft mode
+Mbk stays off and Mhft adds Chft (FIGURE pF) beside Cfix, which moves the tank from 2 GHz to
+1472 MHz, while msw_on turns Msw on so that the series Cs is bypassed. The decode therefore
+splits Msw from Mbk, and msw_on alone is set in the high ft mode. A switch of its own at lg, b or
+g could retune the input for each ft mode, but its junctions would load those nodes in the 2 GHz
+mode, where the shunt capacitance at A, B and G sets the noise figure and the match. No switch
+was added there.
+
+Each bank switch is sized for the same share of the tank voltage as Mbk. A closed switch carries
+the bank's current at zero drain voltage, and the voltage across it is about omega C R of the
+tank's, for a bank C and a switch resistance R. The low band's IM3 slope was bent by Mbk's
+distortion until that share came down to about 0.03 (the failure note on the low-band IM3 slope).
+Mlft is 86 fingers of 5 um (about 1.4 ohm) for Clft at 766 MHz, and Mhft is 70 fingers of 5 um
+(about 1.7 ohm) for Chft at 1472 MHz, which keeps both near 0.03. Like Mbk, each switch has a
+19 kohm poly gate feed, and a 57 kohm resistor holds its bank node at vdd while it is off, so the
+junction stays reverse biased under the tank swing.
+
+In the 2 GHz mode both ft banks are off but still load d, through their off switches' drain
+capacitance in series with the MIM and through the banks' bottom plates and wiring. About 0.3 pF
+was budgeted for them and given back by a smaller Cfix. Rfix was raised beside it, because the
+loss of the series branch falls with the square of its capacitance, and the branch must keep
+de-Q'ing the high band.
+
+The two ft bands are narrow, 74 and 91 MHz wide, or 10 % and 6 % of their centres. The MIM
+corners move the tank by about 6 % either way, so a peak inside the band could not hold at every
+corner. The peak rows therefore hold the peak within 10 % of the centre, and the S21 rows hold the
+gain across the band. The two-tone analysis reads whole cycles in a 100 ns window, so its tones
+and their third-order products must lie on the 10 MHz grid. The ft modes use 760 and 780 MHz and
+1470 and 1490 MHz, inside their bands.
+
+Two rows of the ft modes are missed. Each is listed in signoff/pending after three recorded
+attempts, and neither gates a row of the specification:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Cause
+   * - s11_lft, S11 greatest over 729 to 803 MHz
+     - at most -6 dB
+     - FIGURE dB
+     - FIGURE (low MIM and cold corners)
+     - The input is the low band's, with its resonance near 1184 MHz at tt, above the band, so
+       the match is thinnest at 729 MHz.
+   * - nf_hft, noise figure at 1472 MHz
+     - at most 5.0 dB
+     - FIGURE dB
+     - ss_hot
+     - Msw's on-resistance, about 34 ohm at ss_hot, is in series with the input loop at
+       1472 MHz.
+
 Band switching
 --------------
 
-The band pin drives the band logic, whose buffered output lb_on drives the gates of Msw and Mbk
-through their poly feeds. A change of band is complete, with S21 within 1 dB of its settled
-value, 200 ns after the band pin crosses half the supply. The mode bench powers the amplifier up
-from a supply and reference ramp in the low band, switches to the high band at 20 us and back at
-30 us through 1 kohm with 1 ns edges, and measures S21 with -40 dBm tone bursts at the new band's
-centre, 200 ns after each toggle and again once the bias has settled. Settling is counted until
-the supply current stays within 1 % of its final value. The project's rows hold the S21 change to
-1 dB and the settling to 200 ns.
+The band and ft pins drive the band logic, whose four buffered outputs drive the gates of Msw,
+Mbk, Mlft and Mhft through their poly feeds. A change of mode is complete, with S21 within 1 dB of
+its settled value, 200 ns after the pin crosses half the supply. The mode bench powers the
+amplifier up from a supply and reference ramp in the low band and then moves one pin at a time
+through 1 kohm with 1 ns edges: band up at 16 us into the high band, ft up at 21 us into the high
+ft mode, band down at 26 us into the low ft mode and ft down at 31 us back into the low band. It
+measures S21 with -40 dBm tone bursts at the new mode's centre, 200 ns after each toggle and
+again 3 and 4 us after it, once the bias has settled. Settling is counted until the supply
+current stays within 1 % of its final value. The project's rows hold the S21 change to 1 dB and
+the settling to 200 ns after every toggle.
 
 .. include:: mode_table.rst
 
 Power-up takes 7 to 9 us, because the gate feed Rg charges the 31 pF Cdc through Rb. The low band
 settles with the switch gates' RC. The high band's slower tail is the bank node recharging through
-its bias resistor, so S21 at 2 GHz is still 0.04 to 0.32 dB from its final value at 200 ns. The
+its bias resistor, so S21 at 2 GHz is still 0.04 to 0.32 dB from its final value at 200 ns. Into
+the ft modes the S21 change is at most FIGURE dB (low ft mode) and FIGURE dB (high ft mode), and
+the supply settles within FIGURE ns and FIGURE ns. The
 bench keeps its tones off outside short bursts and forces the solver's steps inside them, which
 reads absolute S21 about 0.1 dB low against the AC benches. The change between bursts, which the
 rows judge, is stepped the same way in both.
@@ -298,10 +451,11 @@ rows judge, is stepped the same way in both.
 Band logic
 ----------
 
-The band logic insband_ctrl (rtl/insband_ctrl.sv) is combinational: lb_on = !band, buffered for
-the switch gates. It has no clock, no reset and no state. The stock OpenROAD flow builds it for
-sky130hd by flow/run.sh, and ip/ctrl.sp, which every analog bench simulates, holds the same cells
-in the same order. The flow script fails if the two differ.
+The band logic insband_ctrl (rtl/insband_ctrl.sv) is combinational: it decodes band and ft into
+msw_on, bk_on, lft_on and hft_on (the decode table under Modes) and buffers each for its switch
+gates. It has no clock, no reset and no state. The stock OpenROAD flow builds it for sky130hd by
+flow/run.sh, and ip/ctrl.sp, which every analog bench simulates, holds the same cells in the same
+order. The flow script fails if the two differ.
 
 .. list-table::
    :header-rows: 1
@@ -309,40 +463,68 @@ in the same order. The flow script fails if the two differ.
    * - Cell
      - Role
    * - sky130_fd_sc_hd__clkdlybuf4s15_1
-     - the flow's input port buffer on band
+     - the flow's input port buffers on band and ft, and the output buffer of msw_on
    * - sky130_fd_sc_hd__inv_2
-     - the decode, lb_on = !band
+     - bk_on = !band
+   * - sky130_fd_sc_hd__nand2b_1
+     - msw_on = !band | ft
+   * - sky130_fd_sc_hd__nor2b_1
+     - lft_on = !band & ft
+   * - sky130_fd_sc_hd__and2_1
+     - hft_on = band & ft
    * - sky130_fd_sc_hd__buf_16
-     - drives the 1.79 pF of switch gates
+     - drive bk_on, lft_on and hft_on, from the flow's repair for their gate loads
 
-The flow times band to lb_on against a 100 ns virtual clock, with 5 ns of input delay, 75 ns
-kept outside the macro for the bank switch's gate feed, a 5 % early and late derate, and 1.79 pF
-on lb_on. The load is the charge over a 0 to 1.8 V swing into the extracted core at tt. At the
-slow corner the hd library at ss, 1.60 V and -40 C is used, since it is slower on this path than
-the one at 100 C, and at the fast corner the library at ff, 1.95 V and -40 C.
+The flow times band and ft to the four outputs against a 100 ns virtual clock, with 5 ns of input
+delay and a 5 % early and late derate. The time that each 19 kohm gate feed takes to charge its
+switch is kept outside the macro as output delay, and each output is loaded with its switch's
+gate capacitance at 1.74 fF per um of width:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Load (pF)
+     - Output delay (ns)
+   * - bk_on
+     - 1.74
+     - 75
+   * - lft_on
+     - 0.75
+     - 35
+   * - hft_on
+     - 0.61
+     - 30
+   * - msw_on
+     - 0.052
+     - 5
+
+At the slow corner the hd library at ss, 1.60 V and -40 C is used, since it is slower on this path
+than the one at 100 C, and at the fast corner the library at ff, 1.95 V and -40 C.
 
 .. list-table:: Band logic, from the logic and flow benches of the last signoff run
    :header-rows: 1
 
    * - Figure
      - Value
-   * - testbench, failed checks (of 50)
-     - 0
-   * - power-up test, unknown outputs (303 samples from time zero)
-     - 0
+   * - testbench, failed checks (of FIGURE)
+     - FIGURE
+   * - power-up test, unknown outputs (FIGURE samples from time zero)
+     - FIGURE
    * - routing violations, antenna violations
-     - 0, 0
+     - FIGURE, FIGURE
    * - setup slack, slow and fast
-     - 16.49 ns, 18.73 ns
+     - FIGURE ns, FIGURE ns
    * - hold slack, slow and fast
-     - 1.49 ns, 0.69 ns
+     - FIGURE ns, FIGURE ns
    * - slew and capacitance violations, both corners
-     - 0
+     - FIGURE
 
 The timing uses the flow's one nominal parasitic extraction at both corners. The routed netlist is
 not simulated at gate level. In a single transient of a band toggle on the extracted core at tt,
-run while ctrl was sized and not kept as a bench, buf_16 gave a supply current peak of about
-1.4 mA, and lb_on itself switched in under 0.1 ns because the 19 kohm gate feeds shield the gates.
+run while the first band logic (one switch net, before the ft pin) was sized and not kept as a
+bench, buf_16 gave a supply current peak of about 1.4 mA, and its output switched in under 0.1 ns
+because the 19 kohm gate feeds shield the gates.
 
 Verilog-A model
 ---------------
@@ -359,6 +541,9 @@ amplifier on transistors, which the fit never reads. The rows hold the error to 
 corner. model/README.md lists the equations and parameters.
 
 .. include:: model_table.rst
+
+The ft modes are compared on S21 alone, at 766 and 1472 MHz, in the second table. Noise figure
+and IIP3 are compared in the two bands only.
 
 Because each stage is fitted exactly at the centre, the centre S21 agrees to 0.013 dB. At the band
 edges, which no row judges, the model is up to 0.62 dB off (1800 MHz at ff_cold). Its noise figure
@@ -424,13 +609,22 @@ Design values
      - 31 pF
      - gatecap
    * - Cfix, Rfix
-     - 0.56 pF, 20 ohm in series
+     - FIGURE pF, FIGURE ohm in series
      - tank
    * - Cbank
-     - 9.03 pF
+     - FIGURE pF
      - tank
    * - Mbk, Rbank
-     - 200 fingers of 5 um (0.6 ohm), 1.4 ohm
+     - 200 fingers of 5 um (0.6 ohm), FIGURE ohm
+     - tank
+   * - Clft, Mlft
+     - FIGURE pF; 86 fingers of 5 um (about 1.4 ohm)
+     - tank
+   * - Chft, Mhft
+     - FIGURE pF; 70 fingers of 5 um (about 1.7 ohm)
+     - tank
+   * - gate feeds of Mlft and Mhft, bank node bias
+     - 19 kohm each; 57 kohm to vdd each
      - tank
    * - Rdeq
      - 260 ohm
@@ -474,7 +668,8 @@ the GDS beside DRC and LVS. ``make layout-png`` draws the picture above from the
 
 layout/core.py draws insband_core from the kit's layer map: gatecap on the left (Cs, Msw, Ra, Rb
 and Rgsw beside Cdc), idcs in the middle (Cex, M1 and M2 above it) and the tank on the right (Mbk,
-Cfix over Rfix, the seven rows of Rbank, Cbank, Rbk, Rgbk and Rdeq). M1 is four rows of 55 fingers
+Cfix over Rfix, the rows of Rbank, Cbank, Rbk, Rgbk and Rdeq, and the two ft banks with their
+switches, gate feeds and bias resistors). M1 is four rows of 55 fingers
 with shared contact columns. Every finger is contacted at both ends, on poly bars that the rows
 share, and the bars are joined in met1 at both sides of the array and fed along the top and bottom
 bars in met2 to met4 from the top plate of Cex. M1's source and drain columns are strapped in met2
@@ -485,8 +680,8 @@ edge under M1. Each MIM's bottom plate is on the net that the schematic gives it
 transistor array has a p+ substrate ring on vss. The layout scripts read the MIM sizes from the
 schematics.
 
-The extracted macro holds 728 transistors (700 nfet_01v8 fingers and the band logic's 28
-pfet_01v8_hvt), and its wiring capacitance comes to 5.43 pF, much of it across the MIMs
+The extracted macro holds FIGURE transistors (FIGURE nfet_01v8 fingers and the band logic's
+FIGURE pfet_01v8_hvt), and its wiring capacitance comes to FIGURE pF, much of it across the MIMs
 themselves. The wiring capacitance at the nets that matter most, from the extraction of
 signoff/insband_macro.toml:
 
@@ -533,8 +728,8 @@ the schematic.
 Area
 ----
 
-The drawn macro measures 464 um by 217.6 um, 100,966 um2 (0.101 mm2, from LVS of
+The drawn macro measures FIGURE um by FIGURE um, FIGURE um2 (FIGURE mm2, from LVS of
 signoff/insband_macro.toml), against the project's budget of 0.15 mm2. The core inside it
-measures 52,358 um2 (0.052 mm2, from LVS of signoff/insband_core.toml) against its budget of
+measures FIGURE um2 (FIGURE mm2, from LVS of signoff/insband_core.toml) against its budget of
 0.12 mm2. The three inductors (Lg 11.45 nH, Ls 0.88 nH, Ld 2.62 nH) are outside the macro and
 not counted.
