@@ -232,7 +232,7 @@ and scripts/plots.py) from the last signoff runs.
 
 The low band is matched on the upper skirt of its input resonance, so its worst S11 is at
 800 MHz at every corner. In the high band the corners with high MIM capacitance are worst at
-2200 MHz and those with low MIM capacitance at 1800 MHz. The input resonance of each band, where
+2200 MHz and those with low MIM capacitance at 1800 MHz. The input resonance of each mode, where
 the reactance seen from the pad rises through zero, and the resistance there:
 
 .. include:: resonance.rst
