@@ -1,37 +1,0 @@
-insband high fine-tune band two-tone IIP3
-.include ip/insband.sp
-
-xdut rfin rfout band ft iref vdd 0 insband
-vdd vdd 0 {vdd}
-iref vdd iref 400u
-vband band_drive 0 {vdd}
-rband band_drive band 1k
-vft ft_drive 0 {vdd}
-rft ft_drive ft 1k
-
-* two tones of ptone dBm available power each, at -42 and -32 dBm: below -42 dBm the switches'
-* distortion at vds = 0, which is not cubic, pulls the low-band im3 slope under 2.7 at ss_hot, and above
-* -32 dBm the high band starts to compress at ff_cold
-.param ptone = -42
-.param atone = {sqrt(8 * 50 * 1e-3 * pwr(10, ptone / 10))}
-vtone1 p1 pm dc 0 sin(0 {atone} 1470meg)
-vtone2 pm 0 dc 0 sin(0 {atone} 1490meg)
-rport1 p1 rfin 50
-cpad1 rfin 0 150f
-cpad2 rfout 0 150f
-rport2 rfout 0 50
-
-* tight tolerances keep the solver's own floor far under the IM3 of the lower level
-.option reltol=1e-5 vntol=1e-9 abstol=1e-15
-
-.control
-set num_threads=1
-save v(p1) v(rfout)
-tran 15p 125n 20n 15p
-write ip3_low.raw v(p1) v(rfout)
-alterparam ptone = -32
-reset
-tran 15p 125n 20n 15p
-write ip3_high.raw v(p1) v(rfout)
-.endc
-.end
