@@ -1,21 +1,24 @@
 .subckt tank d vdd bk_on lft_on hft_on vss
 
-* cfix 0.56 pF: with the cascode drain, the follower gate, the off bank and about 0.3 pF of drawn
-* wiring at d (most of it m2's drain columns beside its source columns) it tunes ld (2.6 nH) to 2 GHz
+* cfix 0.24 pF: with the cascode drain, the follower gate, the three off banks and the drawn wiring
+* at d (most of it m2's drain columns beside its source columns) it tunes ld (2.6 nH) to 2 GHz. it was
+* 0.56 pF before the ft banks, whose off switches add about 0.3 pF
 xcfix d fx sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9
 
-* about 20 ohm under cfix: de-qs the high band alone, since its loss grows with frequency squared.
-* it takes nearly 2 dB of gain from the high band, whose iip3 is set at the output at ss_cold, and
-* almost none from the low band (five stripes of 5.73 um)
+* about 100 ohm under cfix (one stripe of 5.73 um): de-qs the high band alone, since its loss grows
+* with frequency squared. it takes nearly 2 dB of gain from the high band, whose iip3 is set at the
+* output at ss_cold, and almost none from the low band. the smaller cfix needs five times the old
+* 20 ohm for the same parallel loss
 xrfix fx vss vss sky130_fd_pr__res_high_po w=5.73 l=0.52
 
-* cbank 9.03 pF: switched in for the low band, about four times the high-band total. it puts the
+* cbank 9.06 pF: switched in for the low band, about four times the high-band total. it puts the
 * low band's peak near 920 MHz at tt, above the centre, so that at 125 C the high mim corner loses
 * as much at 1000 MHz as the low mim corner loses at 800 MHz
 xcbank d m sky130_fd_pr__cap_mim_m3_1 w=67.3 l=67.3
 
-* about 1.4 ohm in series with the bank: the low band's own de-q, so its gain and q match the high band's
-* (drawn as 70 stripes of 5.73 um; 0.52 um is the shortest body that the rules allow)
+* about 1.2 ohm in series with the bank: the low band's own de-q, so its gain and q match the high band's.
+* 80 stripes of 5.73 um (0.52 um is the shortest body that the rules allow); the ten added with the
+* ft banks give back the off banks' loss at the hot corners
 xrbank m bk vss sky130_fd_pr__res_high_po w=458.4 l=0.52
 
 * bank switch, 200 fingers of 5 um: 0.6 ohm, so little of the tank voltage appears across it at vds = 0,
@@ -29,10 +32,12 @@ xrgbk bk_on gbk vss sky130_fd_pr__res_high_po w=0.35 l=20
 * holds the bank node at vdd while the switch is off, so its junction stays reverse biased under the tank swing
 xrbk vdd bk vss sky130_fd_pr__res_high_po w=0.35 l=60
 
-* low ft bank, about 4.7 pF: beside cbank it moves the low band's tank to 766 MHz
+* low ft bank, 5.6 pF: beside cbank it puts the tank's peak near 755 MHz at tt, below the centre,
+* because a lower tank eases the low ft mode's match at 729 MHz a little
 xclft d ml sky130_fd_pr__cap_mim_m3_1 w=53 l=53
 
-* low ft switch, 86 fingers of 5 um: about 1.4 ohm, so wcr stays near 0.03 as for mbk
+* low ft switch, 86 fingers of 5 um: about 1.4 ohm, so wcr stays near 0.03 as for mbk. its gate
+* feed and the bias that holds its bank node at vdd while off are those of mbk
 xmlft ml glft vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=430 nf=86 ad=66.65 as=68.2 pd=456.7 ps=481.1
 xrglft lft_on glft vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrlft vdd ml vss sky130_fd_pr__res_high_po w=0.35 l=60
@@ -40,7 +45,7 @@ xrlft vdd ml vss sky130_fd_pr__res_high_po w=0.35 l=60
 * high ft bank, about 2.0 pF: alone with cfix it moves the high band's tank to 1472 MHz
 xchft d mh sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* high ft switch, 70 fingers of 5 um: about 1.7 ohm
+* high ft switch, 70 fingers of 5 um: about 1.7 ohm, wcr near 0.03 at 1472 MHz
 xmhft mh ghft vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=350 nf=70 ad=54.25 as=55.8 pd=371.7 ps=393.5
 xrghft hft_on ghft vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrhft vdd mh vss sky130_fd_pr__res_high_po w=0.35 l=60
