@@ -33,7 +33,7 @@ xrbk vdd bk vss sky130_fd_pr__res_high_po w=0.35 l=60
 xclft d ml sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * low ft switch, 86 fingers of 5 um: about 1.4 ohm, so wcr stays near 0.03 as for mbk
-xmlft ml glft vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=430 nf=86 ad=66.65 as=68.2 pd=456.7 ps=481.1
+xmlft ml glft vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=430 nf=86 ad=68.1 as=68.1 pd=467.24 ps=467.24
 xrglft lft_on glft vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrlft vdd ml vss sky130_fd_pr__res_high_po w=0.35 l=60
 
@@ -41,7 +41,7 @@ xrlft vdd ml vss sky130_fd_pr__res_high_po w=0.35 l=60
 xchft d mh sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * high ft switch, 70 fingers of 5 um: about 1.7 ohm
-xmhft mh ghft vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=350 nf=70 ad=54.25 as=55.8 pd=371.7 ps=393.5
+xmhft mh ghft vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=350 nf=70 ad=55.7 as=55.7 pd=382.28 ps=382.28
 xrghft hft_on ghft vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrhft vdd mh vss sky130_fd_pr__res_high_po w=0.35 l=60
 

@@ -3,6 +3,7 @@
 Run with a Python that has the klayout module: python3 layout/core.py build/gds/insband_core.gds
 """
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -22,8 +23,9 @@ CUTS = [(MCON, 0.17, 0.20, 0.06), (VIA1, 0.15, 0.20, 0.09), (VIA2, 0.20, 0.22, 0
 
 # routing channels of the core, in y
 BUS_VSS = (-9.0, -7.4)
-BUS_LB_ON = (-6.0, -4.6)
+BUS_MSW_ON = (-6.0, -4.6)
 BUS_S = -12.0
+EDGE = BUS_S - 1.0
 ROUTE_D = (58.0, 61.0)
 ROUTE_VDD = (146.0, 147.6)
 
@@ -33,8 +35,25 @@ IDCS_X, TANK_X = 182.0, 232.0
 # lower edge of cbank's capm in the tank, whose top plate takes the d pin above it
 CBANK_Y = 74.0
 
+# the ft banks' column in the tank: switch rows and the lower edges of their capm, which grow up
+FT_X = 92.0
+HFT_Y, CHFT_Y = 10.0, 25.0
+LFT_Y, CLFT_Y = 66.0, 81.0
+TANK_WIDTH = FT_X + 79.0
+
+# d leaves the tank's right edge for the buffer in this band
+D_EXIT = (72.55, 74.55)
+
 # mim sizes come from the schematic, so that a retune of a capacitor is made in one place
 IP = Path(__file__).resolve().parent.parent / "ip"
+
+
+def res_width(block, name):
+    text = (IP / f"{block}.sp").read_text()
+    found = re.search(rf"^{name}\s.*\bw=([\d.]+)", text, re.M)
+    if not found:
+        raise SystemExit(f"no res_high_po {name} in ip/{block}.sp")
+    return float(found[1])
 
 
 def mim_side(block, name):
@@ -316,7 +335,7 @@ def gatecap(layout):
     draw.rect(M4, Box(cs.top.x2 - 0.5, 101.0, 39.6, 119.0))
     draw.stack(Box(38.5, 101.0, 39.6, 119.0), 3, 4)
 
-    # ra and rb to vss, rgsw from lb_on to the switch gate
+    # ra and rb to vss, rgsw from msw_on to the switch gate
     ra = res_high_po(draw, 25.0, 20.0, 0.35, 60.0)
     rb = res_high_po(draw, 31.0, 20.0, 0.35, 60.0)
     rgsw = res_high_po(draw, 4.0, 50.0, 0.35, 20.0)
@@ -331,9 +350,9 @@ def gatecap(layout):
     draw.stack(Box(3.8, 70.1, 4.6, 71.9), 1, 2)
     draw.rect(M1, Box(3.8, rgsw.ends[1].y1, 4.6, 72.0))
 
-    # lb_on down to its bus in met3, below cdc
+    # msw_on down to its bus in met3, below cdc
     draw.stack(Box(3.8, rgsw.ends[0].y1, 4.6, rgsw.ends[0].y2), 1, 3)
-    draw.rect(M3, Box(3.8, BUS_LB_ON[0], 4.6, rgsw.ends[0].y2))
+    draw.rect(M3, Box(3.8, BUS_MSW_ON[0], 4.6, rgsw.ends[0].y2))
 
     # vss: ra, rb and the switch ring down to the met2 bus
     for x in (24.8, 30.8):
@@ -402,10 +421,12 @@ def tank(layout):
     # bank switch, 200 fingers of 5 um: even columns (left) on vss, odd columns (right) on bk
     mbk = nfet(draw, 8.0, 2.0, 50, 4, 5.0)
 
-    # cfix, bottom plate on fx, and rfix from fx to vss below it
+    # cfix, bottom plate on fx, and rfix from fx to vss below it in stripes of at most 5.73 um
     side = mim_side("tank", "xcfix")
     cfix = mim(draw, 45.0, 2.0, side, side)
-    rfix = res_high_po(draw, 45.0, -3.4, 5.73, 0.52, stripes=5, space=0.5)
+    width = res_width("tank", "xrfix")
+    stripes = math.ceil(width / 5.73 - 1e-6)
+    rfix = res_high_po(draw, 45.0, -3.4, round(width / stripes, 3), 0.52, stripes=stripes, space=0.5)
     draw.rect(M3, Box(rfix.ends[1].x1, rfix.ends[1].y1, rfix.ends[1].x2, cfix.bottom.y1 + 0.5))
     draw.stack(rfix.ends[1], 1, 3)
     draw.stack(rfix.ends[0], 1, 2)
@@ -447,21 +468,69 @@ def tank(layout):
     draw.rect(M2, Box(gate.x1, gate.y1, 82.6, gate.y2))
     draw.stack(Box(81.8, rgbk.ends[1].y1, 82.6, rgbk.ends[1].y2), 1, 2)
     draw.rect(M2, Box(81.8, gate.y1, 82.6, rgbk.ends[1].y2))
+    # bk_on steps right over the end of the msw_on bus
     draw.stack(Box(81.8, rgbk.ends[0].y1, 82.6, rgbk.ends[0].y2), 1, 3)
-    draw.rect(M3, Box(81.8, BUS_LB_ON[0], 82.6, rgbk.ends[0].y2))
+    draw.rect(M3, Box(81.8, -3.8, 82.6, rgbk.ends[0].y2))
+    draw.rect(M3, Box(81.8, -3.8, 87.0, -3.0))
+    ports["bk_on"] = draw.rect(M3, Box(86.2, EDGE, 87.0, -3.0))
+
+    # ft switches, one column on vss at the left, drains up into the bottom plates of their banks
+    mhft = nfet(draw, FT_X + 5.0, HFT_Y, 35, 2, 5.0)
+    mlft = nfet(draw, FT_X + 5.0, LFT_Y, 43, 2, 5.0)
+    side = mim_side("tank", "xchft")
+    chft = mim(draw, FT_X + 4.6, CHFT_Y, side, side)
+    side = mim_side("tank", "xclft")
+    clft = mim(draw, FT_X + 4.6, CLFT_Y, side, side)
+    for switch, bank in ((mhft, chft), (mlft, clft)):
+        draw.rect(M3, Box(switch.drain.x1, switch.drain.y1, switch.drain.x2, bank.bottom.y1 + 0.5))
+    column = draw.rect(M3, Box(FT_X - 2.0, BUS_VSS[0], FT_X + 2.0, mlft.source.y2))
+    draw.rect(M2, Box(column.x1, BUS_VSS[0], column.x2, BUS_VSS[1]))
+    draw.cuts(VIA2, Box(column.x1, BUS_VSS[0], column.x2, BUS_VSS[1]).grow(-0.09), 0.2, 0.22)
+    draw.rect(M1, Box(FT_X + 3.1, mhft.ring.y2 - 0.34, FT_X + 3.9, mlft.ring.y1 + 0.34))
+    end = tie(draw, mhft.ring, "bottom", FT_X + 12.0, 1.2)
+    draw.rect(M2, Box(end.x1, BUS_VSS[0], end.x2, end.y2))
+
+    # their bias resistors to vdd and gate feeds, in a strip right of the banks
+    strip = [FT_X + 64.5, FT_X + 68.5, FT_X + 72.5, FT_X + 76.5]
+    rhft = res_high_po(draw, strip[0], CHFT_Y + 0.5, 0.35, 60.0)
+    rlft = res_high_po(draw, strip[1], CLFT_Y + 0.5, 0.35, 60.0)
+    for resistor, bank in ((rhft, chft), (rlft, clft)):
+        low = resistor.ends[0]
+        draw.stack(Box(low.x1 - 0.17, low.y1, low.x1 + 0.63, low.y2), 1, 3)
+        draw.rect(M3, Box(bank.bottom.x2 - 0.5, low.y1, low.x1 + 0.63, low.y2))
+        high = resistor.ends[1]
+        draw.stack(Box(high.x1 - 0.17, high.y1, high.x1 + 0.63, high.y2), 1, 2)
+        draw.rect(M2, Box(high.x1 - 0.17, high.y1, high.x1 + 0.63, ROUTE_VDD[1]))
+
+    for name, switch, x in (("lft_on", mlft, strip[2]), ("hft_on", mhft, strip[3])):
+        pad = switch.gate[1]
+        feed = res_high_po(draw, x, pad.y1 - 20.03, 0.35, 20.0)
+        high, low = feed.ends[1], feed.ends[0]
+        draw.stack(Box(x - 0.2, high.y1, x + 0.6, high.y2), 1, 2)
+        draw.rect(M2, Box(pad.x1, pad.y1, x + 0.6, pad.y2))
+        draw.stack(Box(x - 0.2, low.y1, x + 0.6, low.y2), 1, 3)
+        ports[name] = draw.rect(M3, Box(x - 0.2, EDGE, x + 0.6, low.y2))
 
     # d: top plates of cfix, cbank and the upper end of rdeq
-    draw.rect(M4, Box(60.0, cfix.top.y2 - 0.5, cfix.top.x2, cbank.top.y1 + 0.5))
+    draw.rect(M4, Box(cfix.top.x2 - 3.0, cfix.top.y2 - 0.5, cfix.top.x2, cbank.top.y1 + 0.5))
     top = rdeq.ends[1]
     draw.stack(top, 1, 4)
     draw.rect(M4, Box(cbank.top.x2 - 0.5, top.y1, top.x2, top.y2))
     ports["d"] = draw.rect(M4, Box(cbank.top.x1, ROUTE_D[0], cbank.top.x1 + 4.0, cbank.top.y1 + 0.5))
 
-    # vdd: lower end of rdeq and upper end of rbk, up to the top route
+    # and on to the ft banks: a 40 um band from cbank to clft, a strap down to chft over the left
+    # end of mlft, and the exit to the buffer off the right edge of clft
+    draw.rect(M4, Box(cbank.top.x2 - 0.5, clft.top.y1, clft.top.x1 + 0.5, clft.top.y1 + 40.0))
+    draw.rect(M4, Box(chft.top.x1, chft.top.y2 - 0.5, chft.top.x1 + 6.0, clft.top.y1 + 0.5))
+    draw.rect(M4, Box(clft.top.x2 - 3.0, D_EXIT[0], clft.top.x2, clft.top.y1 + 0.5))
+    ports["d_exit"] = draw.rect(M4, Box(clft.top.x2 - 3.0, D_EXIT[0], TANK_WIDTH, D_EXIT[1]))
+
+    # vdd: lower end of rdeq and upper end of rbk, up to the top route, which runs on over the strip
     draw.stack(Box(77.8, rbk.ends[1].y1, 78.6, rbk.ends[1].y2), 1, 2)
     draw.rect(M2, Box(77.8, rbk.ends[1].y1, 86.0, rbk.ends[1].y2))
     draw.stack(Box(84.2, rdeq.ends[0].y1, 86.0, rdeq.ends[0].y2), 1, 2)
     ports["vdd"] = draw.rect(M2, Box(85.2, rbk.ends[1].y1, 86.0, ROUTE_VDD[1]))
+    draw.rect(M2, Box(85.2, ROUTE_VDD[0], TANK_WIDTH, ROUTE_VDD[1]))
 
     # vss: switch sources and its ring
     draw.rect(M2, Box(mbk.source.x1, BUS_VSS[0], mbk.source.x2, mbk.source.y1 + 2.0))
@@ -493,10 +562,12 @@ def core(layout):
     vdd = shifted(middle_ports["vdd"], IDCS_X)
     draw.rect(M2, Box(vdd.x1, ROUTE_VDD[0], shifted(right_ports["vdd"], TANK_X).x2, ROUTE_VDD[1]))
 
-    # buses along the bottom
-    width = TANK_X + 90.0
+    # buses along the bottom. msw_on turns down short of the tank's switch nets, and all four
+    # leave the lower edge in met3
+    width = TANK_X + TANK_WIDTH
     draw.rect(M2, Box(0.0, BUS_VSS[0], width, BUS_VSS[1]))
-    draw.rect(M3, Box(3.8, BUS_LB_ON[0], TANK_X + 82.6, BUS_LB_ON[1]))
+    draw.rect(M3, Box(3.8, BUS_MSW_ON[0], TANK_X + 84.0, BUS_MSW_ON[1]))
+    msw_on = draw.rect(M3, Box(TANK_X + 83.2, EDGE, TANK_X + 84.0, BUS_MSW_ON[1]))
 
     # port labels, on metal in this cell
     s = shifted(middle_ports["s"], IDCS_X)
@@ -504,10 +575,12 @@ def core(layout):
     draw.label(M4, "s", s.cx, s.y1 + 0.5)
     draw.label(M4, "d", d.x2 - 1.0, d.cy)
     draw.label(M4, "g", left_ports["g"].cx, left_ports["g"].cy)
-    draw.label(M3, "lb_on", 5.0, sum(BUS_LB_ON) / 2)
+    draw.label(M3, "msw_on", msw_on.cx, EDGE + 0.5)
+    for name in ("bk_on", "lft_on", "hft_on"):
+        draw.label(M3, name, shifted(right_ports[name], TANK_X).cx, EDGE + 0.5)
     draw.label(M2, "vdd", vdd.x1 + 0.4, vdd.cy)
     draw.label(M2, "vss", 1.0, sum(BUS_VSS) / 2)
-    draw.rect(BOUNDARY, Box(-1.0, BUS_S - 1.0, width + 1.0, ROUTE_VDD[1] + 1.0))
+    draw.rect(BOUNDARY, Box(-1.0, EDGE, width + 1.0, ROUTE_VDD[1] + 1.0))
     return draw
 
 
