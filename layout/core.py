@@ -468,11 +468,14 @@ def tank(layout):
     draw.rect(M2, Box(gate.x1, gate.y1, 82.6, gate.y2))
     draw.stack(Box(81.8, rgbk.ends[1].y1, 82.6, rgbk.ends[1].y2), 1, 2)
     draw.rect(M2, Box(81.8, gate.y1, 82.6, rgbk.ends[1].y2))
-    # bk_on steps right over the end of the msw_on bus
+    # bk_on runs in met4 under the ft column to the tank's right edge, so that the four switch nets
+    # leave the core in the order of ctrl's pins
     draw.stack(Box(81.8, rgbk.ends[0].y1, 82.6, rgbk.ends[0].y2), 1, 3)
     draw.rect(M3, Box(81.8, -3.8, 82.6, rgbk.ends[0].y2))
-    draw.rect(M3, Box(81.8, -3.8, 87.0, -3.0))
-    ports["bk_on"] = draw.rect(M3, Box(86.2, EDGE, 87.0, -3.0))
+    draw.stack(Box(81.8, -3.8, 82.6, -3.0), 3, 4)
+    draw.rect(M4, Box(81.8, -3.8, TANK_WIDTH, -3.0))
+    draw.rect(M4, Box(TANK_WIDTH - 0.8, EDGE, TANK_WIDTH, -3.0))
+    ports["bk_on"] = draw.stack(Box(TANK_WIDTH - 0.8, EDGE, TANK_WIDTH, EDGE + 1.0), 3, 4)
 
     # ft switches, one column on vss at the left, drains up into the bottom plates of their banks
     mhft = nfet(draw, FT_X + 5.0, HFT_Y, 35, 2, 5.0)
@@ -568,6 +571,9 @@ def core(layout):
     draw.rect(M2, Box(0.0, BUS_VSS[0], width, BUS_VSS[1]))
     draw.rect(M3, Box(3.8, BUS_MSW_ON[0], TANK_X + 84.0, BUS_MSW_ON[1]))
     msw_on = draw.rect(M3, Box(TANK_X + 83.2, EDGE, TANK_X + 84.0, BUS_MSW_ON[1]))
+    ports = {"msw_on": msw_on}
+    for name in ("bk_on", "lft_on", "hft_on"):
+        ports[name] = shifted(right_ports[name], TANK_X)
 
     # port labels, on metal in this cell
     s = shifted(middle_ports["s"], IDCS_X)
@@ -575,12 +581,12 @@ def core(layout):
     draw.label(M4, "s", s.cx, s.y1 + 0.5)
     draw.label(M4, "d", d.x2 - 1.0, d.cy)
     draw.label(M4, "g", left_ports["g"].cx, left_ports["g"].cy)
-    draw.label(M3, "msw_on", msw_on.cx, EDGE + 0.5)
-    for name in ("bk_on", "lft_on", "hft_on"):
-        draw.label(M3, name, shifted(right_ports[name], TANK_X).cx, EDGE + 0.5)
+    for name, port in ports.items():
+        draw.label(M3, name, port.cx, EDGE + 0.5)
     draw.label(M2, "vdd", vdd.x1 + 0.4, vdd.cy)
     draw.label(M2, "vss", 1.0, sum(BUS_VSS) / 2)
     draw.rect(BOUNDARY, Box(-1.0, EDGE, width + 1.0, ROUTE_VDD[1] + 1.0))
+    draw.ports = ports
     return draw
 
 

@@ -16,7 +16,7 @@ if {[catch {
     port makeall
     set pins {
         lg inout signal   s inout signal   d inout signal   rfout output signal
-        band input signal   iref input signal   vdd inout power   vss inout ground
+        band input signal   ft input signal   iref input signal   vdd inout power   vss inout ground
     }
     foreach {name class use} $pins {
         findlabel $name
