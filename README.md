@@ -103,20 +103,22 @@ stretch row for power under mismatch, which gates nothing and is listed in
 
 ## Pins of insband_macro
 
-The macro is 464 um by 217.6 um. Coordinates are in the GDS's own frame, whose lower left corner
-is (-1, -69); the LEF gives ORIGIN 1.000 69.000 for the same frame. Every pin is labelled on its
-metal in the top cell and reaches the macro's edge.
+The macro is 545 um by 227.6 um. Coordinates are in the GDS's own frame, whose lower left corner
+is (-1, -79); the LEF gives ORIGIN 1.000 79.000 for the same frame. Every pin is labelled on its
+metal in the top cell and reaches the macro's edge. band and ft are the band logic's own pins, which
+lie on the lower edge.
 
 | Pin | Side | Layer | Box (um) | Connects to |
 |---|---|---|---|---|
 | lg | left | met3 | -1.0, 84.0 to 0.5, 88.0 | the gate inductor Lg from rfin (50 ohm source, 150 fF pad), through about 1.7 ohm of drawn series resistance |
-| s | bottom | met4, met5 over it | 164.8, -69.0 to 178.8, -11.0 | the source inductor Ls to vss, about 0.5 ohm of drawn series resistance |
-| d | top | met4 | 267.0, 142.0 to 273.0, 148.6 | the drain inductor Ld to vdd |
-| rfout | right | met4 | 454.5, 71.6 to 463.0, 75.6 | the mixer's 50 ohm input through a 150 fF pad; AC coupled, 10 kohm to vss inside |
-| band | bottom | met3 | 337.5, -69.0 to 338.5, -39.95 | band select, 0 for 800 to 1000 MHz, vdd for 1800 to 2200 MHz |
-| iref | bottom | met4 | 216.0, -69.0 to 218.0, -58.3 | 400 uA reference current into the pin |
-| vdd | top | met4 | 325.22, 140.0 to 331.22, 148.6 | 1.62 to 1.98 V supply |
-| vss | bottom | met5 | 219.3, -69.0 to 329.0, -60.0 | ground and substrate |
+| s | bottom | met4, met5 over it | 164.8, -79.0 to 178.8, -11.0 | the source inductor Ls to vss, about 0.5 ohm of drawn series resistance |
+| d | top | met4 | 267.0, 140.2 to 273.0, 148.6 | the drain inductor Ld to vdd |
+| rfout | right | met4 | 535.5, 71.6 to 544.0, 75.6 | the mixer's 50 ohm input through a 150 fF pad; AC coupled, 10 kohm to vss inside |
+| band | bottom | met3 | 363.59, -79.0 to 363.89, -78.2 | band select, 0 for 800 to 1000 MHz, vdd for 1800 to 2200 MHz |
+| ft | bottom | met3 | 364.95, -79.0 to 365.25, -78.2 | fine tune, vdd moves the band to 729 to 803 MHz (band 0) or 1427 to 1518 MHz (band 1), 0 leaves it as band selects |
+| iref | bottom | met4 | 216.0, -79.0 to 218.0, -58.3 | 400 uA reference current into the pin |
+| vdd | top | met4 | 406.22, 140.0 to 412.22, 148.6 | 1.62 to 1.98 V supply |
+| vss | bottom | met5 | 219.3, -79.0 to 410.0, -71.0 | ground and substrate |
 
 rtl/insband_macro.v is a port-only Verilog stub of the macro for the chip's netlist. `make lef`
 writes the LEF abstract into build/lef/, and `make touchstone` writes an .s2p file of each band at
