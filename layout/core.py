@@ -32,8 +32,9 @@ ROUTE_VDD = (146.0, 147.6)
 # block origins in the core
 IDCS_X, TANK_X = 182.0, 232.0
 
-# lower edge of cbank's capm in the tank, whose top plate takes the d pin above it
-CBANK_Y = 74.0
+# lower edge of cbank's capm in the tank, whose top plate takes the d pin above it. with rdeq beside
+# it, this leaves cbank room to grow 15 % inside the core
+CBANK_Y = 69.7
 
 # the ft banks' column in the tank: switch rows and the lower edges of their capm, which grow up
 FT_X = 92.0
@@ -433,14 +434,14 @@ def tank(layout):
     draw.rect(M2, Box(50.0, BUS_VSS[0], 60.0, rfix.ends[0].y2))
 
     # rbank, about 1.4 ohm: 70 stripes of 5.73 um by 0.52 um in seven rows, bk below and m above
-    rows = [res_high_po(draw, 4.0, 33.0 + 6.0 * row, 5.73, 0.52, stripes=10, space=0.5) for row in range(7)]
+    rows = [res_high_po(draw, 4.0, 31.0 + 6.0 * row, 5.73, 0.52, stripes=10, space=0.5) for row in range(7)]
 
     # cbank, bottom plate on m
     side = mim_side("tank", "xcbank")
     cbank = mim(draw, 4.0, CBANK_Y, side, side)
 
     # m: upper pads of rbank to the bottom plate of cbank
-    draw.rect(M3, Box(-1.5, rows[0].ends[1].y1, 3.0, cbank.bottom.y1 + 0.5))
+    draw.rect(M3, Box(-1.5, rows[0].ends[1].y1, 3.0, max(cbank.bottom.y1 + 0.5, rows[-1].ends[1].y2)))
     for row in rows:
         pad = row.ends[1]
         draw.stack(pad, 1, 2)
@@ -460,7 +461,7 @@ def tank(layout):
     # rbk holds bk at vdd, rgbk feeds the switch gate, rdeq across the tank
     rbk = res_high_po(draw, 78.0, 4.0, 0.35, 60.0)
     rgbk = res_high_po(draw, 82.0, 4.0, 0.35, 20.0)
-    rdeq = res_high_po(draw, 80.0, 70.0, 5.0, 2.72)
+    rdeq = res_high_po(draw, 83.5, 70.0, 5.0, 2.72)
     draw.stack(Box(77.8, 1.9, 78.6, 3.97), 1, 3)
     draw.rect(M3, Box(bk.x1, 1.9, 78.6, 3.9))
 
@@ -530,9 +531,10 @@ def tank(layout):
 
     # vdd: lower end of rdeq and upper end of rbk, up to the top route, which runs on over the strip
     draw.stack(Box(77.8, rbk.ends[1].y1, 78.6, rbk.ends[1].y2), 1, 2)
-    draw.rect(M2, Box(77.8, rbk.ends[1].y1, 86.0, rbk.ends[1].y2))
-    draw.stack(Box(84.2, rdeq.ends[0].y1, 86.0, rdeq.ends[0].y2), 1, 2)
-    ports["vdd"] = draw.rect(M2, Box(85.2, rbk.ends[1].y1, 86.0, ROUTE_VDD[1]))
+    draw.rect(M2, Box(77.8, rbk.ends[1].y1, 89.8, rbk.ends[1].y2))
+    draw.stack(Box(85.2, rdeq.ends[0].y1, 86.0, rdeq.ends[0].y2), 1, 2)
+    draw.rect(M2, Box(85.2, rdeq.ends[0].y1, 89.8, rdeq.ends[0].y2))
+    ports["vdd"] = draw.rect(M2, Box(89.0, rbk.ends[1].y1, 89.8, ROUTE_VDD[1]))
     draw.rect(M2, Box(85.2, ROUTE_VDD[0], TANK_WIDTH, ROUTE_VDD[1]))
 
     # vss: switch sources and its ring
