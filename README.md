@@ -112,7 +112,7 @@ lie on the lower edge.
 |---|---|---|---|---|
 | lg | left | met3 | -1.0, 84.0 to 0.5, 88.0 | the gate inductor Lg from rfin (50 ohm source, 150 fF pad), through about 1.7 ohm of drawn series resistance |
 | s | bottom | met4, met5 over it | 164.8, -79.0 to 178.8, -11.0 | the source inductor Ls to vss, about 0.5 ohm of drawn series resistance |
-| d | top | met4 | 267.0, 140.2 to 273.0, 148.6 | the drain inductor Ld to vdd |
+| d | top | met4 | 267.0, 135.9 to 273.0, 148.6 | the drain inductor Ld to vdd |
 | rfout | right | met4 | 535.5, 71.6 to 544.0, 75.6 | the mixer's 50 ohm input through a 150 fF pad; AC coupled, 10 kohm to vss inside |
 | band | bottom | met3 | 363.59, -79.0 to 363.89, -78.2 | band select, 0 for 800 to 1000 MHz, vdd for 1800 to 2200 MHz |
 | ft | bottom | met3 | 364.95, -79.0 to 365.25, -78.2 | fine tune, vdd moves the band to 729 to 803 MHz (band 0) or 1427 to 1518 MHz (band 1), 0 leaves it as band selects |
