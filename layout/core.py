@@ -433,8 +433,18 @@ def tank(layout):
     draw.stack(rfix.ends[0], 1, 2)
     draw.rect(M2, Box(50.0, BUS_VSS[0], 60.0, rfix.ends[0].y2))
 
-    # rbank, about 1.4 ohm: 70 stripes of 5.73 um by 0.52 um in seven rows, bk below and m above
-    rows = [res_high_po(draw, 4.0, 31.0 + 6.0 * row, 5.73, 0.52, stripes=10, space=0.5) for row in range(7)]
+    # rbank: rows of ten stripes of 5.73 um by 0.52 um, bk below and m above. eight rows fit under
+    # cbank only at a 5 um pitch, where the rows' rpm regions merge
+    stripes = round(res_width("tank", "xrbank") / 5.73)
+    if stripes % 10 or not 10 <= stripes <= 80:
+        raise SystemExit(f"xrbank in ip/tank.sp must be 10 to 80 stripes of 5.73 um in whole rows of ten, not {stripes}")
+    pitch = 6.0 if stripes <= 70 else 5.0
+    rows = [res_high_po(draw, 4.0, 31.0 + pitch * row, 5.73, 0.52, stripes=10, space=0.5)
+            for row in range(stripes // 10)]
+    if pitch < 6.0:
+        outline = Box(4.0, 31.0 - 2.08, 4.0 + 10 * 6.23 - 0.5, 31.0 + pitch * (len(rows) - 1) + 0.52 + 2.08)
+        draw.rect(PSDM, outline.grow(0.11))
+        draw.rect(NPC, outline.grow(0.095))
 
     # cbank, bottom plate on m
     side = mim_side("tank", "xcbank")
