@@ -431,7 +431,7 @@ def tank(layout):
     draw.rect(M3, Box(rfix.ends[1].x1, rfix.ends[1].y1, rfix.ends[1].x2, cfix.bottom.y1 + 0.5))
     draw.stack(rfix.ends[1], 1, 3)
     draw.stack(rfix.ends[0], 1, 2)
-    draw.rect(M2, Box(50.0, BUS_VSS[0], 60.0, rfix.ends[0].y2))
+    draw.rect(M2, Box(min(50.0, rfix.ends[0].x1), BUS_VSS[0], 60.0, rfix.ends[0].y2))
 
     # rbank: rows of ten stripes of 5.73 um by 0.52 um, bk below and m above. eight rows fit under
     # cbank only at a 5 um pitch, where the rows' rpm regions merge
