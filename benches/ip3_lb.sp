@@ -27,6 +27,8 @@ rport2 rfout 0 50
 .control
 set num_threads=1
 save v(p1) v(rfout)
+* a 20 ps step ceiling, 1/55 of a period at 900 MHz: against 10 ps it moved iip3 by 0.02 dB and the
+* im3 slope by less than 0.01 at ss_hot and ff_cold, in half the time. ip3_hb keeps 10 ps
 tran 20p 125n 20n 20p
 write ip3_low.raw v(p1) v(rfout)
 alterparam ptone = -32

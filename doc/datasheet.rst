@@ -6,9 +6,9 @@ SKY130. An inductively degenerated input device M1 with a fixed gate-source capa
 cascode M2 drives an LC tank and a source follower. In the low band the switch Msw bypasses the
 series gate capacitor Cs and the switch Mbk adds the bank Cbank to the tank. In the high band
 both switches are off, Cs is in series with the input loop and the tank resonates with Cfix
-alone. The input resonance sits at 1183 MHz in the low band and at 1903 MHz in the high band at
+alone. The input resonance sits at 1183 MHz in the low band and at 1902 MHz in the high band at
 tt, 1.61 times apart, so the low band is matched on the upper skirt of its resonance. At
-resonance the real part of the input is 60.1 ohm in the low band against 30.0 ohm in the high
+resonance the real part of the input is 60.3 ohm in the low band against 30.5 ohm in the high
 band, because the on resistance of Msw (21 to 34 ohm over the corners) is in series with the
 loop. The resonance table under Characteristics gives every corner.
 
@@ -251,7 +251,7 @@ Power
 
 Only the power at typical is a row of the specification (29.35 mW against 30 mW, extracted
 macro). The project's row power_ft holds the greater of the two ft modes to the same 30 mW at tt
-(FIGURE mW). The power bench runs both bands with ft low and the power_ft bench both ft modes:
+(29.40 mW). The power bench runs both bands with ft low and the power_ft bench both ft modes:
 
 .. include:: mode_power_table.rst
 
@@ -272,8 +272,9 @@ samples at tt to 30 mW. It is missed and gates nothing:
 xmref is eight of M1's 5 um fingers and takes 400 uA, four times the gate area and the current of
 the first design's two fingers at 100 uA, at the same current density as M1. Over the same 30
 samples the sigma of supply power fell from 1.45 mW to 0.65 mW, and the reference's extra 0.3 mA
-added 0.54 mW at tt. The row would need a sigma under 0.2 mW at today's mean, or about 1.4 mW less
-mean power, which only M1 and the buffer sink can give, out of the low band's gain at the hot
+added 0.54 mW at tt. The ft banks' switches add devices to the netlist, so the fixed seeds now
+draw other samples, and the last signoff run gives a sigma of 0.83 mW (the table above). The row
+would need a sigma under 0.2 mW at today's mean, or about 1.9 mW less mean power, which only M1 and the buffer sink can give, out of the low band's gain at the hot
 corners and the high band's IIP3 at ss_cold.
 
 Mismatch
@@ -299,13 +300,17 @@ corners. With two fingers at 100 uA, the same 30 samples gave a sigma of 1.46 mW
 band's peak also moved from 904 to 921 MHz at tt, so that at 125 C the high MIM corner loses as much
 at 1000 MHz as the low MIM corner loses at 800 MHz (doc/failures/mismatch-yield.rst). The rows
 s21_lb_mm_hot, s21_hb_mm_hot, s11_lb_mm_hot and s11_hb_mm_hot hold every sample to the
-specification's limits at ss_hot and at the crossings ff_hot_caphigh and ff_hot_caplow in CI. The
-least low-band S21 over those samples is 8.60 dB at both crossings. The greatest high-band S11 is
--6.48 dB at ss_hot, 0.14 dB above its nominal figure, because the real part of the input in that
+specification's limits at ss_hot and at the crossings ff_hot_caphigh and ff_hot_caplow in CI. In
+the last signoff run, with the ft banks in the macro, the least low-band S21 over those samples is
+8.71 dB at ff_hot_caphigh and the greatest high-band S11 is -6.57 dB at ff_hot_caphigh and
+-6.51 dB at ss_hot, 0.08 dB above its nominal figure, because the real part of the input in that
 band is gm·Ls/Ct and the reference's spread moves M1's gm by about 1 % (one sigma).
 
 Noise figure and IIP3 under mismatch are recorded outside CI by ``make yield`` (doc/yield.csv,
-30 samples each, extracted macro at commit eff699b):
+30 samples each, extracted macro at commit eff699b). This record and the mismatch table above
+predate the ft banks and were not run again on the current macro. Against their design the
+current one reads 0.04 dB more noise figure in the high band at ss_hot and 0.2 dB less IIP3 in
+the high band at ss_cold without mismatch (signoff runs of both):
 
 .. list-table::
    :header-rows: 1
@@ -369,8 +374,8 @@ Fine-tune modes
 ---------------
 
 The ft modes keep the low band's input and retune only the drain tank. In the low ft mode Mlft
-adds Clft (FIGURE pF) beside Cbank, which moves the tank from 900 to 766 MHz. In the high ft mode
-Mbk stays off and Mhft adds Chft (FIGURE pF) beside Cfix, which moves the tank from 2 GHz to
+adds Clft (5.6 pF) beside Cbank, which moves the tank from 900 to 766 MHz. In the high ft mode
+Mbk stays off and Mhft adds Chft (2.0 pF) beside Cfix, which moves the tank from 2 GHz to
 1472 MHz, while msw_on turns Msw on so that the series Cs is bypassed. The decode therefore
 splits Msw from Mbk, and msw_on alone is set in the high ft mode. A switch of its own at lg, b or
 g could retune the input for each ft mode, but its junctions would load those nodes in the 2 GHz
@@ -412,13 +417,13 @@ attempts, and neither gates a row of the specification:
      - Cause
    * - s11_lft, S11 greatest over 729 to 803 MHz
      - at most -6 dB
-     - FIGURE dB
-     - FIGURE (low MIM and cold corners)
+     - -5.77 dB (-5.24 dB at the crossing ff_cold_caplow)
+     - ss_cold, ff_cold_caplow and ss_hot_caplow (low MIM and cold corners)
      - The input is the low band's, with its resonance near 1184 MHz at tt, above the band, so
        the match is thinnest at 729 MHz.
    * - nf_hft, noise figure at 1472 MHz
      - at most 5.0 dB
-     - FIGURE dB
+     - 5.77 dB
      - ss_hot
      - Msw's on-resistance, about 34 ohm at ss_hot, is in series with the input loop at
        1472 MHz.
@@ -441,9 +446,9 @@ the settling to 200 ns after every toggle.
 
 Power-up takes 7 to 9 us, because the gate feed Rg charges the 31 pF Cdc through Rb. The low band
 settles with the switch gates' RC. The high band's slower tail is the bank node recharging through
-its bias resistor, so S21 at 2 GHz is still 0.04 to 0.32 dB from its final value at 200 ns. Into
-the ft modes the S21 change is at most FIGURE dB (low ft mode) and FIGURE dB (high ft mode), and
-the supply settles within FIGURE ns and FIGURE ns. The
+its bias resistor, so S21 at 2 GHz is still 0.08 to 0.38 dB from its final value at 200 ns. Into
+the ft modes the S21 change is at most 0.009 dB (low ft mode) and 0.006 dB (high ft mode), and
+the supply settles within 35 ns and 20 ns. The
 bench keeps its tones off outside short bursts and forces the solver's steps inside them, which
 reads absolute S21 about 0.1 dB low against the AC benches. The change between bursts, which the
 rows judge, is stepped the same way in both.
@@ -507,18 +512,18 @@ than the one at 100 C, and at the fast corner the library at ff, 1.95 V and -40 
 
    * - Figure
      - Value
-   * - testbench, failed checks (of FIGURE)
-     - FIGURE
-   * - power-up test, unknown outputs (FIGURE samples from time zero)
-     - FIGURE
+   * - testbench, failed checks (of 240)
+     - 0
+   * - power-up test, unknown outputs (2020 samples from time zero)
+     - 0
    * - routing violations, antenna violations
-     - FIGURE, FIGURE
+     - 0, 0
    * - setup slack, slow and fast
-     - FIGURE ns, FIGURE ns
+     - 16.43 ns, 18.68 ns
    * - hold slack, slow and fast
-     - FIGURE ns, FIGURE ns
+     - 1.33 ns, 0.50 ns
    * - slew and capacitance violations, both corners
-     - FIGURE
+     - 0
 
 The timing uses the flow's one nominal parasitic extraction at both corners. The routed netlist is
 not simulated at gate level. In a single transient of a band toggle on the extracted core at tt,
@@ -609,19 +614,19 @@ Design values
      - 31 pF
      - gatecap
    * - Cfix, Rfix
-     - FIGURE pF, FIGURE ohm in series
+     - 0.2 pF, about 400 ohm in series
      - tank
    * - Cbank
-     - FIGURE pF
+     - 8.98 pF
      - tank
    * - Mbk, Rbank
-     - 200 fingers of 5 um (0.6 ohm), FIGURE ohm
+     - 200 fingers of 5 um (0.6 ohm), about 1.2 ohm (80 stripes)
      - tank
    * - Clft, Mlft
-     - FIGURE pF; 86 fingers of 5 um (about 1.4 ohm)
+     - 5.6 pF; 86 fingers of 5 um (about 1.4 ohm)
      - tank
    * - Chft, Mhft
-     - FIGURE pF; 70 fingers of 5 um (about 1.7 ohm)
+     - 2.0 pF; 70 fingers of 5 um (about 1.7 ohm)
      - tank
    * - gate feeds of Mlft and Mhft, bank node bias
      - 19 kohm each; 57 kohm to vdd each
@@ -680,8 +685,8 @@ edge under M1. Each MIM's bottom plate is on the net that the schematic gives it
 transistor array has a p+ substrate ring on vss. The layout scripts read the MIM sizes from the
 schematics.
 
-The extracted macro holds FIGURE transistors (FIGURE nfet_01v8 fingers and the band logic's
-FIGURE pfet_01v8_hvt), and its wiring capacitance comes to FIGURE pF, much of it across the MIMs
+The extracted macro holds 1006 transistors (917 nfet_01v8 fingers and the band logic's
+89 pfet_01v8_hvt), and its wiring capacitance comes to 6.29 pF, much of it across the MIMs
 themselves. The wiring capacitance at the nets that matter most, from the extraction of
 signoff/insband_macro.toml:
 
@@ -701,7 +706,8 @@ signoff/insband_macro.toml:
      - 20 fF to vss
      - 21 fF
    * - d
-     - 209 fF to x, 42 fF to vss, 50 fF to vdd, 12 fF to the follower's output
+     - 209 fF to x, 62 fF to vss, 51 fF to vdd, 12 fF to the follower's output, and across the
+       banks' plates 404 fF (Cbank), 254 fF (Clft) and 91 fF (Chft)
      - 30 fF
    * - s
      - 246 fF to x, 29 fF to vss
@@ -721,15 +727,16 @@ plates and straps 0.4) and the source side to about 0.5 ohm, of which the macro'
 from the core's s port to the pin is 0.08 ohm. Both are over the 1.5 ohm and 0.3 ohm first
 budgeted, and xrw_lg and xrw_s carry the drawn estimates in every bench.
 
-On the extracted macro the two-tone run ip3_hb at ss_cold takes 2 min 53 s of ngspice (one
-thread, beside other jobs), against 2 min 27 s at ss_hot with the core alone extracted and 4 s on
-the schematic.
+Before the ft banks, the two-tone run ip3_hb at ss_cold took 2 min 53 s of ngspice on the
+extracted macro (one thread, beside other jobs), against 2 min 27 s at ss_hot with the core alone
+extracted and 4 s on the schematic. With the ft banks it took 889 s in the last signoff run, beside
+fifteen other runs on 8 cores.
 
 Area
 ----
 
-The drawn macro measures FIGURE um by FIGURE um, FIGURE um2 (FIGURE mm2, from LVS of
+The drawn macro measures 545 um by 227.6 um, 124,042 um2 (0.124 mm2, from LVS of
 signoff/insband_macro.toml), against the project's budget of 0.15 mm2. The core inside it
-measures FIGURE um2 (FIGURE mm2, from LVS of signoff/insband_core.toml) against its budget of
+measures 65,448 um2 (0.065 mm2, from LVS of signoff/insband_core.toml) against its budget of
 0.12 mm2. The three inductors (Lg 11.45 nH, Ls 0.88 nH, Ld 2.62 nH) are outside the macro and
 not counted.

@@ -172,29 +172,29 @@ CI's, and changed the plan's bias and its rows.
      - A switch of its own at lg, b or g to retune the input for the ft modes would load those
        nodes in the 2 GHz mode, where the shunt capacitance at A, B and G sets the noise figure
        and the match.
-     - FIGURE
+     - serious
      - No switch was added at the input. Both ft modes use the low band's input with Msw on, and
        the decode splits Msw from Mbk (msw_on = !band | ft, bk_on = !band), so the high ft mode
        has Msw on and Mbk off. Two of the ft modes' rows are missed and listed in
-       signoff/pending: S11 near 729 MHz at the low-MIM and cold corners (FIGURE dB), and the
-       noise figure at 1472 MHz at ss_hot (FIGURE dB, Msw's 34 ohm in the input loop).
+       signoff/pending: S11 near 729 MHz at the low-MIM and cold corners (-5.77 dB at ss_cold, -5.24 dB at ff_cold_caplow), and the
+       noise figure at 1472 MHz at ss_hot (5.77 dB, Msw's 34 ohm in the input loop).
      - rows s21, s11, peak, k, nf and iip3 of both ft modes at every corner; the 2 GHz mode's
        locked rows
    * - 14
      - The off ft banks stay on d in the 2 GHz mode, through their off switches' drain
        capacitance, their bottom plates and their wiring, and would pull the high band's tank
        down.
-     - FIGURE
-     - About 0.3 pF was budgeted for the off banks and given back by a smaller Cfix
-       (FIGURE pF). Rfix was raised (FIGURE ohm) so that the smaller branch still de-Qs the
-       high band. Each bank's switch is sized so that omega C R stays near 0.03, as the low
+     - serious
+     - About 0.3 pF was budgeted for the off banks. On the extracted macro the retune gave back
+       about 0.45 pF: Cfix went from 0.56 to 0.2 pF, and Rfix from 20 to about 400 ohm, so that
+       the branch acts as about 0.1 pF at 2 GHz and still de-Qs the high band. Each bank's switch is sized so that omega C R stays near 0.03, as the low
        band's IM3 record requires (Mlft 86 and Mhft 70 fingers of 5 um).
      - rows iip3_lft and iip3_hft and the sp_hb rows (s21_tt_hb, s21_hb, s11_hb, peak_hb,
        k_hb) at every corner
    * - 15
      - The ft bands are 74 and 91 MHz wide, narrower than the MIM corners' shift of the tank
        (about 6 % either way), so a peak row inside the band could not hold.
-     - FIGURE
+     - serious
      - The peak rows peak_lft and peak_hft hold the S21 peak within 10 % of the centre
        (689.4 to 842.6 MHz and 1324.8 to 1619.2 MHz), and the S21 rows hold the gain across the
        band.
@@ -203,7 +203,7 @@ CI's, and changed the plan's bias and its rows.
    * - 16
      - Two-tone tones about 766 and 1472 MHz do not complete whole cycles in the 100 ns window,
        which rfmeas refuses.
-     - FIGURE
+     - moderate
      - The ft modes' tones sit on the 10 MHz grid: 760 and 780 MHz, and 1470 and 1490 MHz.
      - rows iip3_lft and iip3_hft at every corner
    * - 17

@@ -1,17 +1,18 @@
 .subckt tank d vdd bk_on lft_on hft_on vss
 
-* cfix 0.24 pF: with the cascode drain, the follower gate, the three off banks and the drawn wiring
+* cfix 0.2 pF: with the cascode drain, the follower gate, the three off banks and the drawn wiring
 * at d (most of it m2's drain columns beside its source columns) it tunes ld (2.6 nH) to 2 GHz. it was
-* 0.56 pF before the ft banks, whose off switches add about 0.3 pF
+* 0.56 pF before the ft banks, whose off switches and bank plates add about 0.45 pF on the extracted macro
 xcfix d fx sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
 
-* about 100 ohm under cfix (one stripe of 5.73 um): de-qs the high band alone, since its loss grows
+* about 400 ohm under cfix (one stripe of 1.41 um): de-qs the high band alone, since its loss grows
 * with frequency squared. it takes nearly 2 dB of gain from the high band, whose iip3 is set at the
-* output at ss_cold, and almost none from the low band. the smaller cfix needs five times the old
-* 20 ohm for the same parallel loss
+* output at ss_cold, and almost none from the low band. with the smaller cfix, wcr is near 1 at 2 GHz,
+* which gives the branch the old 0.56 pF and 20 ohm's parallel loss (about 800 ohm) and adds only
+* 0.1 pF to the tank
 xrfix fx vss vss sky130_fd_pr__res_high_po w=1.41 l=0.52
 
-* cbank 9.06 pF: switched in for the low band, about four times the high-band total. it puts the
+* cbank 8.98 pF: switched in for the low band, about four times the high-band total. it puts the
 * low band's peak near 920 MHz at tt, above the centre, so that at 125 C the high mim corner loses
 * as much at 1000 MHz as the low mim corner loses at 800 MHz
 xcbank d m sky130_fd_pr__cap_mim_m3_1 w=67.0 l=67.0

@@ -44,15 +44,23 @@ rport2 rfout 0 50
 set num_threads=1
 alterparam bandv = $band
 alterparam ftv = $ft
+
+* a 20 ps step ceiling below 1 GHz, as in ip3_lb, and 10 ps above it, as in ip3_hb
+if $band = 0
+  set step = 20p
+else
+  set step = 10p
+end
+
 alterparam ptone = -32
 reset
 save v(p1) v(rfout)
-tran 10p 70n 19n 10p
+tran $step 70n 19n $step
 write buffer_ip3_$mode[0]_low.raw v(p1) v(rfout)
 alterparam ptone = -22
 reset
 save v(p1) v(rfout)
-tran 10p 70n 19n 10p
+tran $step 70n 19n $step
 write buffer_ip3_$mode[0]_high.raw v(p1) v(rfout)
 .endc
 .end

@@ -3,8 +3,8 @@
 insband is a dual-band low-noise amplifier hard macro in SKY130 for the cellular receiver of an
 automotive telematics gateway. One inductively degenerated common-source (IDCS) core covers
 800 to 1000 MHz and 1800 to 2200 MHz. The band pin bypasses a series MIM gate capacitor and
-switches a MIM bank into the drain tank. The input resonance then sits at 1183 MHz (60.1 ohm) in
-the low band and at 1903 MHz (30.0 ohm) in the high band, 1.61 times apart (extracted macro at
+switches a MIM bank into the drain tank. The input resonance then sits at 1183 MHz (60.3 ohm) in
+the low band and at 1902 MHz (30.5 ohm) in the high band, 1.61 times apart (extracted macro at
 tt, the datasheet's resonance table). The low band is matched on the upper skirt of its resonance,
 with the bypass switch's 21 to 34 ohm in its real part. The macro runs from one 1.62 to 1.98 V
 supply over -40 to 125 C, takes a 400 uA reference current, and drives the mixer's 50 ohm input.
@@ -14,7 +14,7 @@ A fine-tune pin ft moves each band down to its lower LTE neighbour, 729 to 803 M
 input, with Msw on.
 
 ```
-                     insband_macro (drawn, FIGURE mm2)
+                     insband_macro (drawn, 0.124 mm2)
  50 ohm source,     +-------------------------------------------------------------------+
  150 fF pad         |                                                                   |  150 fF pad,
  rfin --Lg--rw-- lg-+-[gatecap]--G--[idcs: M1 + Cex, M2 cascode]--D--[buffer]----------+- rfout  50 ohm
@@ -65,72 +65,72 @@ where it occurs.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| S21 at 900 MHz, low band, typical | at least 10 dB | 15.7 dB | tt | extracted macro |
-| S21 at 2 GHz, high band, typical | at least 10 dB | 16.1 dB | tt | extracted macro |
-| S21, least over 800 to 1000 MHz | at least 8 dB | 9.44 dB | ss_hot | extracted macro |
-| S21, least over 1800 to 2200 MHz | at least 8 dB | 10.6 dB | ss_hot | extracted macro |
+| S21 at 900 MHz, low band, typical | at least 10 dB | 15.9 dB | tt | extracted macro |
+| S21 at 2 GHz, high band, typical | at least 10 dB | 16.0 dB | tt | extracted macro |
+| S21, least over 800 to 1000 MHz | at least 8 dB | 9.43 dB | ss_hot | extracted macro |
+| S21, least over 1800 to 2200 MHz | at least 8 dB | 10.2 dB | ss_hot | extracted macro |
 | S11, greatest over 800 to 1000 MHz | at most -6 dB | -6.79 dB | ff_cold | extracted macro |
-| S11, greatest over 1800 to 2200 MHz | at most -6 dB | -6.62 dB | ss_hot | extracted macro |
-| S21 peak, low band | 800 to 1000 MHz | 877 to 972 MHz | ff_cold, ss_cold | extracted macro |
-| S21 peak, high band | 1800 to 2200 MHz | 1912 to 2016 MHz | ss_hot, ss_cold | extracted macro |
-| Noise figure at 900 MHz | at most 5.0 dB | 4.63 dB | ss_hot | extracted macro |
-| Noise figure at 2 GHz | at most 5.0 dB | 4.65 dB | ss_hot | extracted macro |
-| IIP3 at 900 MHz | at least -12 dBm | -8.3 dBm | ff_cold | extracted macro |
-| IIP3 at 2 GHz | at least -12 dBm | -10.7 dBm | ss_cold | extracted macro |
-| Rollett k, 10 MHz to 10 GHz, low band | above 1 | 157 | ff_cold | extracted macro |
-| Rollett k, 10 MHz to 10 GHz, high band | above 1 | 22.7 | ff_cold | extracted macro |
+| S11, greatest over 1800 to 2200 MHz | at most -6 dB | -6.59 dB | ss_hot | extracted macro |
+| S21 peak, low band | 800 to 1000 MHz | 875 to 965 MHz | ss_hot, ss_cold | extracted macro |
+| S21 peak, high band | 1800 to 2200 MHz | 1897 to 1968 MHz | ss_hot, ss_cold | extracted macro |
+| Noise figure at 900 MHz | at most 5.0 dB | 4.62 dB | ss_hot | extracted macro |
+| Noise figure at 2 GHz | at most 5.0 dB | 4.69 dB | ss_hot | extracted macro |
+| IIP3 at 900 MHz | at least -12 dBm | -8.5 dBm | ff_cold | extracted macro |
+| IIP3 at 2 GHz | at least -12 dBm | -10.9 dBm | ss_cold | extracted macro |
+| Rollett k, 10 MHz to 10 GHz, low band | above 1 | 150 | ff_cold | extracted macro |
+| Rollett k, 10 MHz to 10 GHz, high band | above 1 | 21.9 | ff_cold | extracted macro |
 | Power, greater band, typical | at most 30 mW | 29.35 mW | tt | extracted macro |
-| S21, least over 729 to 803 MHz, low ft mode (project row) | at least 8 dB | FIGURE dB | FIGURE | extracted macro |
-| S21, least over 1427 to 1518 MHz, high ft mode (project row) | at least 8 dB | FIGURE dB | FIGURE | extracted macro |
-| S11, greatest over 729 to 803 MHz, low ft mode (project row) | at most -6 dB | FIGURE dB, **missed** | FIGURE | extracted macro |
-| S11, greatest over 1427 to 1518 MHz, high ft mode (project row) | at most -6 dB | FIGURE dB | FIGURE | extracted macro |
-| S21 peak, low ft mode (project row) | 689.4 to 842.6 MHz | FIGURE to FIGURE MHz | FIGURE | extracted macro |
-| S21 peak, high ft mode (project row) | 1324.8 to 1619.2 MHz | FIGURE to FIGURE MHz | FIGURE | extracted macro |
-| Noise figure at 766 MHz, low ft mode (project row) | at most 5.0 dB | FIGURE dB | FIGURE | extracted macro |
-| Noise figure at 1472 MHz, high ft mode (project row) | at most 5.0 dB | FIGURE dB, **missed** | ss_hot | extracted macro |
-| IIP3, tones at 760 and 780 MHz, low ft mode (project row) | at least -12 dBm | FIGURE dBm | FIGURE | extracted macro |
-| IIP3, tones at 1470 and 1490 MHz, high ft mode (project row) | at least -12 dBm | FIGURE dBm | FIGURE | extracted macro |
-| Rollett k, 10 MHz to 10 GHz, low ft mode (project row) | above 1 | FIGURE | FIGURE | extracted macro |
-| Rollett k, 10 MHz to 10 GHz, high ft mode (project row) | above 1 | FIGURE | FIGURE | extracted macro |
-| Power, greater ft mode, typical (project row) | at most 30 mW | FIGURE mW | tt | extracted macro |
-| S21 (low, high) and S11 (low, high) under mismatch, 12 samples | as above | 12.8, 13.4, -7.43, -8.33 dB | tt | extracted macro |
-| S21 (low, high) and S11 (low, high) under mismatch, 30 samples (project rows) | as above | 9.15, 10.3, -7.61, -6.48 dB | ss_hot | extracted macro |
-| S21, least, at the crossings (low band) | at least 8 dB | 8.79 dB | ff_hot_caphigh | extracted macro |
+| S21, least over 729 to 803 MHz, low ft mode (project row) | at least 8 dB | 10.1 dB | ss_hot | extracted macro |
+| S21, least over 1427 to 1518 MHz, high ft mode (project row) | at least 8 dB | 12.0 dB | ss_hot | extracted macro |
+| S11, greatest over 729 to 803 MHz, low ft mode (project row) | at most -6 dB | -5.77 dB, **missed** | ss_cold | extracted macro |
+| S11, greatest over 1427 to 1518 MHz, high ft mode (project row) | at most -6 dB | -8.66 dB | tt | extracted macro |
+| S21 peak, low ft mode (project row) | 689.4 to 842.6 MHz | 717 to 796 MHz | ss_hot, ss_cold | extracted macro |
+| S21 peak, high ft mode (project row) | 1324.8 to 1619.2 MHz | 1406 to 1508 MHz | ss_hot, ss_cold | extracted macro |
+| Noise figure at 766 MHz, low ft mode (project row) | at most 5.0 dB | 4.57 dB | ss_hot | extracted macro |
+| Noise figure at 1472 MHz, high ft mode (project row) | at most 5.0 dB | 5.77 dB, **missed** | ss_hot | extracted macro |
+| IIP3, tones at 760 and 780 MHz, low ft mode (project row) | at least -12 dBm | -10.0 dBm | ss_cold | extracted macro |
+| IIP3, tones at 1470 and 1490 MHz, high ft mode (project row) | at least -12 dBm | -9.7 dBm | ss_cold | extracted macro |
+| Rollett k, 10 MHz to 10 GHz, low ft mode (project row) | above 1 | 176 | ff_cold | extracted macro |
+| Rollett k, 10 MHz to 10 GHz, high ft mode (project row) | above 1 | 40.2 | ff_cold | extracted macro |
+| Power, greater ft mode, typical (project row) | at most 30 mW | 29.40 mW | tt | extracted macro |
+| S21 (low, high) and S11 (low, high) under mismatch, 12 samples | as above | 12.9, 12.9, -7.44, -8.40 dB | tt | extracted macro |
+| S21 (low, high) and S11 (low, high) under mismatch, 30 samples (project rows) | as above | 9.12, 9.92, -7.61, -6.51 dB | ss_hot | extracted macro |
+| S21, least, at the crossings (low band) | at least 8 dB | 8.91 dB | ff_hot_caphigh | extracted macro |
 | S11, greatest, at the crossings (both bands) | at most -6 dB | -6.05 dB | ff_cold_caplow | extracted macro |
-| IIP3 at the crossings | at least -12 dBm | -9.6 dBm | ss_hot_caplow | extracted macro |
-| Noise figure at the crossings | at most 5.0 dB | 4.63 dB | ss_hot_caplow | extracted macro |
-| S21 (low ft, high ft), least, at the crossings (project rows) | at least 8 dB | FIGURE, FIGURE dB | FIGURE | extracted macro |
-| S11 (low ft, high ft), greatest, at the crossings (project rows) | at most -6 dB | FIGURE, FIGURE dB | FIGURE | extracted macro |
-| S21 peak (low ft, high ft) at the crossings (project rows) | within 10 % of the centre | FIGURE to FIGURE, FIGURE to FIGURE MHz | FIGURE | extracted macro |
-| S21 (low, high) and S11 (low, high) under mismatch at the hot crossings, 30 samples each (project rows) | as above | 8.60, 10.5, -7.31, -6.55 dB | ff_hot_caphigh, ff_hot_caplow | extracted macro |
-| Model against transistors, S21 at 900 MHz and 2 GHz | within 1 dB | 0.009 and 0.013 dB | ss_hot | model against extracted macro |
-| Band logic testbench, failed checks | 0 | 0 of 50 | | RTL |
-| Band logic power-up test, unknown outputs | 0 | 0 of 303 samples | | RTL |
+| IIP3 at the crossings | at least -12 dBm | -9.8 dBm | ss_hot_caplow | extracted macro |
+| Noise figure at the crossings | at most 5.0 dB | 4.60 dB | ss_hot_caplow | extracted macro |
+| S21 (low ft, high ft), least, at the crossings (project rows) | at least 8 dB | 9.61, 11.7 dB | ff_hot_caphigh, ff_hot_caplow | extracted macro |
+| S11 (low ft, high ft), greatest, at the crossings (project rows) | at most -6 dB | -5.24 (**missed**), -8.40 dB | ff_cold_caplow | extracted macro |
+| S21 peak (low ft, high ft) at the crossings (project rows) | within 10 % of the centre | 716 to 796, 1422 to 1511 MHz | ff_hot_caphigh, ff_cold_caplow | extracted macro |
+| S21 (low, high) and S11 (low, high) under mismatch at the hot crossings, 30 samples each (project rows) | as above | 8.71, 10.9, -7.31, -6.57 dB | ff_hot_caphigh, ff_hot_caplow | extracted macro |
+| Model against transistors, S21 at 900 MHz and 2 GHz | within 1 dB | 0.009 and 0.014 dB | ss_hot | model against extracted macro |
+| Band logic testbench, failed checks | 0 | 0 of 240 | | RTL |
+| Band logic power-up test, unknown outputs | 0 | 0 of 2020 samples | | RTL |
 | Band logic routing violations | 0 | 0 | | flow |
-| Band logic setup slack, slow and fast, 5% derate | at least 0 | 16.5 and 18.7 ns | | flow |
-| Band logic hold slack, slow and fast, 5% derate | at least 0 | 1.49 and 0.69 ns | | flow |
-| S21 change from 200 ns after a band toggle to settled (project row) | at most 1 dB | 0.003 (low), 0.32 (high) dB | ff_cold, ss_hot | extracted macro |
-| Supply settling after a band toggle (project row) | at most 200 ns | 36 (low), 116 (high) ns | ss_cold, ff_cold | extracted macro |
-| S21 change from 200 ns after a toggle into an ft mode to settled (project rows) | at most 1 dB | FIGURE (low ft), FIGURE (high ft) dB | FIGURE | extracted macro |
-| Supply settling after a toggle into an ft mode (project rows) | at most 200 ns | FIGURE (low ft), FIGURE (high ft) ns | FIGURE | extracted macro |
-| Noise figure at typical, 900 MHz and 2 GHz (stretch) | at most 3.5 dB | 2.77 and 3.04 dB | tt | extracted macro |
-| S11 at 900 MHz and 2 GHz (stretch) | at most -10 dB | -10.06 and -10.24 dB | ss_cold, ss_hot | extracted macro |
-| Power under mismatch, mean + 3 sigma of 30 samples (project stretch row) | at most 30 mW | 31.3 mW, **missed** | tt | extracted macro |
-| Macro area (signoff/insband_macro.toml, project row) | at most 0.15 mm2 | FIGURE mm2 | | layout |
-| Core area (signoff/insband_core.toml) | at most 0.12 mm2 | FIGURE mm2 | | layout |
+| Band logic setup slack, slow and fast, 5% derate | at least 0 | 16.4 and 18.7 ns | | flow |
+| Band logic hold slack, slow and fast, 5% derate | at least 0 | 1.33 and 0.50 ns | | flow |
+| S21 change from 200 ns after a band toggle to settled (project row) | at most 1 dB | 0.053 (low), 0.38 (high) dB | ss_cold, ss_hot | extracted macro |
+| Supply settling after a band toggle (project row) | at most 200 ns | 0 (low), 121 (high) ns | every corner, ff_cold | extracted macro |
+| S21 change from 200 ns after a toggle into an ft mode to settled (project rows) | at most 1 dB | 0.009 (low ft), 0.006 (high ft) dB | ff_cold, ss_cold | extracted macro |
+| Supply settling after a toggle into an ft mode (project rows) | at most 200 ns | 35 (low ft), 20 (high ft) ns | ss_cold | extracted macro |
+| Noise figure at typical, 900 MHz and 2 GHz (stretch) | at most 3.5 dB | 2.76 and 3.05 dB | tt | extracted macro |
+| S11 at 900 MHz and 2 GHz (stretch) | at most -10 dB | -10.10 and -10.26 dB | ss_cold, ss_hot | extracted macro |
+| Power under mismatch, mean + 3 sigma of 30 samples (project stretch row) | at most 30 mW | 31.9 mW, **missed** | tt | extracted macro |
+| Macro area (signoff/insband_macro.toml, project row) | at most 0.15 mm2 | 0.124 mm2 | | layout |
+| Core area (signoff/insband_core.toml) | at most 0.12 mm2 | 0.065 mm2 | | layout |
 
 The amplifier has no feedback loop and no self-biased block: the bias is a current mirror fed
 from the reference current, so Rollett k covers stability and the bias needs no start-up circuit.
 It powers up in 7 to 9 us from the supply ramp (mode bench), because the gate feed charges the DC
 block. The drawn macro is clean in Magic's full rules and the kit's KLayout deck, matches its
 schematic in LVS and has a LEF abstract that signoff checks against the GDS
-(signoff/insband_macro.toml). Its extracted netlist holds FIGURE transistors, FIGURE of them nfet_01v8
-fingers and FIGURE the band logic's pfet_01v8_hvt. The two-tone transient of ip3_hb at ss_cold takes
-2 min 53 s of ngspice on it (one thread, run beside other jobs).
+(signoff/insband_macro.toml). Its extracted netlist holds 1006 transistors, 917 of them nfet_01v8
+(every finger of the core's and the band logic's nfets) and 89 the band logic's pfet_01v8_hvt. The two-tone transient of ip3_hb at ss_cold took
+889 s of wall time on it in the last signoff run (one thread, beside fifteen other runs on 8 cores).
 
 M1 and the buffer sink mirror one reference, xmref, eight of M1's 5 um fingers fed with 400 uA, so
 the reference's mismatch sets the spread of every sample's gain. With four times the gate area of
-the first design's reference, the sigma of supply power at tt is 0.65 mW, and every one of 30
+the first design's reference, the sigma of supply power at tt is 0.65 to 0.83 mW (two draws of 30 samples), and every one of 30
 samples holds S21 and S11 in both bands at ss_hot and at the two hot crossings. The datasheet's
 section on mismatch gives the spread at each corner.
 
@@ -196,8 +196,9 @@ Two commands do all the set-up on a fresh machine:
     make signoff     # builds the Python environment, the band logic's flow, the GDS of every block and the macro, its LEF and the model, then signoff run signoff/insband.toml
     make test        # builds the Python environment, then the tests of rfmeas, the model fit, the blocker record, the datasheet tables, the mismatch records, the Touchstone writer, the Verilog stub and the logic and flow scripts
 
-`.ci/run` runs `make test`, then `make signoff` on every configuration in signoff/, then prints
-signoff/pending.
+`.ci/run` runs `make test`, builds what `make signoff` builds, then runs `signoff run` on every
+configuration in signoff/ at once, so that their benches share the cores, prints each one's log
+whole and then signoff/pending.
 
 | Target | What it does |
 |---|---|
