@@ -8,8 +8,9 @@ xcfix d fx sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
 * about 400 ohm under cfix (one stripe of 1.41 um): de-qs the high band alone, since its loss grows
 * with frequency squared. it takes nearly 2 dB of gain from the high band, whose iip3 is set at the
 * output at ss_cold, and almost none from the low band. with the smaller cfix, wcr is near 1 at 2 GHz,
-* which gives the branch the old 0.56 pF and 20 ohm's parallel loss (about 800 ohm) and adds only
-* 0.1 pF to the tank
+* so the branch adds only about 0.1 pF to the tank, and its parallel loss (about 800 ohm) is a little
+* more than the old 0.56 pF and 20 ohm gave (about 1000 ohm), which holds the high band's gain at
+* ss_cold where its iip3 is set
 xrfix fx vss vss sky130_fd_pr__res_high_po w=1.41 l=0.52
 
 * cbank 8.98 pF: switched in for the low band, about four times the high-band total. it puts the
