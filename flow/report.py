@@ -87,8 +87,9 @@ def sta_figures(log_text, corner):
     return result
 
 
-def cone(cells, net, depth=0):
-    """Logic that drives net, as nested cell types with their input pins, back to the ports."""
+def cone(cells, net, used, depth=0):
+    """Logic that drives net, as nested cell types with their input pins, back to the ports. The
+    names of the cells on the way are added to used."""
     if net in INPUTS:
         return net
     if depth > len(cells):
@@ -97,22 +98,16 @@ def cone(cells, net, depth=0):
     if len(drivers) != 1:
         raise ReportError(f"net {net} has {len(drivers)} drivers, not one")
     cell = drivers[0]
-    pins = ", ".join(f"{pin}={cone(cells, source, depth + 1)}"
+    used.add(cell["name"])
+    pins = ", ".join(f"{pin}={cone(cells, source, used, depth + 1)}"
                      for pin, source in sorted(cell["inputs"].items()))
     return f"{cell['type'].removeprefix(CELL_PREFIX)}({pins})"
 
 
 def cones(cells):
     """Driving logic of every output. Every cell must lie in one of them."""
-    found = {output: cone(cells, output) for output in OUTPUTS}
     used = set()
-    nets = list(OUTPUTS)
-    while nets:
-        net = nets.pop()
-        for cell in cells:
-            if cell["output"] == net and cell["name"] not in used:
-                used.add(cell["name"])
-                nets.extend(cell["inputs"].values())
+    found = {output: cone(cells, output, used) for output in OUTPUTS}
     stray = [cell["name"] for cell in cells if cell["name"] not in used]
     if stray:
         raise ReportError(f"cells that drive no output: {' '.join(stray)}")
