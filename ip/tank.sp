@@ -47,7 +47,8 @@ xrlft vdd ml vss sky130_fd_pr__res_high_po w=0.35 l=60
 * high ft bank, about 2.0 pF: alone with cfix it moves the high band's tank to 1472 MHz
 xchft d mh sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* high ft switch, 70 fingers of 5 um: about 1.7 ohm, wcr near 0.03 at 1472 MHz
+* high ft switch, 70 fingers of 5 um: about 1.7 ohm, wcr near 0.03 at 1472 MHz. its 19 kohm gate feed
+* and 57 kohm bank-node bias to vdd are those of mbk, for the same reasons
 xmhft mh ghft vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=350 nf=70 ad=55.7 as=55.7 pd=382.28 ps=382.28
 xrghft hft_on ghft vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrhft vdd mh vss sky130_fd_pr__res_high_po w=0.35 l=60
