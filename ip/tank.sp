@@ -1,4 +1,4 @@
-.subckt tank d vdd bk_on lft_on hft_on vss
+.subckt tank d vdd bkb bk_on lft_on hft_on vss
 
 * cfix 0.2 pF: with the cascode drain, the follower gate, the three off banks and the drawn wiring
 * at d (most of it m2's drain columns beside its source columns) it tunes ld (2.6 nH) to 2 GHz. it was
@@ -31,27 +31,37 @@ xmbk bk gbk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1000 nf=200 ad=155 as=160.8
 * gate feed of the bank switch, about 19 kohm
 xrgbk bk_on gbk vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-* holds the bank node at vdd while the switch is off, so its junction stays reverse biased under the tank swing
-xrbk vdd bk vss sky130_fd_pr__res_high_po w=0.35 l=60
+* bank-node bias, about 114 kohm from bkb and 114 kohm to vss: while the switch is off its drain
+* sits near vdd/2 and the tank swing rides about it, so that neither the drain's peak nor its
+* junction's low point leaves the device's range. 57 kohm thevenin keeps the old settling after
+* a toggle. each arm is drawn as two stripes of 60 um in series
+xrbkt bkb bk vss sky130_fd_pr__res_high_po w=0.35 l=120
+xrbkb bk vss vss sky130_fd_pr__res_high_po w=0.35 l=120
 
 * low ft bank, 5.6 pF: beside cbank it puts the tank's peak near 755 MHz at tt, below the centre,
 * because a lower tank eases the low ft mode's match at 729 MHz a little
 xclft d ml sky130_fd_pr__cap_mim_m3_1 w=53 l=53
 
 * low ft switch, 86 fingers of 5 um: about 1.4 ohm, so wcr stays near 0.03 as for mbk. its gate
-* feed and the bias that holds its bank node at vdd while off are those of mbk
+* feed and bank-node bias are those of mbk
 xmlft ml glft vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=430 nf=86 ad=68.1 as=68.1 pd=467.24 ps=467.24
 xrglft lft_on glft vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrlft vdd ml vss sky130_fd_pr__res_high_po w=0.35 l=60
+xrlftt bkb ml vss sky130_fd_pr__res_high_po w=0.35 l=120
+xrlftb ml vss vss sky130_fd_pr__res_high_po w=0.35 l=120
 
 * high ft bank, about 2.0 pF: alone with cfix it moves the high band's tank to 1472 MHz
 xchft d mh sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
-* high ft switch, 70 fingers of 5 um: about 1.7 ohm, wcr near 0.03 at 1472 MHz. its 19 kohm gate feed
-* and 57 kohm bank-node bias to vdd are those of mbk, for the same reasons
+* high ft switch, 70 fingers of 5 um: about 1.7 ohm, wcr near 0.03 at 1472 MHz. its gate feed and
+* bank-node bias are those of mbk
 xmhft mh ghft vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=350 nf=70 ad=55.7 as=55.7 pd=382.28 ps=382.28
 xrghft hft_on ghft vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrhft vdd mh vss sky130_fd_pr__res_high_po w=0.35 l=60
+xrhftt bkb mh vss sky130_fd_pr__res_high_po w=0.35 l=120
+xrhftb mh vss vss sky130_fd_pr__res_high_po w=0.35 l=120
+
+* bkb feeds the three bank-node dividers. it is tied to vdd in the macro, and is the one net to
+* pull to vss for a power-down, since an on switch draws its divider's top arm
+xcbkb bkb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * de-q resistor, about 260 ohm: sets the loaded q near 3.5 so that s21 holds across each band at the mim corners
 xrdeq d vdd vss sky130_fd_pr__res_high_po w=5 l=2.72
