@@ -1,8 +1,8 @@
 .subckt tank d vdd bkb bk_on lft_on hft_on vss
 
 * cfix 0.2 pF: with the cascode drain, the follower gate, the three off banks and the drawn wiring
-* at d (most of it m2's drain columns beside its source columns) it tunes ld (2.6 nH) to 2 GHz. it was
-* 0.56 pF before the ft banks, whose off switches and bank plates add about 0.45 pF on the extracted macro
+* at d (most of it m2's drain columns beside its source columns) it puts the 2 GHz mode's peak near
+* 1935 MHz at tt with ld at 2.57 nH
 xcfix d fx sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
 
 * about 400 ohm under cfix (one stripe of 1.41 um): de-qs the high band alone, since its loss grows
@@ -13,10 +13,10 @@ xcfix d fx sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
 * ss_cold where its iip3 is set
 xrfix fx vss vss sky130_fd_pr__res_high_po w=1.41 l=0.52
 
-* cbank 8.98 pF: switched in for the low band, about four times the high-band total. it puts the
+* cbank 9.17 pF: switched in for the low band, about four times the high-band total. it puts the
 * low band's peak near 920 MHz at tt, above the centre, so that at 125 C the high mim corner loses
 * as much at 1000 MHz as the low mim corner loses at 800 MHz
-xcbank d m sky130_fd_pr__cap_mim_m3_1 w=67.0 l=67.0
+xcbank d m sky130_fd_pr__cap_mim_m3_1 w=67.7 l=67.7
 
 * about 1.2 ohm in series with the bank: the low band's own de-q, so its gain and q match the high band's.
 * 80 stripes of 5.73 um (0.52 um is the shortest body that the rules allow); the ten added with the
@@ -38,9 +38,9 @@ xrgbk bk_on gbk vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrbkt bkb bk vss sky130_fd_pr__res_high_po w=0.35 l=120
 xrbkb bk vss vss sky130_fd_pr__res_high_po w=0.35 l=120
 
-* low ft bank, 5.6 pF: beside cbank it puts the tank's peak near 755 MHz at tt, below the centre,
+* low ft bank, 5.75 pF: beside cbank it puts the tank's peak near 755 MHz at tt, below the centre,
 * because a lower tank eases the low ft mode's match at 729 MHz a little
-xclft d ml sky130_fd_pr__cap_mim_m3_1 w=53 l=53
+xclft d ml sky130_fd_pr__cap_mim_m3_1 w=53.6 l=53.6
 
 * low ft switch, 86 fingers of 5 um: about 1.4 ohm, so wcr stays near 0.03 as for mbk. its gate
 * feed and bank-node bias are those of mbk
@@ -50,7 +50,7 @@ xrlftt bkb ml vss sky130_fd_pr__res_high_po w=0.35 l=120
 xrlftb ml vss vss sky130_fd_pr__res_high_po w=0.35 l=120
 
 * high ft bank, about 2.0 pF: alone with cfix it moves the high band's tank to 1472 MHz
-xchft d mh sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xchft d mh sky130_fd_pr__cap_mim_m3_1 w=31.75 l=31.75
 
 * high ft switch, 70 fingers of 5 um: about 1.7 ohm, wcr near 0.03 at 1472 MHz. its gate feed and
 * bank-node bias are those of mbk
