@@ -3,7 +3,7 @@ import math
 import os
 import sys
 
-from . import MeasureError, mode, noise, power, sparams, twotone
+from . import MeasureError, mode, noise, power, sparams, stress, twotone
 from .raw import RawError, plots_in
 
 
@@ -111,6 +111,20 @@ def run_mode(arguments):
     _report(figures)
 
 
+def run_stress(arguments):
+    directory = _directory(arguments)
+    plots = [plot for plot in plots_in(directory, arguments.file) if plot.names[0] == "time"]
+    if len(plots) != 1:
+        raise MeasureError(f"{arguments.file}: expected one transient plot, found {len(plots)}")
+    found, nets = stress.read_list(os.path.join(directory, arguments.devices))
+    figures, notes = stress.measure(plots[0], found, nets, arguments.freq * 1e6,
+                                    window=arguments.window * 1e-9, banks=arguments.bank,
+                                    steps=arguments.steps, settled=arguments.settled * 1e-3)
+    for line in notes:
+        print(line)
+    _report(figures)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="python3 -m rfmeas",
                                   description="Figures from the ngspice raw files of a run.")
@@ -178,6 +192,20 @@ def parser():
                      help="least solver steps per tone period in a window")
     sub.add_argument("--flat", type=float, default=0.05,
                      help="greatest s21 change between the last two windows of a band, dB")
+
+    sub = command("stress", "largest terminal voltages of every MOS under one tone", run_stress)
+    sub.add_argument("--freq", type=float, required=True, help="tone frequency, MHz")
+    sub.add_argument("--file", default="stress.raw")
+    sub.add_argument("--devices", default="stress_devices.json",
+                     help="device list: each MOS's drain, gate and source, and each net's vector")
+    sub.add_argument("--window", type=float, default=5.0,
+                     help="judged window, ns, rounded to whole periods of the tone")
+    sub.add_argument("--bank", nargs="*", default=[],
+                     help="nets whose lowest voltage gives bank_min_v")
+    sub.add_argument("--steps", type=int, default=32,
+                     help="least solver steps per tone period in both windows")
+    sub.add_argument("--settled", type=float, default=1.0,
+                     help="greatest change of a figure from the window before, mV")
     return top
 
 
