@@ -234,8 +234,8 @@ def measure(plot, found, nets, frequency, window=5e-9, banks=(), steps=32, settl
     unsettled = [name for name, change in drift.items() if change > settled]
     if unsettled:
         raise MeasureError("not settled: " + ", ".join(
-            f"{name} moved {drift[name] * 1e3:.3g} mV between the last two windows"
-            for name in unsettled))
+            f"{name} moved {drift[name] * 1e3:.3g} mV between the last two windows "
+            f"({earlier[name]:.4f} to {figures[name]:.4f} V)" for name in unsettled))
 
     worst = {label: int(np.argmax(table[label])) for label, _, _ in PAIRS}
     for label, _, _ in PAIRS:
