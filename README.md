@@ -134,10 +134,28 @@ the first design's reference, the sigma of supply power at tt is 0.65 to 0.83 mW
 samples holds S21 and S11 in both bands at ss_hot and at the two hot crossings. The datasheet's
 section on mismatch gives the spread at each corner.
 
-Every row of the specification is built and met with ft low. Three of the project's own rows are
+The stress rows (the project's own, at every corner) hold the largest |VDS|, |VGS| or |VGD| of any
+MOS of the extracted macro at most 2.1 V, the specification's largest supply plus 0.12 V, with one
+tone of -10 dBm at each mode's centre. They are not in the table above. `signoff sim` of each stress
+bench at tt and ff_cold gave the figures below on the extracted macro; ss_hot and ss_cold were not
+run. An off bank switch has its bank node held at vdd, and its MIM couples the tank's swing onto
+that node, so every mode misses by about 0.9 V at ff_cold.
+
+| Row | Tone | tt | ff_cold | Device at ff_cold | Lowest bank node at ff_cold |
+|---|---|---|---|---|---|
+| stress_lb | 900 MHz | 2.72 V | 3.07 V | Mlft, off, drain to source | -0.032 V (bk, switch on) |
+| stress_hb | 2000 MHz | 2.73 V | 3.02 V | Mlft, off, drain to source | 1.04 V (ml, switch off) |
+| stress_lft | 766 MHz | 2.69 V | 2.96 V | Mhft, off, drain to source | -0.039 V (ml, switch on) |
+| stress_hft | 1472 MHz | 2.70 V | 3.06 V | Mlft, off, drain to source | -0.034 V (mh, switch on) |
+
+The lowest point of an off switch's bank node is 0.91 to 1.09 V at ff_cold, so its drain junction
+stays reverse biased. The on switches (Msw and the on bank switches) and ctrl's switch drivers reach
+1.99 to 2.03 V at ff_cold, under the limit.
+
+Every row of the specification is built and met with ft low. Seven of the project's own rows are
 missed, and each is listed in [signoff/pending](signoff/pending), which CI prints: the stretch row
 for power under mismatch, which gates nothing, the low ft mode's S11 near 729 MHz at the low-MIM
-and cold corners, and the high ft mode's noise figure at ss_hot. The datasheet is
+and cold corners, the high ft mode's noise figure at ss_hot, and the four stress rows. The datasheet is
 [doc/datasheet.rst](doc/datasheet.rst) and gives the reasons.
 
 ## Pins of insband_macro
@@ -235,9 +253,10 @@ gives them N cores (3 by default).
 | rtl/ | insband_ctrl.sv, the band logic; insband_macro.v, the macro's port stub |
 | tb/ | the band logic's Icarus testbench, its power-up test and the script that runs both |
 | flow/ | the OpenROAD flow's configuration, constraints, flow script and report reader for insband_ctrl |
-| benches/ | ngspice testbenches: sp_lb, sp_hb, nf_lb, nf_hb, ip3_lb, ip3_hb, power, the ft modes' sp_lft, sp_hft, nf_lft, nf_hft, ip3_lft, ip3_hft and power_ft, mode, the model's block decks, the operating point probes and the blocker check |
+| benches/ | ngspice testbenches: sp_lb, sp_hb, nf_lb, nf_hb, ip3_lb, ip3_hb, power, the ft modes' sp_lft, sp_hft, nf_lft, nf_hft, ip3_lft, ip3_hft and power_ft, mode, the stress deck, the model's block decks, the operating point probes and the blocker check |
 | rfmeas/ | measurement package (numpy, scipy, scikit-rf) that turns raw files into figures |
-| tests/ | pytest tests of rfmeas, the model fit, the datasheet tables, the mismatch records, the Touchstone writer, the Verilog stub and the logic and flow scripts, with their inputs in tests/cases/; planted faults in tests/faults/ |
+| stress/ | the stress benches' command: lists every MOS of the extracted macro, runs benches/stress.sp in one mode and prints the largest terminal voltages through rfmeas |
+| tests/ | pytest tests of rfmeas, the stress bench's device list, the model fit, the datasheet tables, the mismatch records, the Touchstone writer, the Verilog stub and the logic and flow scripts, with their inputs in tests/cases/; planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | scripts/ | the sweeps, the mismatch records, the blocker record, the datasheet tables and plots, the layout picture |
 | doc/ | datasheet, design review, notes on each design failure, recorded sweeps |
