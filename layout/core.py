@@ -45,6 +45,14 @@ TANK_WIDTH = FT_X + 79.0
 # d leaves the tank's right edge for the buffer in this band
 D_EXIT = (72.55, 74.55)
 
+# bank-node dividers: stripe pitch, the arm lengths that the tank has room for, the corner from
+# which each ft divider hangs, and the bkb trunk along the tank's lower edge with its port
+DIVIDER_PITCH = 1.15
+ARM_LENGTHS = (80.0, 160.0)
+HFT_DIVIDER, LFT_DIVIDER = (FT_X + 39.7, 71.0), (FT_X + 61.5, 129.5)
+BKB_TRUNK = (-2.4, -1.4)
+BKB_X = FT_X + 31.12
+
 # mim sizes come from the schematic, so that a retune of a capacitor is made in one place
 IP = Path(__file__).resolve().parent.parent / "ip"
 
@@ -52,6 +60,14 @@ IP = Path(__file__).resolve().parent.parent / "ip"
 def res_width(block, name):
     text = (IP / f"{block}.sp").read_text()
     found = re.search(rf"^{name}\s.*\bw=([\d.]+)", text, re.M)
+    if not found:
+        raise SystemExit(f"no res_high_po {name} in ip/{block}.sp")
+    return float(found[1])
+
+
+def res_length(block, name):
+    text = (IP / f"{block}.sp").read_text()
+    found = re.search(rf"^{name}\s.*\bl=([\d.]+)", text, re.M)
     if not found:
         raise SystemExit(f"no res_high_po {name} in ip/{block}.sp")
     return float(found[1])
@@ -295,6 +311,42 @@ def res_high_po(draw, x, y, width, length, stripes=1, space=1.0):
     return Resistor(ends=(low, high))
 
 
+class Divider:
+    def __init__(self, ground, node, feed):
+        self.ground, self.node, self.feed = ground, node, feed
+
+
+def divider(draw, x, y, name, hanging=False):
+    """Divider of one bank node: the top arm {name}t from bkb and the bottom arm {name}b to vss of
+    ip/tank.sp, each two 0.35 um stripes in series, joined at their far ends. Left to right the
+    stripes are the bottom arm's vss and node halves, then the top arm's node and bkb halves. They
+    run up from y, or down from it when hanging. Returns 0.8 um wide boxes over the aligned ends,
+    for via stacks: vss, node (over both node ends) and bkb."""
+    halves = []
+    for arm in ("b", "t"):
+        length = res_length("tank", name + arm)
+        if not ARM_LENGTHS[0] <= length <= ARM_LENGTHS[1]:
+            low, high = ARM_LENGTHS
+            raise SystemExit(f"{name}{arm} in ip/tank.sp must be {low:g} to {high:g} um long, not {length:g}")
+        halves += [length / 2] * 2
+
+    near, far = [], []
+    for index, half in enumerate(halves):
+        stripe = res_high_po(draw, x + index * DIVIDER_PITCH, y - half if hanging else y, 0.35, half)
+        ends = stripe.ends[::-1] if hanging else stripe.ends
+        near.append(ends[0])
+        far.append(ends[1])
+    for first, second in ((far[0], far[1]), (far[2], far[3])):
+        draw.rect(M1, Box(first.x1, first.y1, second.x2, first.y2))
+
+    def over(first, last):
+        centre = x + 0.175
+        left, right = centre + first * DIVIDER_PITCH - 0.4, centre + last * DIVIDER_PITCH + 0.4
+        return Box(left, near[0].y1, right, near[0].y2)
+
+    return Divider(ground=over(0, 0), node=over(1, 2), feed=over(3, 3))
+
+
 def tie(draw, ring, side, at, length=1.0):
     """A met1 tab off a substrate ring, with a via stack to met2 at its far end."""
     if side == "left":
@@ -458,7 +510,7 @@ def tank(layout):
         draw.rect(M2, Box(-1.5, pad.y1, pad.x2, pad.y2))
         draw.cuts(VIA2, Box(-1.5, pad.y1, 0.8, pad.y2).grow(-0.09), 0.2, 0.22)
 
-    # bk: lower pads of rbank to the switch's right collector and to rbk
+    # bk: lower pads of rbank to the switch's right collector and to its divider
     bk = draw.rect(M3, Box(70.0, 1.9, 72.5, rows[-1].ends[0].y2))
     for row in rows:
         pad = row.ends[0]
@@ -468,12 +520,16 @@ def tank(layout):
     draw.rect(M3, Box(mbk.drain.x1, 27.0, bk.x2, 29.0))
     draw.rect(M3, Box(mbk.drain.x1, mbk.drain.y1, mbk.drain.x2, 29.0))
 
-    # rbk holds bk at vdd, rgbk feeds the switch gate, rdeq across the tank
-    rbk = res_high_po(draw, 78.0, 4.0, 0.35, 60.0)
+    # bk's divider beside the bank column, rgbk feeds the switch gate, rdeq across the tank
+    bias = divider(draw, 75.5, 4.0, "xrbk")
     rgbk = res_high_po(draw, 82.0, 4.0, 0.35, 20.0)
     rdeq = res_high_po(draw, 83.5, 70.0, 5.0, 2.72)
-    draw.stack(Box(77.8, 1.9, 78.6, 3.97), 1, 3)
-    draw.rect(M3, Box(bk.x1, 1.9, 78.6, 3.9))
+    draw.stack(bias.node, 1, 3)
+    draw.rect(M3, Box(bk.x1, bias.node.y1, bias.node.x2, bias.node.y2))
+    draw.stack(bias.ground, 1, 2)
+    draw.rect(M2, Box(bias.ground.x1, BUS_VSS[0], bias.ground.x2, bias.ground.y2))
+    draw.stack(bias.feed, 1, 4)
+    draw.rect(M4, Box(bias.feed.x1, BKB_TRUNK[0], bias.feed.x2, bias.feed.y2))
 
     gate = mbk.gate[1]
     draw.rect(M2, Box(gate.x1, gate.y1, 82.6, gate.y2))
@@ -504,19 +560,8 @@ def tank(layout):
     end = tie(draw, mhft.ring, "bottom", FT_X + 12.0, 1.2)
     draw.rect(M2, Box(end.x1, BUS_VSS[0], end.x2, end.y2))
 
-    # their bias resistors to vdd and gate feeds, in a strip right of the banks
-    strip = [FT_X + 64.5, FT_X + 68.5, FT_X + 72.5, FT_X + 76.5]
-    rhft = res_high_po(draw, strip[0], CHFT_Y + 0.5, 0.35, 60.0)
-    rlft = res_high_po(draw, strip[1], CLFT_Y + 0.5, 0.35, 60.0)
-    for resistor, bank in ((rhft, chft), (rlft, clft)):
-        low = resistor.ends[0]
-        draw.stack(Box(low.x1 - 0.17, low.y1, low.x1 + 0.63, low.y2), 1, 3)
-        draw.rect(M3, Box(bank.bottom.x2 - 0.5, low.y1, low.x1 + 0.63, low.y2))
-        high = resistor.ends[1]
-        draw.stack(Box(high.x1 - 0.17, high.y1, high.x1 + 0.63, high.y2), 1, 2)
-        draw.rect(M2, Box(high.x1 - 0.17, high.y1, high.x1 + 0.63, ROUTE_VDD[1]))
-
-    for name, switch, x in (("lft_on", mlft, strip[2]), ("hft_on", mhft, strip[3])):
+    # gate feeds at the right edge
+    for name, switch, x in (("lft_on", mlft, FT_X + 72.5), ("hft_on", mhft, FT_X + 76.5)):
         pad = switch.gate[1]
         feed = res_high_po(draw, x, pad.y1 - 20.03, 0.35, 20.0)
         high, low = feed.ends[1], feed.ends[0]
@@ -524,6 +569,62 @@ def tank(layout):
         draw.rect(M2, Box(pad.x1, pad.y1, x + 0.6, pad.y2))
         draw.stack(Box(x - 0.2, low.y1, x + 0.6, low.y2), 1, 3)
         ports[name] = draw.rect(M3, Box(x - 0.2, EDGE, x + 0.6, low.y2))
+
+    # ft bank dividers and the bkb mim right of chft. each divider hangs beside a corner of its
+    # bank's bottom plate to keep the node's link short, and the longer runs are on vss and bkb
+    high = divider(draw, *HFT_DIVIDER, "xrhft", hanging=True)
+    low = divider(draw, *LFT_DIVIDER, "xrlft", hanging=True)
+    side = mim_side("tank", "xcbkb")
+    cbkb = mim(draw, FT_X + 69.2 - side, 23.6, side, side)
+    if cbkb.bottom.x1 < high.feed.x2 + 0.5 or cbkb.bottom.y2 > LFT_DIVIDER[1] - ARM_LENGTHS[1] / 2 - 2.6:
+        raise SystemExit(f"xcbkb in ip/tank.sp ({side:g} um) does not fit below ml's divider")
+
+    # mh: up from the top right of chft's bottom plate into its divider's node ends
+    node = draw.stack(high.node, 1, 3)
+    draw.rect(M3, Box(node.cx - 0.5, chft.bottom.y2 - 2.7, node.cx + 0.5, node.y2))
+    draw.rect(M3, Box(chft.bottom.x2 - 0.5, chft.bottom.y2 - 2.7, node.cx + 0.5, chft.bottom.y2 - 1.2))
+
+    # ml: across from the right edge of clft's bottom plate, over the vss end
+    node = draw.stack(low.node, 1, 3)
+    draw.rect(M3, Box(clft.bottom.x2 - 0.5, node.y1, node.x2, node.y2))
+
+    # vss ends: mh's over to the top left of the mim's bottom plate, ml's above its ends and down
+    # the right of its divider onto the plate
+    ground = draw.stack(high.ground, 1, 2)
+    draw.rect(M2, Box(ground.x1, ground.y1 - 1.6, ground.x2, ground.y2))
+    corner = Box(cbkb.bottom.x1 + 0.3, cbkb.bottom.y2 - 1.0, cbkb.bottom.x1 + 1.1, cbkb.bottom.y2 - 0.2)
+    draw.rect(M2, Box(ground.x1, ground.y1 - 1.6, corner.x2, ground.y1 - 0.8))
+    draw.rect(M2, Box(corner.x1, corner.y1, corner.x2, ground.y1 - 0.8))
+    draw.stack(corner, 2, 3)
+    ground = draw.stack(low.ground, 1, 2)
+    drop = Box(low.feed.x2 + 1.0, cbkb.bottom.y2 - 0.5, low.feed.x2 + 1.8, ground.y2 + 1.2)
+    draw.rect(M2, Box(ground.x1, ground.y1, ground.x2, drop.y2))
+    draw.rect(M2, Box(ground.x1, ground.y2 + 0.4, drop.x2, drop.y2))
+    draw.stack(Box(drop.x1, ground.y2 + 0.4, drop.x2, drop.y2), 2, 3)
+    draw.rect(M3, drop)
+
+    # and the mim's bottom plate down to the vss bus
+    strap = Box(cbkb.bottom.x2 - 12.0, BUS_VSS[0], cbkb.bottom.x2 - 9.0, cbkb.bottom.y1 + 0.5)
+    draw.rect(M3, strap)
+    draw.rect(M2, Box(strap.x1, BUS_VSS[0], strap.x2, BUS_VSS[1]))
+    draw.cuts(VIA2, Box(strap.x1, BUS_VSS[0], strap.x2, BUS_VSS[1]).grow(-0.09), 0.2, 0.22)
+
+    # bkb ends onto the mim's top plate: mh's in met4, ml's down in met3 and up to met4 above the
+    # plate. a trunk in met4 below the plate takes bk's divider and the port, which leaves the
+    # lower edge in met3 under bk_on
+    feed = draw.stack(high.feed, 1, 4)
+    draw.rect(M4, Box(feed.x1, cbkb.top.y2 - 8.0, feed.x2, feed.y2))
+    draw.rect(M4, Box(feed.x1, cbkb.top.y2 - 8.0, cbkb.top.x1 + 0.5, cbkb.top.y2 - 6.5))
+    feed = draw.stack(low.feed, 1, 3)
+    landing = Box(feed.x1, cbkb.bottom.y2 + 0.5, feed.x2, cbkb.bottom.y2 + 1.5)
+    draw.rect(M3, Box(feed.x1, landing.y1, feed.x2, feed.y2))
+    draw.stack(landing, 3, 4)
+    draw.rect(M4, Box(feed.x1, cbkb.top.y2 - 0.5, feed.x2, landing.y2))
+    draw.rect(M4, Box(bias.feed.x1, BKB_TRUNK[0], cbkb.top.x1 + 1.0, BKB_TRUNK[1]))
+    draw.rect(M4, Box(cbkb.top.x1, BKB_TRUNK[0], cbkb.top.x1 + 1.0, cbkb.top.y1 + 0.5))
+    draw.stack(Box(BKB_X, BKB_TRUNK[0], BKB_X + 1.6, BKB_TRUNK[1]), 3, 4)
+    draw.rect(M3, Box(BKB_X, EDGE, BKB_X + 1.6, BKB_TRUNK[1]))
+    ports["bkb"] = draw.stack(Box(BKB_X, EDGE, BKB_X + 1.6, EDGE + 1.6), 3, 4)
 
     # d: top plates of cfix, cbank and the upper end of rdeq
     draw.rect(M4, Box(cfix.top.x2 - 3.0, cfix.top.y2 - 0.5, cfix.top.x2, cbank.top.y1 + 0.5))
@@ -539,12 +640,10 @@ def tank(layout):
     draw.rect(M4, Box(clft.top.x2 - 3.0, D_EXIT[0], clft.top.x2, clft.top.y1 + 0.5))
     ports["d_exit"] = draw.rect(M4, Box(clft.top.x2 - 3.0, D_EXIT[0], TANK_WIDTH, D_EXIT[1]))
 
-    # vdd: lower end of rdeq and upper end of rbk, up to the top route, which runs on over the strip
-    draw.stack(Box(77.8, rbk.ends[1].y1, 78.6, rbk.ends[1].y2), 1, 2)
-    draw.rect(M2, Box(77.8, rbk.ends[1].y1, 89.8, rbk.ends[1].y2))
+    # vdd: lower end of rdeq up to the top route, which runs on to the tank's right edge
     draw.stack(Box(85.2, rdeq.ends[0].y1, 86.0, rdeq.ends[0].y2), 1, 2)
     draw.rect(M2, Box(85.2, rdeq.ends[0].y1, 89.8, rdeq.ends[0].y2))
-    ports["vdd"] = draw.rect(M2, Box(89.0, rbk.ends[1].y1, 89.8, ROUTE_VDD[1]))
+    ports["vdd"] = draw.rect(M2, Box(89.0, rdeq.ends[0].y1, 89.8, ROUTE_VDD[1]))
     draw.rect(M2, Box(85.2, ROUTE_VDD[0], TANK_WIDTH, ROUTE_VDD[1]))
 
     # vss: switch sources and its ring
@@ -584,7 +683,7 @@ def core(layout):
     draw.rect(M3, Box(3.8, BUS_MSW_ON[0], TANK_X + 84.0, BUS_MSW_ON[1]))
     msw_on = draw.rect(M3, Box(TANK_X + 83.2, EDGE, TANK_X + 84.0, BUS_MSW_ON[1]))
     ports = {"msw_on": msw_on}
-    for name in ("bk_on", "lft_on", "hft_on"):
+    for name in ("bk_on", "lft_on", "hft_on", "bkb"):
         ports[name] = shifted(right_ports[name], TANK_X)
 
     # port labels, on metal in this cell

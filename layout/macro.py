@@ -211,6 +211,15 @@ def macro(layout):
     draw.rect(M5, Box(supply.x1, supply.y2 - 1.0, supply.x2, VDD_Y[1]))
     stack(draw, Box(supply.x1, VDD_Y[0], supply.x2, VDD_Y[1]), 4, 5)
 
+    # bkb on vdd: met5 from the vdd run over ctrl up to the core's port, over the channels. bkb stays
+    # a port of the core, tied here, because ctrl is to drive it later
+    feed = at_core("bkb")
+    if not supply.x1 <= feed.x1 < feed.x2 <= VDD_EDGE[0]:
+        raise SystemExit("macro: the core's bkb port is not above the vdd run over ctrl")
+    stack(draw, Box(feed.x1, VDD_Y[0], feed.x2, VDD_Y[1]), 4, 5)
+    draw.rect(M5, Box(feed.x1, VDD_Y[0], feed.x2, feed.y2))
+    stack(draw, feed, 4, 5)
+
     # rfout out to the right edge, under the vdd run
     rfout = at_buffer("rfout")
     rfout = draw.rect(M4, Box(rfout.x2 - 0.5, rfout.y1, RIGHT, rfout.y2))
