@@ -673,8 +673,8 @@ the GDS beside DRC and LVS. ``make layout-png`` draws the picture above from the
 
 layout/core.py draws insband_core from the kit's layer map: gatecap on the left (Cs, Msw, Ra, Rb
 and Rgsw beside Cdc), idcs in the middle (Cex, M1 and M2 above it) and the tank on the right (Mbk,
-Cfix over Rfix, the rows of Rbank, Cbank, Rbk, Rgbk and Rdeq, and the two ft banks with their
-switches, gate feeds and bias resistors). M1 is four rows of 55 fingers
+Cfix over Rfix, the rows of Rbank, Cbank, bk's divider, Rgbk and Rdeq, and the two ft banks with
+their switches, gate feeds and dividers beside the MIM on bkb). M1 is four rows of 55 fingers
 with shared contact columns. Every finger is contacted at both ends, on poly bars that the rows
 share, and the bars are joined in met1 at both sides of the array and fed along the top and bottom
 bars in met2 to met4 from the top plate of Cex. M1's source and drain columns are strapped in met2
@@ -685,10 +685,24 @@ edge under M1. Each MIM's bottom plate is on the net that the schematic gives it
 transistor array has a p+ substrate ring on vss. The layout scripts read the MIM sizes from the
 schematics.
 
+Each bank node's divider is four 0.35 um res_high_po stripes side by side: the two halves of the
+bottom arm, then the two halves of the top arm, each pair joined at its far end. The node's two
+ends lie in the middle, so the node has one short met3 link to its bank, from the bank column beside
+Mbk for bk and from a corner of the bank's bottom plate for ml and mh. The ft dividers hang beside
+Clft and Chft for this reason. The longer runs are on vss and bkb, which carry no signal. bkb runs
+in met4 along the tank's lower edge to xcbkb, right of Chft, and leaves the core's lower edge as a
+port of its own. layout/macro.py ties it to vdd with a met5 strap from the supply run over the band
+logic, so that the band logic can drive it later without a change to the core. layout/core.py reads
+each arm's length from ip/tank.sp, and the tank has room for arms of 80 to 160 um, top and bottom
+unequal, and for Cbank, Clft and Chft 3 % larger in side. Scratch copies of the schematic with the
+three banks that much larger, and with the arms at 158 to 160 um or at 80 to 81 um against 155.5 to
+160 um, were drawn clean in DRC and LVS of insband_core, and the first of them also of
+insband_macro.
+
 The extracted macro holds 1006 transistors (917 nfet_01v8 fingers and the band logic's
-89 pfet_01v8_hvt), and its wiring capacitance comes to 6.29 pF, much of it across the MIMs
+89 pfet_01v8_hvt), and its wiring capacitance comes to 6.36 pF, much of it across the MIMs
 themselves. The wiring capacitance at the nets that matter most, from the extraction of
-signoff/insband_macro.toml:
+signoff/insband_macro.toml on the macro with the bank-node dividers:
 
 .. list-table::
    :header-rows: 1
@@ -706,15 +720,25 @@ signoff/insband_macro.toml:
      - 20 fF to vss
      - 21 fF
    * - d
-     - 209 fF to x, 62 fF to vss, 51 fF to vdd, 12 fF to the follower's output, and across the
+     - 209 fF to x, 62 fF to vss, 52 fF to vdd, 12 fF to the follower's output, and across the
        banks' plates 404 fF (Cbank), 254 fF (Clft) and 91 fF (Chft)
      - 30 fF
    * - s
-     - 246 fF to x, 29 fF to vss
+     - 246 fF to x, 32 fF to vss
      - 21 fF
    * - follower output
      - 94 fF to vss, 64 fF to vdd (the two arrays' straps; Cout's bottom plate is on rfout)
      - none
+   * - bk, ml, mh
+     - 258, 142 and 102 fF to vss, and 0.7, 1.4 and 1.1 fF to bkb, which is vdd in the macro
+     - none
+   * - bkb
+     - 62 fF to vss and 5.6 fF to bk_on besides xcbkb, in the extraction of insband_core
+     - none
+
+Magic's extraction of the previous layout, with one 57 kohm resistor from vdd at each bank node
+(signoff extract with the same configuration), gave 257, 142 and 102 fF from bk, ml and mh to vss
+and under 0.3 fF to vdd. To vss and bkb together, the dividers add 0.6 to 1.4 fF at each node.
 
 The follower output's capacitance cost the high band 0.4 to 1.2 dB of IIP3 against the runs with
 the buffer as a schematic. With Cout's bottom plate moved to rfout, 0.1 dB of it came back at

@@ -171,11 +171,11 @@ drawn macro.
 | Cell | Ports | Holds |
 |---|---|---|
 | insband | rfin rfout band ft iref vdd vss | top: insband_macro, Lg, Ls, Ld and the drawn series resistances xrw_lg and xrw_s |
-| insband_macro | lg s d rfout band ft iref vdd vss | insband_core, buffer, bias and ctrl; drawn by layout/macro.py |
-| insband_core | lg s d g msw_on bk_on lft_on hft_on vdd vss | idcs, gatecap and tank; drawn by layout/core.py |
+| insband_macro | lg s d rfout band ft iref vdd vss | insband_core, buffer, bias and ctrl, with the core's bkb tied to vdd; drawn by layout/macro.py |
+| insband_core | lg s d g msw_on bk_on lft_on hft_on bkb vdd vss | idcs, gatecap and tank; drawn by layout/core.py |
 | idcs | g s d vdd vss | M1 nfet_01v8 with Cex cap_mim_m3_1 from g to s, cascode M2 |
 | gatecap | lg g msw_on vss | Cs, the bypass switch Msw with its poly gate feed, Ra and Rb res_high_po, the DC block Cdc |
-| tank | d vdd bk_on lft_on hft_on vss | Cfix with Rfix, the bank Cbank with Rbank and its switch Mbk, the low ft bank Clft with its switch Mlft, the high ft bank Chft with its switch Mhft, the de-Q resistor Rdeq |
+| tank | d vdd bkb bk_on lft_on hft_on vss | Cfix with Rfix, the bank Cbank with Rbank and its switch Mbk, the low ft bank Clft with its switch Mlft, the high ft bank Chft with its switch Mhft, a divider from bkb to vss at each switch's bank node, the decoupling MIM xcbkb on bkb, the de-Q resistor Rdeq |
 | buffer | d rfout vbn vdd vss | source follower Msf, sink Mn, output MIM Cout; drawn by layout/buffer.py |
 | bias | iref g vbn vdd vss | mirror reference xmref with xrref and its dummies, res_high_po gate feed Rg, MIM decoupling, sink filter; drawn by layout/bias.py |
 | ctrl | band ft msw_on bk_on lft_on hft_on vdd vss | the cells of insband_ctrl's routed netlist in the same order: port buffers, the decode and a buffer for each switch gate; placed in the macro as the flow's routed GDS |
