@@ -108,11 +108,12 @@ crossings: setup
 msw-blocker: setup
 	signoff sim benches/msw_blocker.toml msw_blocker -D config=$(CONFIG) --schematic --samples 0
 
-# gain across each band beside a blocker, through the verilog-a model fitted at tt by its own run of the model bench
+# gain across each band beside a blocker, through the verilog-a model fitted at tt by its own run
+# of the model_full bench, whose fit holds the compression voltages
 .PHONY: blocker-record blocker-check
 blocker-record: setup gds
-	signoff sim signoff/insband.toml model --corner tt --samples 0 --out build/blocker/model
-	$(PY) scripts/blocker_record.py --model build/blocker/model/spec/model/tt
+	signoff sim signoff/insband.toml model_full --corner tt --samples 0 --out build/blocker/model
+	$(PY) scripts/blocker_record.py --model build/blocker/model/spec/model_full/tt
 
 # the record's drop at -20 dBm against the transistors, on the extracted core at tt
 blocker-check: setup gds
@@ -144,7 +145,15 @@ yield: setup gds
 mismatch: setup gds
 	$(PY) scripts/mismatch.py -j $(CORES) $(if $(SAMPLES),--samples $(SAMPLES))
 
-# figures and plots of doc/datasheet.rst, from the last signoff runs of both configurations
+# the whole model fit with the model's noise figure and iip3 at the four corners, which no row
+# reads, into build/model_full for the datasheet's model table
+.PHONY: model-full
+model-full: setup gds
+	signoff sim signoff/insband.toml model_full --corner tt,ss_hot,ss_cold,ff_cold --samples 0 \
+		-j $(CORES) --out build/model_full
+
+# figures and plots of doc/datasheet.rst, from the last signoff runs of both configurations and
+# the last make model-full
 datasheet: setup
 	$(PY) scripts/datasheet_table.py
 	$(PY) scripts/plots.py

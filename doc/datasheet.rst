@@ -537,13 +537,16 @@ Verilog-A model
 model/insband.va models the whole amplifier between rfin and rfout in both bands: a series input
 loop whose capacitor voltage drives a transconductor with tanh compression, a parallel drain tank,
 and an output stage with its own compression. Four white sources carry its noise. The band pin
-blends the two bands' parameter sets through a tanh about half the supply. The model bench
-(``python3 -m model``) fits the parameters at each corner from runs of insband_macro through its
-eight ports, each with its real neighbours: the input network with the drain held in an AC short,
-the tank with Ld and the buffer's input, and the buffer from an ideal source at d into the pad and
-50 ohm. It then runs the model and compares its S21 at the band centres with a sweep of the whole
-amplifier on transistors, which the fit never reads. The rows hold the error to 1 dB at every
-corner. model/README.md lists the equations and parameters.
+blends the two bands' parameter sets through a tanh about half the supply. The parameters are
+fitted at each corner from runs of insband_macro through its eight ports, each with its real
+neighbours: the input network with the drain held in an AC short, the tank with Ld and the
+buffer's input, and the buffer from an ideal source at d into the pad and 50 ohm. The model bench
+(``python3 -m model``) fits the small-signal parameters from AC runs alone, runs the model and
+compares its S21 at the band centres with a sweep of the whole amplifier on transistors, which the
+fit never reads. The rows hold the error to 1 dB at every corner. The model_full bench
+(``python3 -m model --full``) adds M1's DC transfer, the noise runs and the buffer's two tones and
+gives the model's noise figure and IIP3, which no row judges. ``make model-full`` runs it at the
+four corners for the table below. model/README.md lists the equations and parameters.
 
 .. include:: model_table.rst
 
@@ -563,7 +566,7 @@ current.
 Blockers
 --------
 
-``make blocker-record`` fits the model at tt with its own run of the model bench and sweeps a
+``make blocker-record`` fits the model at tt with its own run of the model_full bench and sweeps a
 -50 dBm tone across each band through the model, with a blocker from the same 50 ohm source at
 the other band's centre or 20 MHz outside the band, at -40 to -10 dBm:
 

@@ -17,6 +17,9 @@ PAD_FARADS = 150e-15
 # compression voltage of a stage that does not compress
 LINEAR_VOLTS = 10.0
 
+# noise densities of a set fitted for its small-signal S21 alone
+NO_NOISE = 0.0
+
 
 class FitError(Exception):
     pass
@@ -49,6 +52,23 @@ class Band:
     nin: float
     nd: float
     nout: float
+
+
+@dataclass
+class SmallSignal:
+    """The parameters of one mode that its small-signal S21 sees."""
+    loop: Resonator
+    gm: float
+    tank: Resonator
+    aout: float
+    rout: float
+
+
+def placeholders(linear):
+    """A whole parameter set from the small-signal one: neither stage compresses and nothing
+    makes noise, which its S21 does not see."""
+    return Band(linear.loop, linear.gm, LINEAR_VOLTS, linear.tank, linear.aout, linear.rout,
+                LINEAR_VOLTS, NO_NOISE, NO_NOISE, NO_NOISE)
 
 
 def point(frequency, wanted):

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model.bench import s21_sweeps, simulate as run_deck  # noqa: E402
+from model.bench import SMALL_SIGNAL_NOTE, s21_sweeps, simulate as run_deck  # noqa: E402
 from model.fit import LABELS, FitError, point  # noqa: E402
 from rfmeas import MeasureError  # noqa: E402
 from rfmeas.raw import RawError, read  # noqa: E402
@@ -257,7 +257,7 @@ def ac_centres(model):
 
 def write_csv(path, results):
     with open(path, "w", newline="") as handle:
-        handle.write(f"# {GENERATED} from the Verilog-A model fitted at tt by the model bench, "
+        handle.write(f"# {GENERATED} from the Verilog-A model fitted at tt by the model_full bench, "
                      f"with a {TONE_DBM} dBm tone and the blocker in series behind one 50 ohm "
                      "source, 150 fF pads and a 50 ohm load\n")
         handle.write("# the largest blocker is -10 dBm, at which the off bypass switch Msw stays "
@@ -333,7 +333,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Gain of the insband Verilog-A model across each band beside a blocker.")
     parser.add_argument("--model", required=True,
-                        help="run folder of the model bench at tt, holding insband.osdi and "
+                        help="run folder of the model_full bench at tt, holding insband.osdi and "
                              "insband.mod")
     parser.add_argument("--work", default=os.path.join(ROOT, "build", "blocker", "runs"))
     parser.add_argument("--csv", default=os.path.join(ROOT, "doc", "blocker.csv"))
@@ -344,8 +344,13 @@ def main(argv=None):
         missing = [name for name in MODEL_FILES + ("model_sp_lb_port1.raw",)
                    if not os.path.isfile(os.path.join(arguments.model, name))]
         if missing:
-            raise RecordError(f"{arguments.model} has no {', '.join(missing)}; run the model "
+            raise RecordError(f"{arguments.model} has no {', '.join(missing)}; run the model_full "
                               "bench at tt first")
+        with open(os.path.join(arguments.model, "insband.mod")) as handle:
+            if SMALL_SIGNAL_NOTE in handle.read():
+                raise RecordError(f"{arguments.model} holds the model bench's small-signal card, "
+                                  "whose compression voltages are placeholders; run the model_full "
+                                  "bench at tt")
         model = os.path.abspath(arguments.model)
         os.makedirs(arguments.work, exist_ok=True)
 

@@ -168,6 +168,20 @@ def test_command_without_a_model_fails(tmp_path, capsys):
     assert not (tmp_path / "out.csv").exists()
 
 
+def test_small_signal_card_refused(tmp_path, capsys):
+    for name in record.MODEL_FILES + ("model_sp_lb_port1.raw",):
+        (tmp_path / name).write_text("* placed by the test\n")
+    text, _ = fit.card([fit.placeholders(fit.SmallSignal(band.loop, band.gm, band.tank, band.aout,
+                                                         band.rout))
+                        for band in model_params.BANDS])
+    (tmp_path / "insband.mod").write_text(bench.GENERATED + bench.SMALL_SIGNAL_NOTE + text)
+    code = record.main(["--model", str(tmp_path), "--work", str(tmp_path / "runs"),
+                        "--csv", str(tmp_path / "out.csv"), "--png", str(tmp_path / "out.png")])
+    assert code != 0
+    assert "small-signal card" in capsys.readouterr().err
+    assert not (tmp_path / "out.csv").exists()
+
+
 def test_deck_through_the_model(tmp_path):
     """The deck and the measurement against the model's equations by hand.
 

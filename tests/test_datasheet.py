@@ -196,19 +196,25 @@ def test_mode_table_refuses_missing_toggle(tmp_path):
         datasheet_table.mode_table(tmp_path, CORNERS)
 
 
-def write_model(runs, ft=True):
+def write_model(runs, ft=True, full=True):
     for offset, corner in enumerate(CORNERS):
         folder = runs / "insband" / "spec" / "model" / corner
         folder.mkdir(parents=True)
         lines = []
         for band in ("lb", "hb"):
             lines += [f"s21_model_{band}_db = {15.5 - offset}", f"s21_lna_{band}_db = {15.49 - offset}",
-                      f"s21_err_{band}_db = 0.01", f"nf_model_{band}_db = 3.1", f"iip3_model_{band}_dbm = -9.0"]
+                      f"s21_err_{band}_db = 0.01"]
         if ft:
             for mode, gain in (("lft", 14.0), ("hft", 15.0)):
                 lines += [f"s21_model_{mode}_db = {gain - offset}", f"s21_lna_{mode}_db = {gain - offset - 0.02}",
                           f"s21_err_{mode}_db = 0.02"]
         (folder / "command.log").write_text("\n".join(lines) + "\n")
+        if full:
+            folder = runs / "model_full" / "spec" / "model_full" / corner
+            folder.mkdir(parents=True)
+            (folder / "command.log").write_text("".join(
+                f"nf_model_{band}_db = {3.1 + offset + (band == 'hb')}\niip3_model_{band}_dbm = {-9.0 - offset}\n"
+                for band in ("lb", "hb")))
     values = {}
     for index, corner in enumerate(CORNERS):
         for band in ("lb", "hb"):
@@ -219,7 +225,7 @@ def write_model(runs, ft=True):
 
 def test_model_table_ft_part(tmp_path):
     values = write_model(tmp_path)
-    lines = datasheet_table.model_table(tmp_path, values, CORNERS)
+    lines = datasheet_table.model_table(tmp_path, values, CORNERS, tmp_path)
     rows = table(lines)
     ft = rows[rows.index(["corner", "centre", "S21, model (dB)", "S21, transistors (dB)", "error (dB)"]):]
     assert ft[1:] == [["tt", "766 MHz", "14.00", "13.98", "0.020"], ["tt", "1472 MHz", "15.00", "14.98", "0.020"],
@@ -228,10 +234,25 @@ def test_model_table_ft_part(tmp_path):
     assert rows[1][:5] == ["tt", "900 MHz", "15.50", "15.49", "0.010"]
 
 
+def test_model_table_reads_both_benches(tmp_path):
+    values = write_model(tmp_path)
+    rows = table(datasheet_table.model_table(tmp_path, values, CORNERS, tmp_path))
+    # noise figure and iip3 of the model from model_full, those of the benches from the rows
+    assert rows[1][5:] == ["3.10", "3.00", "-9.0", "-8.0"]
+    assert rows[2][5:] == ["4.10", "3.00", "-9.0", "-8.0"]
+    assert rows[4][5:] == ["5.10", "4.00", "-10.0", "-9.0"]
+
+
+def test_model_table_refuses_without_model_full(tmp_path):
+    values = write_model(tmp_path, full=False)
+    with pytest.raises(SystemExit, match="run make model-full first"):
+        datasheet_table.model_table(tmp_path, values, CORNERS, tmp_path)
+
+
 def test_model_table_refuses_without_ft(tmp_path):
     values = write_model(tmp_path, ft=False)
     with pytest.raises(SystemExit, match="must print the ft modes' S21"):
-        datasheet_table.model_table(tmp_path, values, CORNERS)
+        datasheet_table.model_table(tmp_path, values, CORNERS, tmp_path)
 
 
 def write_power(runs, ft_log="p_lb_mw = 27.61\np_hb_mw = 27.02\np_mw = 27.61\n"):

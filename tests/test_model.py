@@ -182,7 +182,8 @@ def test_macro_needs_its_blocks():
         bench.macro_cell("")
 
 
-@pytest.mark.parametrize("deck", ["input.sp", "tank.sp", "buffer.sp", "buffer_ip3.sp"])
+@pytest.mark.parametrize("deck", ["input.sp", "input_dc.sp", "input_noise.sp", "tank.sp", "buffer.sp",
+                                  "buffer_noise.sp", "buffer_ip3.sp"])
 def test_block_decks_place_the_macro(deck):
     with open(os.path.join(bench.DECKS, deck)) as handle:
         lines = [line.split() for line in handle if line[:1].lower() == "x"]
@@ -193,8 +194,8 @@ def test_block_decks_place_the_macro(deck):
         assert "xmacro." not in handle.read().lower()
 
 
-@pytest.mark.parametrize("deck", ["input.sp", "tank.sp", "lna.sp", "model_sp.sp", "model_nf.sp",
-                                  "model_ip3.sp", "blocker.sp"])
+@pytest.mark.parametrize("deck", ["input.sp", "input_dc.sp", "input_noise.sp", "tank.sp", "lna.sp",
+                                  "model_sp.sp", "model_nf.sp", "model_ip3.sp", "blocker.sp"])
 def test_decks_drive_ft_through_a_parameter(deck):
     with open(os.path.join(bench.DECKS, deck)) as handle:
         text = handle.read()
@@ -216,6 +217,30 @@ def test_card_refuses_nan():
         fit.card(model_params.BANDS + model_params.BANDS[:1])
 
 
+def test_placeholders_keep_the_small_signal_set():
+    for band in model_params.BANDS:
+        linear = fit.SmallSignal(band.loop, band.gm, band.tank, band.aout, band.rout)
+        whole = fit.placeholders(linear)
+        assert (whole.loop, whole.gm, whole.tank, whole.aout, whole.rout) == \
+            (band.loop, band.gm, band.tank, band.aout, band.rout)
+        assert whole.vgm == whole.vout == fit.LINEAR_VOLTS
+        assert whole.nin == whole.nd == whole.nout == 0
+
+
+def test_block_decks_split_by_bench():
+    small = {name for deck, outputs in bench.SMALL_SIGNAL_DECKS for name in outputs}
+    large = {name for deck, outputs in bench.LARGE_SIGNAL_DECKS for name in outputs}
+    assert not any(name.startswith(("input_dc", "input_noise", "buffer_noise", "buffer_ip3"))
+                   for name in small)
+    assert {"input_dc.raw"} | {f"input_noise_{label}.raw" for label in LABELS} <= large
+    for deck, outputs in bench.SMALL_SIGNAL_DECKS + bench.LARGE_SIGNAL_DECKS:
+        with open(os.path.join(bench.DECKS, deck)) as handle:
+            text = handle.read()
+        for name in outputs:
+            assert f"write {name} " in text
+        assert (".noise" in text.lower() or "\nnoise " in text) == ("noise" in deck)
+
+
 @pytest.fixture
 def compiled(tmp_path):
     bench.compile_model(str(tmp_path))
@@ -235,6 +260,22 @@ def test_model_s21_known(compiled):
                                                                       for other in MODES if other != band])
         assert found == pytest.approx(exact, abs=0.01)
         assert min(abs(found - other) for other in others) > 1
+
+
+def test_placeholders_give_the_same_s21(compiled):
+    # the model bench's card differs from the whole fit only where a small-signal s21 does not look
+    model_params.write(compiled)
+    outputs = [f"model_sp_{label}_port{port}.raw" for label in LABELS for port in (1, 2)]
+    bench.simulate(str(compiled), "model_sp.sp", outputs)
+    whole = bench.s21_sweeps(str(compiled), "model_sp")
+    text, _ = fit.card([fit.placeholders(fit.SmallSignal(band.loop, band.gm, band.tank, band.aout,
+                                                         band.rout))
+                        for band in model_params.BANDS])
+    (compiled / "insband.mod").write_text(text)
+    bench.simulate(str(compiled), "model_sp.sp", outputs)
+    for (frequency, gain), (other, small) in zip(whole, bench.s21_sweeps(str(compiled), "model_sp")):
+        assert np.array_equal(frequency, other)
+        assert np.allclose(gain, small, atol=1e-6)
 
 
 @pytest.mark.parametrize("temp", [-40.0, 125.0])
@@ -306,10 +347,31 @@ def test_deck_runs_each_mode(tmp_path, monkeypatch, limit):
         bench.simulate(str(run), "modes.sp", ["modes_hb.raw", "modes_lb.raw"], modes=("hb",))
 
 
-def test_command_needs_its_corner(tmp_path):
+def test_decks_side_by_side(tmp_path, monkeypatch):
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    for name, value in (("one", 1), ("two", 2), ("three", 3)):
+        (decks / f"{name}.sp").write_text(f"{name} deck\nv1 a 0 {value}\nr1 a 0 1k\n.control\nop\n"
+                                          f"write {name}.raw a\n.endc\n.end\n")
+    (decks / "broken.sp").write_text("broken deck\nr1 a 0 1k\n.control\nop\n"
+                                     "write broken.raw v(a)\nsetplot nosuchplot\n.endc\n.end\n")
+    monkeypatch.setattr(bench, "DECKS", str(decks))
+    run = tmp_path / "run"
+    run.mkdir()
+    bench.simulate_decks(str(run), [(f"{name}.sp", [f"{name}.raw"]) for name in ("one", "two", "three")])
+    for name, value in (("one", 1), ("two", 2), ("three", 3)):
+        assert plots_in(str(run), f"{name}.raw")[0].vector("v(a)")[0] == pytest.approx(value)
+    with pytest.raises(FitError, match="broken.log"):
+        bench.simulate_decks(str(run), [("one.sp", ["one.raw"]), ("broken.sp", ["broken.raw"])])
+    with pytest.raises(FitError, match="no four.raw"):
+        bench.simulate_decks(str(run), [("one.sp", ["one.raw", "four.raw"])])
+
+
+@pytest.mark.parametrize("full", [[], ["--full"]])
+def test_command_needs_its_corner(tmp_path, full):
     environment = {key: value for key, value in os.environ.items()
                    if not key.startswith("SIGNOFF_")}
-    done = subprocess.run([sys.executable, "-m", "model", "--dir", str(tmp_path), "--temp", "27"],
+    done = subprocess.run([sys.executable, "-m", "model", "--dir", str(tmp_path), "--temp", "27", *full],
                           cwd=ROOT, capture_output=True, text=True, env=environment, timeout=60)
     assert done.returncode != 0
     assert "no header" in done.stderr

@@ -34,20 +34,5 @@ alter vd ac = 0
 alter iout ac = 1
 ac lin 751 750meg 2250meg
 write buffer_zout.raw v(rfout)
-alter iout ac = 0
-
-* three points each, the middle one at the mode's centre
-noise v(rfout) vd lin 3 800meg 1000meg 1
-setplot previous
-write buffer_noise_lb.raw all
-noise v(rfout) vd lin 3 1800meg 2200meg 1
-setplot previous
-write buffer_noise_hb.raw all
-noise v(rfout) vd lin 3 729meg 803meg 1
-setplot previous
-write buffer_noise_lft.raw all
-noise v(rfout) vd lin 3 1427meg 1517meg 1
-setplot previous
-write buffer_noise_hft.raw all
 .endc
 .end

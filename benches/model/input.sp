@@ -1,4 +1,4 @@
-model fit: input network of the macro, drain into an ac short
+model fit: input network of the macro, drain into an ac short, ac runs
 .include setup.spice
 
 * band 0 is the low band; the control section moves to band 1. ft stays low: the ft modes'
@@ -15,8 +15,6 @@ xls s_ext 0 ind_q12 l={ls_l}
 
 vdd vdd 0 {vdd}
 
-* the reference also sets m1's gate: rg carries no dc current, so the gate sits at v(iref) and a
-* sweep of iref gives m1's dc transfer without a gate pin
 iref vdd iref 400u
 vband band_drive 0 {bandv * vdd}
 rband band_drive band 1k
@@ -39,28 +37,14 @@ rport2 rfout 0 50
 
 .control
 set num_threads=1
-dc iref 40u 1.6m 8u
-write input_dc.raw v(iref) v(id)
 
 * 2 MHz steps: the low band's state serves three modes, and the sweep holds their centres
 ac lin 751 750meg 2250meg
 write input_ac_lb.raw v(rfin) v(id) i(vsense1)
-noise v(id) vport1 lin 5 800meg 1000meg 1
-setplot previous
-write input_noise_lb.raw all
-noise v(id) vport1 lin 5 729meg 803meg 1
-setplot previous
-write input_noise_lft.raw all
-noise v(id) vport1 lin 5 1427meg 1518meg 1
-setplot previous
-write input_noise_hft.raw all
 
 alterparam bandv = 1
 reset
 ac lin 301 750meg 2250meg
 write input_ac_hb.raw v(rfin) v(id) i(vsense1)
-noise v(id) vport1 lin 5 1800meg 2200meg 1
-setplot previous
-write input_noise_hb.raw all
 .endc
 .end

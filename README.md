@@ -206,7 +206,7 @@ whole and then signoff/pending.
 | `make lef` | the macro's LEF abstract, written by Magic from its GDS, into build/lef/ |
 | `make layout-png` | renders doc/img/layout.png, the macro beside the core, from the GDS |
 | `make touchstone` | .s2p files of both bands at every corner from the last signoff run, into build/touchstone/ |
-| `make model` | compiles model/insband.va into build/model/insband.osdi for decks outside sign-off; the model bench compiles its own copy |
+| `make model` | compiles model/insband.va into build/model/insband.osdi for decks outside sign-off; the model benches compile their own copy |
 | `make logic` | the band logic's Icarus testbench and power-up test |
 | `make flow` | the stock OpenROAD flow on insband_ctrl, with OpenSTA at the slow and fast corners |
 | `make sim BENCH=sp_hb CORNER=ss_hot` | one bench at one corner, into build/sim/ |
@@ -214,15 +214,16 @@ whole and then signoff/pending.
 | `make signoff CONFIG=signoff/insband_core.toml` | DRC, LVS and extraction of the core alone |
 | `make probes CORNER=ss_hot` | operating point of Msw and M1 on the schematic (benches/probes.toml) |
 | `make msw-blocker` | the off bypass switch under a -10 dBm low-band blocker in the high band, on the schematic core at ss_hot |
-| `make blocker-record` | through the model fitted at tt, each band's gain against a blocker's level into doc/blocker.csv and doc/img/blocker.png |
+| `make model-full` | the model_full bench (the whole model fit, the model's noise figure and IIP3) at the four corners into build/model_full/, for the datasheet's model table |
+| `make blocker-record` | through the model fitted at tt by the model_full bench, each band's gain against a blocker's level into doc/blocker.csv and doc/img/blocker.png |
 | `make power-corners` | the power bench at every corner into doc/power.csv |
 | `make sweep-msw` | the width sweep of the band switch into doc/msw_sweep.csv |
 | `make crossings` | every bench at the four crossing corners on the extracted macro into doc/crossings.csv |
 | `make yield` | noise figure at ss_hot and IIP3 at ss_cold under 30 mismatch samples into doc/yield.csv (benches/yield.toml) |
 | `make mismatch` | S21, S11 and power under 30 mismatch samples at tt, ss_hot and ff_hot_caphigh into doc/mismatch_table.rst and doc/img/mismatch.png |
-| `make datasheet` | the datasheet's generated tables and plots from the last signoff runs |
+| `make datasheet` | the datasheet's generated tables and plots from the last signoff runs and the last make model-full |
 
-The longer runs (the last eight targets) are outside CI, and their results are kept in doc/. CORES=N
+The longer runs (the last nine targets) are outside CI, and their results are kept in doc/. CORES=N
 gives them N cores (3 by default).
 
 ## Layout of the repository
@@ -231,7 +232,7 @@ gives them N cores (3 by default).
 |---|---|
 | ip/ | one SPICE subcircuit a block: insband (top), insband_macro, insband_core, idcs, gatecap, tank, buffer, bias, ctrl, ind_q12 |
 | layout/ | klayout.db scripts: core.py (insband_core and the shared device helpers), buffer.py, bias.py and macro.py, which places the blocks and the flow's GDS and draws the straps and pins; lef.tcl, Magic's LEF writer |
-| model/ | insband.va, the Verilog-A model, and the package that fits it and runs the model bench |
+| model/ | insband.va, the Verilog-A model, and the package that fits it and runs the model and model_full benches |
 | rtl/ | insband_ctrl.sv, the band logic; insband_macro.v, the macro's port stub |
 | tb/ | the band logic's Icarus testbench, its power-up test and the script that runs both |
 | flow/ | the OpenROAD flow's configuration, constraints, flow script and report reader for insband_ctrl |
