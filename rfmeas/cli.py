@@ -39,11 +39,14 @@ def _report(figures):
 def run_sp(arguments):
     directory = _directory(arguments)
     drives = [sparams.sweep(plots_in(directory, name), name) for name in arguments.files]
+    if arguments.band_only and arguments.span is not None:
+        raise MeasureError("--band-only takes no --span: k, mu and the peak need the whole sweep")
+    span = None if arguments.band_only else [edge * 1e6 for edge in arguments.span or (10.0, 10000.0)]
     figures = sparams.measure(
         drives[0], drives[1],
         band=(arguments.band[0] * 1e6, arguments.band[1] * 1e6),
         centre=arguments.centre * 1e6,
-        span=(arguments.span[0] * 1e6, arguments.span[1] * 1e6),
+        span=span,
         z0=arguments.z0)
     for name, value, where in figures:
         if where is not None:
@@ -127,8 +130,10 @@ def parser():
     sub.add_argument("--band", type=float, nargs=2, required=True, metavar=("LO", "HI"),
                      help="band edges, MHz")
     sub.add_argument("--centre", type=float, required=True, help="band centre, MHz")
-    sub.add_argument("--span", type=float, nargs=2, default=(10.0, 10000.0),
-                     metavar=("LO", "HI"), help="whole sweep for k, mu and the peak, MHz")
+    sub.add_argument("--span", type=float, nargs=2, metavar=("LO", "HI"),
+                     help="whole sweep for k, mu and the peak, MHz (default: 10 to 10000)")
+    sub.add_argument("--band-only", action="store_true",
+                     help="the band's figures alone, from a sweep of the band; no peak, k or mu")
     sub.add_argument("--files", nargs=2, default=("sp_port1.raw", "sp_port2.raw"),
                      metavar=("PORT1", "PORT2"), help="raw files of the two drives")
 

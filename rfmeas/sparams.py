@@ -105,13 +105,17 @@ def peak(frequency, gain_db, resolution):
     return float(np.clip(vertex, f0, f2))
 
 
-def measure(first, second, band, centre, span, z0=50.0, resolution=2e6):
+def measure(first, second, band, centre, span=None, z0=50.0, resolution=2e6):
+    """Band figures, and with a span the peak, k and mu over that span as well."""
     frequency, s = two_port(first, second, z0)
     lo, hi = band
     if not lo < centre < hi:
         raise MeasureError("the centre must lie inside the band")
 
     tolerance = 1e-6
+    band_only = span is None
+    if band_only:
+        span = band
     if frequency[0] > span[0] * (1 + tolerance) or frequency[-1] < span[1] * (1 - tolerance):
         raise MeasureError(f"the sweep covers {frequency[0] / 1e6:.6g} to "
                            f"{frequency[-1] / 1e6:.6g} MHz, short of "
@@ -130,8 +134,6 @@ def measure(first, second, band, centre, span, z0=50.0, resolution=2e6):
         raise MeasureError(f"|S12| ({s12[centre_index]:.2f} dB) exceeds |S21| "
                            f"({s21[centre_index]:.2f} dB) at {centre / 1e6:.6g} MHz; "
                            "the ports look swapped")
-    k, mu = stability(s[whole])
-
     band_frequency = frequency[inside]
     sweep_frequency = frequency[whole]
 
@@ -139,14 +141,20 @@ def measure(first, second, band, centre, span, z0=50.0, resolution=2e6):
         index = int(pick(values))
         return name, float(values[index]), float(where[index])
 
-    return [
+    figures = [
         ("s21_c_db", float(s21[centre_index]), None),
         worst("s21_min_db", s21[inside], np.argmin, band_frequency),
         ("s11_c_db", float(s11[centre_index]), None),
         worst("s11_max_db", s11[inside], np.argmax, band_frequency),
-        ("f_peak_mhz", peak(sweep_frequency, s21[whole], resolution) / 1e6, None),
-        worst("k_min", k, np.argmin, sweep_frequency),
-        worst("mu_min", mu, np.argmin, sweep_frequency),
+    ]
+    if not band_only:
+        k, mu = stability(s[whole])
+        figures += [
+            ("f_peak_mhz", peak(sweep_frequency, s21[whole], resolution) / 1e6, None),
+            worst("k_min", k, np.argmin, sweep_frequency),
+            worst("mu_min", mu, np.argmin, sweep_frequency),
+        ]
+    return figures + [
         worst("s12_max_db", s12[inside], np.argmax, band_frequency),
         worst("s22_max_db", s22[inside], np.argmax, band_frequency),
     ]

@@ -99,10 +99,11 @@ def test_swapped_ports_caught(tmp_path, rfmeas):
     assert "swapped" in result.err
 
 
-def synthetic(folder, sign, peak_mhz):
+def synthetic(folder, sign, peak_mhz, band_only=False):
     """Two drives of a made-up two-port whose extremes sit at one band edge or the other."""
-    frequency = np.unique(np.concatenate([np.geomspace(10e6, 10e9, 301),
-                                          np.linspace(800e6, 1000e6, 201)]))
+    frequency = np.linspace(800e6, 1000e6, 201)
+    if not band_only:
+        frequency = np.unique(np.concatenate([np.geomspace(10e6, 10e9, 301), frequency]))
     ratio = frequency / 900e6
     f0 = peak_mhz * 1e6
     s = np.zeros((frequency.size, 2, 2), dtype=complex)
@@ -146,3 +147,55 @@ def test_worst_in_both_orders(tmp_path, rfmeas, sign, peak_mhz):
     assert f"where s21_min_db {edge} MHz" in result.out
     assert f"where s11_max_db {edge} MHz" in result.out
     assert f"where s22_max_db {1800 - edge} MHz" in result.out
+
+
+@pytest.mark.parametrize("sign, peak_mhz", [(1, 880), (-1, 920)])
+def test_band_only_worst_in_both_orders(tmp_path, rfmeas, sign, peak_mhz):
+    frequency, s = synthetic(tmp_path, sign, peak_mhz, band_only=True)
+    result = rfmeas("sp", "--dir", tmp_path, *BAND, "--band-only")
+    assert result.code == 0, result.err
+    figures = result.figures
+    assert set(figures) == {"s21_c_db", "s21_min_db", "s11_c_db", "s11_max_db", "s12_max_db",
+                            "s22_max_db"}
+    assert figures["s21_min_db"] == pytest.approx(db(s[:, 1, 0]).min(), abs=1e-3)
+    assert figures["s11_max_db"] == pytest.approx(db(s[:, 0, 0]).max(), abs=1e-3)
+    assert figures["s21_c_db"] == pytest.approx(db(s[100, 1, 0]), abs=1e-3)
+    edge = 1000 if sign > 0 else 800
+    assert f"where s21_min_db {edge} MHz" in result.out
+    assert f"where s11_max_db {edge} MHz" in result.out
+
+    # the whole command still needs the decade sweep
+    whole = rfmeas("sp", "--dir", tmp_path, *BAND)
+    assert whole.code != 0
+    assert "short of 10 to 10000 MHz" in whole.err
+
+
+def test_band_only_against_exact(tmp_path, rfmeas):
+    decks.sp(tmp_path, "pi_lc", source=30, load=75, band_only=True)
+    result = rfmeas("sp", "--dir", tmp_path, *BAND, "--band-only")
+    assert result.code == 0, result.err
+    exact = pi_lc_s(np.linspace(800e6, 1000e6, 201))
+    assert result.figures["s21_min_db"] == pytest.approx(db(exact[:, 1, 0]).min(), abs=0.01)
+    assert result.figures["s11_max_db"] == pytest.approx(db(exact[:, 0, 0]).max(), abs=0.01)
+    assert result.figures["s22_max_db"] == pytest.approx(db(exact[:, 1, 1]).max(), abs=0.01)
+    assert "k_min" not in result.figures and "f_peak_mhz" not in result.figures
+
+
+def test_band_only_refusals(tmp_path, rfmeas):
+    synthetic(tmp_path, 1, 880, band_only=True)
+    spanned = rfmeas("sp", "--dir", tmp_path, *BAND, "--band-only", "--span", 800, 1000)
+    assert spanned.code != 0
+    assert "takes no --span" in spanned.err
+
+    # a band that reaches past the sweep is refused, not measured over what is there
+    wider = rfmeas("sp", "--dir", tmp_path, "--band", 800, 1010, "--centre", 900, "--band-only")
+    assert wider.code != 0
+    assert "short of 800 to 1010 MHz" in wider.err
+
+    garbled = tmp_path / "garbled"
+    garbled.mkdir()
+    synthetic(garbled, 1, 880, band_only=True)
+    (garbled / "sp_port2.raw").write_bytes((garbled / "sp_port2.raw").read_bytes()[:400])
+    broken = rfmeas("sp", "--dir", garbled, *BAND, "--band-only")
+    assert broken.code != 0
+    assert " = " not in broken.out

@@ -48,6 +48,29 @@ write sp_port2.raw v(rfin) v(rfout) i(vsense1) i(vsense2)
 .end
 """
 
+SP_BAND = """rfmeas sp test, the band alone
+.include {networks}
+xdut {nodes} {dut}
+vport1 p1 0 dc 0 ac 1
+rport1 p1 s1 {source}
+vsense1 s1 rfin 0
+vsense2 s2 rfout 0
+rport2 s2 p2 {load}
+vport2 p2 0 dc 0 ac 0
+.control
+set num_threads=1
+save v(rfin) v(rfout) i(vsense1) i(vsense2)
+set filetype = {filetype}
+ac lin 201 800meg 1000meg
+write sp_port1.raw v(rfin) v(rfout) i(vsense1) i(vsense2)
+alter vport1 ac = 0
+alter vport2 ac = 1
+ac lin 201 800meg 1000meg
+write sp_port2.raw v(rfin) v(rfout) i(vsense1) i(vsense2)
+.endc
+.end
+"""
+
 NOISE = """rfmeas nf test
 .temp {temp}
 .include {networks}
@@ -100,10 +123,11 @@ def run(folder, text):
     return done.stdout
 
 
-def sp(folder, dut, source=50, load=50, filetype="binary", swap=False):
+def sp(folder, dut, source=50, load=50, filetype="binary", swap=False, band_only=False):
     nodes = "rfout rfin" if swap else "rfin rfout"
-    return run(folder, SP.format(networks=NETWORKS, dut=dut, nodes=nodes, source=source,
-                                 load=load, filetype=filetype))
+    text = SP_BAND if band_only else SP
+    return run(folder, text.format(networks=NETWORKS, dut=dut, nodes=nodes, source=source,
+                                   load=load, filetype=filetype))
 
 
 def noise(folder, temp, source_options="", dut="att6", sweep="lin 1 900meg 900meg"):

@@ -236,7 +236,7 @@ gives them N cores (3 by default).
 | rtl/ | insband_ctrl.sv, the band logic; insband_macro.v, the macro's port stub |
 | tb/ | the band logic's Icarus testbench, its power-up test and the script that runs both |
 | flow/ | the OpenROAD flow's configuration, constraints, flow script and report reader for insband_ctrl |
-| benches/ | ngspice testbenches: sp_lb, sp_hb, nf_lb, nf_hb, ip3_lb, ip3_hb, power, the ft modes' sp_lft, sp_hft, nf_lft, nf_hft, ip3_lft, ip3_hft and power_ft, mode, the model's block decks, the operating point probes and the blocker check |
+| benches/ | ngspice testbenches: sp_lb, sp_hb (with sp_lb_band and sp_hb_band, the band alone for the mismatch rows), nf_lb, nf_hb, ip3_lb, ip3_hb, power, the ft modes' sp_lft, sp_hft, nf_lft, nf_hft, ip3_lft, ip3_hft and power_ft, mode, the model's block decks, the operating point probes and the blocker check |
 | rfmeas/ | measurement package (numpy, scipy, scikit-rf) that turns raw files into figures |
 | tests/ | pytest tests of rfmeas, the model fit, the datasheet tables, the mismatch records, the Touchstone writer, the Verilog stub and the logic and flow scripts, with their inputs in tests/cases/; planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |

@@ -14,7 +14,7 @@ Frequencies on the command line are in MHz and times in ns. The reader accepts b
 
 | Command | Reads | Figures |
 |---|---|---|
-| `sp` | `sp_port1.raw`, `sp_port2.raw` | `s21_c_db`, `s21_min_db`, `s11_c_db`, `s11_max_db`, `f_peak_mhz`, `k_min`, `mu_min`, `s12_max_db`, `s22_max_db` |
+| `sp` | `sp_port1.raw`, `sp_port2.raw` | `s21_c_db`, `s21_min_db`, `s11_c_db`, `s11_max_db`, `f_peak_mhz`, `k_min`, `mu_min`, `s12_max_db`, `s22_max_db`; with `--band-only` the band's figures alone |
 | `nf` | `nf.raw` | `nf_db`, and `nf_lo_db`, `nf_hi_db` at the band edges |
 | `ip3` | `ip3_low.raw`, `ip3_high.raw` | `iip3_dbm`, `im3_slope`, `fund_slope` |
 | `power` | `power.raw` | `p_lb_mw`, `p_hb_mw`, `p_mw` |
@@ -35,6 +35,8 @@ Frequencies on the command line are in MHz and times in ns. The reader accepts b
 ## Measurements
 
 **S-parameters.** Incident and reflected waves are formed at both ports of both drives, and S = B A^-1 at every frequency, so neither drive needs the idle port matched. The plots of a drive are merged into one sorted sweep. Band figures cover the band including its edges, and the sweep must have points at both edges and at the centre. `k_min` and `mu_min` are taken over the whole sweep (10 MHz to 10 GHz unless `--span` says otherwise). `f_peak_mhz` is the greatest |S21| of the whole sweep, refined by a parabola through its neighbours, which must lie 2 MHz apart or closer. When |S12| exceeds |S21| at the centre, the ports are taken to be swapped and the command fails.
+
+With `--band-only` the sweep need only cover the band, and `f_peak_mhz`, `k_min` and `mu_min` are not printed, since they belong to the whole sweep. The mismatch rows read such a run, which leaves out the decade sweep.
 
 **Noise figure.** The IEEE definition is used, with the source at 290 K. The deck runs every resistor, the source included, at the corner temperature. rfmeas scales the source's own contribution to 290 K with the run temperature (`$SIGNOFF_TEMP` or `--temp`) and leaves the load's contribution out, since the figure counts noise available at the output. Because the source is in series with the input, its input-referred density must equal 4kTR at the run temperature. rfmeas checks this to within 0.5 K and refuses a run whose source was simulated at another temperature (an instance `temp` or `dtemp`, or a wrong `--temp`). A run of one point gives `nf_db`. A run of three points gives `nf_db` at the middle one and `nf_lo_db` and `nf_hi_db` at the outer two, and the middle point must lie midway between them. Any other run needs `--freq` for the centre and `--edges` for the edge figures, and a frequency that the run lacks fails the command. Every point is checked as above. The contributors are listed at the centre by instance, largest first, as shares of the total output noise.
 
