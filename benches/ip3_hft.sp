@@ -1,5 +1,6 @@
-insband high fine-tune band two-tone IIP3
-.include ip/insband.sp
+insband high fine-tune band two-tone IIP3, one level a run
+.include setup.spice
+.include top.spice
 
 xdut rfin rfout band ft iref vdd 0 insband
 vdd vdd 0 {vdd}
@@ -25,13 +26,15 @@ rport2 rfout 0 50
 .option reltol=1e-5 vntol=1e-9 abstol=1e-15
 
 .control
+* one level a run: the bench starts ngspice with -D level=low or -D level=high, both side by side
 set num_threads=1
+strcmp other $level "high"
+if $other = 0
+  alterparam ptone = -32
+  reset
+end
 save v(p1) v(rfout)
 tran 10p 125n 20n 10p
-write ip3_low.raw v(p1) v(rfout)
-alterparam ptone = -32
-reset
-tran 10p 125n 20n 10p
-write ip3_high.raw v(p1) v(rfout)
+write ip3_$level[0].raw v(p1) v(rfout)
 .endc
 .end

@@ -1,5 +1,6 @@
-insband low fine-tune band two-tone IIP3
-.include ip/insband.sp
+insband low fine-tune band two-tone IIP3, one level a run
+.include setup.spice
+.include top.spice
 
 xdut rfin rfout band ft iref vdd 0 insband
 vdd vdd 0 {vdd}
@@ -25,15 +26,17 @@ rport2 rfout 0 50
 .option reltol=1e-5 vntol=1e-9 abstol=1e-15
 
 .control
+* one level a run: the bench starts ngspice with -D level=low or -D level=high, both side by side
 set num_threads=1
+strcmp other $level "high"
+if $other = 0
+  alterparam ptone = -32
+  reset
+end
 save v(p1) v(rfout)
 * a 20 ps step ceiling, 1/55 of a period at 900 MHz: against 10 ps it moved iip3 by 0.02 dB and the
 * im3 slope by less than 0.01 at ss_hot and ff_cold, in half the time. ip3_hb keeps 10 ps
 tran 20p 125n 20n 20p
-write ip3_low.raw v(p1) v(rfout)
-alterparam ptone = -32
-reset
-tran 20p 125n 20n 20p
-write ip3_high.raw v(p1) v(rfout)
+write ip3_$level[0].raw v(p1) v(rfout)
 .endc
 .end

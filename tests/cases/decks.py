@@ -111,6 +111,58 @@ write ip3_high.raw v(p1) v(rfout)
 """
 
 
+# one level a run of a two-tone deck, as python3 -m ip3 runs it, with the macro of the run's own
+# netlist; the high level is broken by fail=high
+LEVELS = """two-tone test, one level a run
+.include setup.spice
+xdut rfin s d rfout band ft iref vdd 0 insband_macro
+.param ptone = -45
+.param atone = {sqrt(8 * 50 * 1e-3 * pwr(10, ptone / 10))}
+vtone1 p1 pm dc 0 sin(0 {atone} 890meg)
+vtone2 pm 0 dc 0 sin(0 {atone} 910meg)
+rport1 p1 rfin 50
+rport2 rfout 0 50
+.option reltol=1e-5 vntol=1e-9 abstol=1e-15
+.control
+set num_threads=1
+strcmp other $level "high"
+if $other = 0
+  alterparam ptone = -35
+  reset
+end
+strcmp other $level "$fail"
+if $other = 0
+  setplot nosuchplot
+end
+save v(p1) v(rfout)
+tran 10p 125n 20n 10p
+write ip3_$level[0].raw v(p1) v(rfout)
+.endc
+.end
+"""
+
+# a sign-off netlist whose insband_macro is the cubic of networks.sp from lg to rfout
+MACRO = """* cells of a test corner
+.include {networks}
+.subckt insband_macro lg s d rfout band ft iref vdd vss
+xcubic lg rfout cubic a3={a3}
+.ends insband_macro
+"""
+
+
+def levels(folder, a3=-533.3333333333, fail="none"):
+    """Deck, header and netlist of a two-tone run of python3 -m ip3; returns their paths."""
+    deck, header, netlist = (os.path.join(folder, name)
+                             for name in ("levels.sp", "header.spice", "cells.spice"))
+    with open(deck, "w") as handle:
+        handle.write(LEVELS.replace("$fail", fail))
+    with open(header, "w") as handle:
+        handle.write(".temp 27\n.param vdd=1.8\n")
+    with open(netlist, "w") as handle:
+        handle.write(MACRO.format(networks=NETWORKS, a3=a3))
+    return deck, header, netlist
+
+
 def run(folder, text):
     """Write a deck into folder and run ngspice there."""
     path = os.path.join(folder, "deck.sp")

@@ -194,7 +194,7 @@ OPEN`.
 Two commands do all the set-up on a fresh machine:
 
     make signoff     # builds the Python environment, the band logic's flow, the GDS of every block and the macro, its LEF and the model, then signoff run signoff/insband.toml
-    make test        # builds the Python environment, then the tests of rfmeas, the model fit, the blocker record, the datasheet tables, the mismatch records, the Touchstone writer, the Verilog stub and the logic and flow scripts
+    make test        # builds the Python environment, then the tests of rfmeas, the two-tone command, the model fit, the blocker record, the datasheet tables, the mismatch records, the Touchstone writer, the Verilog stub and the logic and flow scripts
 
 `.ci/run` runs `make test`, builds what `make signoff` builds, then runs `signoff run` on every
 configuration in signoff/ at once, so that their benches share the cores, prints each one's log
@@ -238,7 +238,8 @@ gives them N cores (3 by default).
 | flow/ | the OpenROAD flow's configuration, constraints, flow script and report reader for insband_ctrl |
 | benches/ | ngspice testbenches: sp_lb, sp_hb (with sp_lb_band and sp_hb_band, the band alone for the mismatch rows), nf_lb, nf_hb, ip3_lb, ip3_hb, power, the ft modes' sp_lft, sp_hft, nf_lft, nf_hft, ip3_lft, ip3_hft and power_ft, mode, the model's block decks, the operating point probes and the blocker check |
 | rfmeas/ | measurement package (numpy, scipy, scikit-rf) that turns raw files into figures |
-| tests/ | pytest tests of rfmeas, the model fit, the datasheet tables, the mismatch records, the Touchstone writer, the Verilog stub and the logic and flow scripts, with their inputs in tests/cases/; planted faults in tests/faults/ |
+| ip3/ | the two-tone benches' command, which runs the two levels of a deck as two ngspice side by side and measures them with rfmeas |
+| tests/ | pytest tests of rfmeas, the two-tone command, the model fit, the datasheet tables, the mismatch records, the Touchstone writer, the Verilog stub and the logic and flow scripts, with their inputs in tests/cases/; planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | scripts/ | the sweeps, the mismatch records, the blocker record, the datasheet tables and plots, the layout picture |
 | doc/ | datasheet, design review, notes on each design failure, recorded sweeps |
