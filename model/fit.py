@@ -144,17 +144,21 @@ def gate_transfer(reference, gate, drain, bias_current, span=0.1, points=41):
 
     The reference sets the gate, so the sweep gives the gate voltage and the drain current at
     each of its currents, unevenly spaced in gate voltage. They are put onto even offsets, as a
-    gate offset source would sweep, since an uneven spread weights a cubic toward its denser side."""
+    gate offset source would sweep, since an uneven spread weights a cubic toward its denser side.
+    A cubic spline carries them there. Straight lines between the sweep's points would bend the
+    cubic term itself, by more the coarser the sweep."""
+    from scipy.interpolate import CubicSpline
+
     reference, gate, drain = (np.real(np.asarray(vector, dtype=float)) for vector in (reference, gate, drain))
     if not reference[0] < bias_current < reference[-1]:
         raise FitError(f"the reference sweep does not span {bias_current * 1e6:g} uA")
     if np.any(np.diff(gate) <= 0) or not np.all(np.isfinite(drain)):
         raise FitError("the gate voltage does not rise with the reference current throughout")
-    bias = float(np.interp(bias_current, reference, gate))
+    bias = float(CubicSpline(reference, gate)(bias_current))
     if not (gate[0] <= bias - span and bias + span <= gate[-1]):
         raise FitError(f"the gate voltage does not reach {span} V either side of its bias")
     offset = np.linspace(-span, span, points)
-    return offset, np.interp(bias + offset, gate, drain)
+    return offset, CubicSpline(gate, drain)(bias + offset)
 
 
 def intercept_amplitude(iip3_dbm, ohms=PORT_OHMS):

@@ -83,6 +83,17 @@ def test_gate_transfer_from_reference_sweep():
         fit.gate_transfer(reference[:80], gate[:80], drain[:80], 400e-6)
 
 
+@pytest.mark.parametrize("volts", [0.4, 0.8])
+def test_gate_transfer_from_a_coarse_sweep(volts):
+    # 40 steps of 40 uA, as the dc run sweeps; the compression voltage must still come out
+    reference = np.linspace(40e-6, 1.6e-3, 40)
+    gate = 0.55 + np.sqrt(reference / 8e-3)
+    bias = 0.55 + np.sqrt(400e-6 / 8e-3)
+    drain = 11e-3 + 0.16 * volts * np.tanh((gate - bias) / volts)
+    offset, current = fit.gate_transfer(reference, gate, drain, 400e-6)
+    assert fit.compression_voltage(offset, current) == pytest.approx(volts, rel=0.01)
+
+
 def test_compression_voltage_refusals():
     offset = np.linspace(-0.1, 0.1, 41)
     assert fit.compression_voltage(offset, 0.1 * offset + 2 * offset ** 3) is None

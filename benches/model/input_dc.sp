@@ -37,7 +37,8 @@ rport2 rfout 0 50
 
 .control
 set num_threads=1
-dc iref 40u 1.6m 8u
+* 40 uA steps: the fit carries the transfer through a cubic spline, so it needs no finer sweep
+dc iref 40u 1.6m 40u
 write input_dc.raw v(iref) v(id)
 .endc
 .end

@@ -47,7 +47,7 @@ Each name below stands for its four values, one a mode.
 |---|---|---|---|
 | rin, lin, cin | ohm, H, F | input loop | input run: r from Re(Zin) at the centre, l and c from Im(Zin) over the band |
 | gm | S | drain current per volt of cin | input run: drain current per volt at rfin at the centre, times ω·cin·\|Zloop\| |
-| vgm | V | compression voltage of gm | DC run: cubic of M1's drain current against its gate voltage v(iref) over a DC sweep of the reference current (10 V where the transfer expands), the same in every mode |
+| vgm | V | compression voltage of gm | DC run: cubic of M1's drain current against its gate voltage v(iref) over a DC sweep of the reference current in 40 uA steps, carried onto even gate offsets by a cubic spline (10 V where the transfer expands), the same in every mode |
 | rt, lt, ct | ohm, H, F | drain tank | tank run: 1/Re(Y) at the centre, l and c from Im(Y) over the band |
 | aout, rout | 1, ohm | output stage | buffer runs: rout is Re(Zout) at the centre, aout makes the gain into the pad and 50 ohm exact there |
 | vout | V | compression voltage at d | buffer run: half of the two-tone intercept amplitude at d |
