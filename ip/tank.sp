@@ -31,12 +31,13 @@ xmbk bk gbk vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1000 nf=200 ad=155 as=160.8
 * gate feed of the bank switch, about 19 kohm
 xrgbk bk_on gbk vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-* bank-node bias, about 114 kohm from bkb and 114 kohm to vss: while the switch is off its drain
-* sits near vdd/2 and the tank swing rides about it, so that neither the drain's peak nor its
-* junction's low point leaves the device's range. 57 kohm thevenin keeps the old settling after
-* a toggle. each arm is drawn as two stripes of 60 um in series
-xrbkt bkb bk vss sky130_fd_pr__res_high_po w=0.35 l=120
-xrbkb bk vss vss sky130_fd_pr__res_high_po w=0.35 l=120
+* bank-node bias, about 117 kohm from bkb and 111 kohm to vss: while the switch is off its drain
+* sits at 0.485 vdd and the tank swing rides about it. the swing at -10 dBm at ff_cold_caplow is
+* wider than 2.1 V peak to peak, and 3 % below vdd/2 its peak stays under the stress rows' 2.1 V
+* with the junction's low point under 0.11 V forward. 57 kohm thevenin keeps the old settling after
+* a toggle. each arm is drawn as two stripes in series
+xrbkt bkb bk vss sky130_fd_pr__res_high_po w=0.35 l=123.6
+xrbkb bk vss vss sky130_fd_pr__res_high_po w=0.35 l=116.4
 
 * low ft bank, 5.75 pF: beside cbank it puts the tank's peak near 755 MHz at tt, below the centre,
 * because a lower tank eases the low ft mode's match at 729 MHz a little
@@ -46,8 +47,8 @@ xclft d ml sky130_fd_pr__cap_mim_m3_1 w=53.6 l=53.6
 * feed and bank-node bias are those of mbk
 xmlft ml glft vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=430 nf=86 ad=68.1 as=68.1 pd=467.24 ps=467.24
 xrglft lft_on glft vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrlftt bkb ml vss sky130_fd_pr__res_high_po w=0.35 l=120
-xrlftb ml vss vss sky130_fd_pr__res_high_po w=0.35 l=120
+xrlftt bkb ml vss sky130_fd_pr__res_high_po w=0.35 l=123.6
+xrlftb ml vss vss sky130_fd_pr__res_high_po w=0.35 l=116.4
 
 * high ft bank, about 2.0 pF: alone with cfix it moves the high band's tank to 1472 MHz
 xchft d mh sky130_fd_pr__cap_mim_m3_1 w=31.75 l=31.75
@@ -56,8 +57,8 @@ xchft d mh sky130_fd_pr__cap_mim_m3_1 w=31.75 l=31.75
 * bank-node bias are those of mbk
 xmhft mh ghft vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=350 nf=70 ad=55.7 as=55.7 pd=382.28 ps=382.28
 xrghft hft_on ghft vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrhftt bkb mh vss sky130_fd_pr__res_high_po w=0.35 l=120
-xrhftb mh vss vss sky130_fd_pr__res_high_po w=0.35 l=120
+xrhftt bkb mh vss sky130_fd_pr__res_high_po w=0.35 l=123.6
+xrhftb mh vss vss sky130_fd_pr__res_high_po w=0.35 l=116.4
 
 * bkb feeds the three bank-node dividers. it is tied to vdd in the macro, and is the one net to
 * pull to vss for a power-down, since an on switch draws its divider's top arm

@@ -159,3 +159,61 @@ def test_macro_nets_reach_the_deck():
                                 TOP, DECK)
     assert vectors == {"d": "xdut.d", "lg": "xdut.lg", "vdd": "vdd", "vss": "0",
                        "xbk": "xdut.xmacro.xbk", "rfout": "rfout"}
+
+
+def banks_netlist(names):
+    """Three switches of two fingers, each drain on two divider stripes, a sink of two fingers
+    with no divider, and a gate feed stripe too short for a divider."""
+    lines = [".subckt insband_macro d rfout vdd vss"]
+    for index, node in enumerate(names):
+        lines += [f"XS{index}a {node} g{index} vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15",
+                  f"XS{index}b vss g{index} {node} vss sky130_fd_pr__nfet_01v8 w=5 l=0.15",
+                  f"XR{index}t vdd {node} vss sky130_fd_pr__res_high_po_0p35 l=61.8",
+                  f"XR{index}b {node} vss vss sky130_fd_pr__res_high_po_0p35 l=58.2",
+                  f"XF{index} on{index} g{index} vss sky130_fd_pr__res_high_po_0p35 l=20"]
+    lines += ["XN0 rfout vb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15",
+              "XN1 rfout vb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15",
+              "XF9 g0 vdd vss sky130_fd_pr__res_high_po_0p35 l=60", ".ends insband_macro"]
+    return "\n".join(lines) + "\n"
+
+
+def banks_of(text):
+    _, found = stress.devices(text, "insband_macro")
+    nets = sorted({net for device in found for net in device.nets().values()})
+    return bench.bank_nodes(text, found, nets)
+
+
+def test_bank_nodes_by_name_agree_with_their_place(monkeypatch):
+    monkeypatch.setattr(bench, "SWITCH_FINGERS", 2)
+    assert banks_of(banks_netlist(bench.BANKS)) == list(bench.BANKS)
+
+
+def test_bank_nodes_by_place_when_none_is_named(monkeypatch, capsys):
+    monkeypatch.setattr(bench, "SWITCH_FINGERS", 2)
+    assert banks_of(banks_netlist(["net_3", "net_1", "net_2"])) == ["net_1", "net_2", "net_3"]
+    assert "found by place: net_1, net_2, net_3" in capsys.readouterr().out
+
+
+def test_bank_node_not_where_its_name_says_fails(monkeypatch):
+    monkeypatch.setattr(bench, "SWITCH_FINGERS", 2)
+    text = banks_netlist(bench.BANKS).replace(f"XR1b {bench.BANKS[1]} vss", f"XR1b net_9 vss")
+    text = text.replace(f"XR1t vdd {bench.BANKS[1]}", "XR1t vdd net_9")
+    with pytest.raises(MeasureError, match="by name .* and by place .* differ"):
+        banks_of(text)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace("XS2b", "*XS2b"), "2 nets, not 3"),
+    (lambda text: text.replace("vss vss sky130_fd_pr__res_high_po_0p35 l=58.2", "vss vss "
+                               "sky130_fd_pr__res_high_po_0p35 l=x"), "garbled"),
+])
+def test_unplaced_bank_nodes_fail(monkeypatch, change, words):
+    monkeypatch.setattr(bench, "SWITCH_FINGERS", 2)
+    with pytest.raises(MeasureError, match=words):
+        banks_of(change(banks_netlist(["net_1", "net_2", "net_3"])))
+
+
+def test_some_bank_nodes_named_fails(monkeypatch):
+    monkeypatch.setattr(bench, "SWITCH_FINGERS", 2)
+    with pytest.raises(MeasureError, match="touches the bank nodes xcore_xtank_mh"):
+        banks_of(banks_netlist(["xcore_xtank_bk", "xcore_xtank_ml", "net_3"]))
