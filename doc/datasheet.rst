@@ -73,7 +73,7 @@ inductor with series and parallel loss giving a Q of 12 at 900 MHz and at 2 GHz.
      - 0.88 nH
      - the core's s port and vss
    * - Ld
-     - 2.62 nH
+     - 2.57 nH
      - vdd and the core's d port
 
 Modes
@@ -388,8 +388,14 @@ tank's, for a bank C and a switch resistance R. The low band's IM3 slope was ben
 distortion until that share came down to about 0.03 (the failure note on the low-band IM3 slope).
 Mlft is 86 fingers of 5 um (about 1.4 ohm) for Clft at 766 MHz, and Mhft is 70 fingers of 5 um
 (about 1.7 ohm) for Chft at 1472 MHz, which keeps both near 0.03. Like Mbk, each switch has a
-19 kohm poly gate feed, and a 57 kohm resistor holds its bank node at vdd while it is off, so the
-junction stays reverse biased under the tank swing.
+19 kohm poly gate feed. While a switch is off, a divider of two 114 kohm res_high_po arms from
+bkb to vss holds its bank node near vdd/2, and the tank swing, which its MIM couples onto the node
+almost whole, rides about that level. Held at vdd, as in the first design, the node's peak took
+the off switch to about 3.1 V of VDS at -10 dBm (failure note "Off bank switches beyond the device
+range at -10 dBm"). bkb is one net for all three dividers, decoupled by 0.8 pF of MIM and tied to
+vdd in the macro; it is the net that a power-down pulls to vss, since an on switch draws its
+divider's top arm, about 17 uA at 1.98 V. The divider's 57 kohm Thevenin resistance keeps the
+settling that the mode bench's rows hold after each toggle.
 
 In the 2 GHz mode both ft banks are off but still load d, through their off switches' drain
 capacitance in series with the MIM and through the banks' bottom plates and wiring. About 0.3 pF
@@ -620,19 +626,22 @@ Design values
      - 0.2 pF, about 400 ohm in series
      - tank
    * - Cbank
-     - 8.98 pF
+     - 9.17 pF
      - tank
    * - Mbk, Rbank
      - 200 fingers of 5 um (0.6 ohm), about 1.2 ohm (80 stripes)
      - tank
    * - Clft, Mlft
-     - 5.6 pF; 86 fingers of 5 um (about 1.4 ohm)
+     - 5.75 pF; 86 fingers of 5 um (about 1.4 ohm)
      - tank
    * - Chft, Mhft
      - 2.0 pF; 70 fingers of 5 um (about 1.7 ohm)
      - tank
-   * - gate feeds of Mlft and Mhft, bank node bias
-     - 19 kohm each; 57 kohm to vdd each
+   * - gate feeds of Mbk, Mlft and Mhft; bank node bias
+     - 19 kohm each; a divider of two 114 kohm arms at each bank node, from bkb (vdd in the macro) to vss
+     - tank
+   * - xcbkb
+     - 0.8 pF from bkb to vss
      - tank
    * - Rdeq
      - 260 ohm
@@ -765,5 +774,5 @@ Area
 The drawn macro measures 545 um by 227.6 um, 124,042 um2 (0.124 mm2, from LVS of
 signoff/insband_macro.toml), against the project's budget of 0.15 mm2. The core inside it
 measures 65,448 um2 (0.065 mm2, from LVS of signoff/insband_core.toml) against its budget of
-0.12 mm2. The three inductors (Lg 11.45 nH, Ls 0.88 nH, Ld 2.62 nH) are outside the macro and
+0.12 mm2. The three inductors (Lg 11.45 nH, Ls 0.88 nH, Ld 2.57 nH) are outside the macro and
 not counted.

@@ -244,6 +244,63 @@ CI's, and changed the plan's bias and its rows.
        signoff/insband_crossings.toml); power_mm; make yield for noise figure and IIP3
        (doc/yield.csv); make mismatch (doc/mismatch_table.rst)
 
+Review of the device voltages and the CI time
+---------------------------------------------
+
+Finding 20 came from a run of every MOS's terminal voltages on the landed extracted macro, and 24
+and 25 from the review of the plan's fix. Figures here are from signoff sim of the stress benches
+on the extracted macro, one run of each mode at each corner and crossing, unless a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 20
+     - An off bank switch had its bank node held at vdd, and its MIM couples the tank swing onto
+       that node. With one tone of -10 dBm at ff_cold, the level of the blocker record, the off
+       Mlft reached 3.07 V of VDS in the low band, and the off switches about 3.0 V in every
+       mode, against the kit's 1.95 V model range.
+     - serious
+     - Each bank node sits on a divider of two res_high_po arms (about 117 and 111 kohm) from
+       one feed net bkb, decoupled by 0.8 pF and tied to vdd in the macro, so an off node rides
+       at 0.485 vdd. The largest terminal voltage at -10 dBm is now 2.029 V (low band, Mlft
+       VDS), 2.000 V (high band, Mlft VDS), 2.026 V (low ft, Msw VGS) and 2.036 V (high ft,
+       Mlft VDS) at ff_cold, and 2.073 and 2.089 V (low band and low ft, the off switch's VDS)
+       at ff_cold_caplow. The swing on an off bank node at ff_cold_caplow is about 2.15 V peak
+       to peak, wider than 2.1 V, so no DC level holds both the peak and a reverse-biased
+       junction: at 0.485 vdd the junction's low point is up to 0.10 V forward at -40 C
+       (failure notes "Off bank switches beyond the device range at -10 dBm" and "Off switch
+       at ff_cold_caplow past 2.1 V").
+     - rows stress_lb, stress_hb, stress_lft and stress_hft at every corner, and stress_lb and
+       stress_lft at ff_cold_caplow (signoff/insband_crossings.toml); the fault bank_bias_vdd
+       (spec:stress_lb); the datasheet's operating limits
+   * - 24
+     - At 1.98 V an on Msw, an on bank switch and ctrl's cells sit at or a little above the
+       supply, so a stress limit at 1.98 V would hang on the solver's tolerance, and the fault
+       would fail a row that fails without it.
+     - moderate
+     - The rows' limit is 2.1 V, the largest supply plus 0.12 V. The stress deck runs at reltol
+       1e-4 with 10 ps steps and reads each crest through a parabola, which resolves 1 mV, and
+       refuses a run whose last two 5 ns windows differ by more than 1 mV. The rows pass without
+       the fault.
+     - stress rows; faults check of signoff/insband.toml (bank_bias_vdd)
+   * - 25
+     - Cfix could not give back the off junctions' added capacitance in the 2 GHz tank: in series
+       with Rfix near omega C R of 1 it adds only about 0.1 pF, and a smaller Cfix would raise
+       the branch's loss and take the high band's IIP3 margin at ss_cold.
+     - moderate
+     - Cfix and Rfix stay. Ld went from 2.62 to 2.57 nH with Cbank 9.17 pF, Clft 5.75 pF and
+       Chft 2.02 pF, half of the full retune, because the whole of it took 0.35 dB of the low
+       band's least S21 at the hot corners, which its mismatch rows need (failure note "Off
+       bank switches beyond the device range at -10 dBm").
+     - sp_hb and ip3_hb rows at every corner and crossing; the 30-sample rows
+
 Checks added with the later parts
 ---------------------------------
 

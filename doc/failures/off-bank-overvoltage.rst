@@ -47,3 +47,6 @@ Lowering Ld lowers the tank's impedance at the low band's edges, where it is set
 by the loss, so the whole retune takes 0.35 dB from the low band's least S21 at the hot corners,
 which its mismatch rows need. Ld is 2.57 nH, halfway, with Cbank 9.17 pF, the low ft bank
 5.75 pF and the high ft bank 2.02 pF.
+
+The dividers later moved to 0.485 vdd, when the stress benches at the crossings found the swing
+at ff_cold_caplow wider still (failure note "Off switch at ff_cold_caplow past 2.1 V").
