@@ -388,9 +388,11 @@ tank's, for a bank C and a switch resistance R. The low band's IM3 slope was ben
 distortion until that share came down to about 0.03 (the failure note on the low-band IM3 slope).
 Mlft is 86 fingers of 5 um (about 1.4 ohm) for Clft at 766 MHz, and Mhft is 70 fingers of 5 um
 (about 1.7 ohm) for Chft at 1472 MHz, which keeps both near 0.03. Like Mbk, each switch has a
-19 kohm poly gate feed. While a switch is off, a divider of two 114 kohm res_high_po arms from
-bkb to vss holds its bank node near vdd/2, and the tank swing, which its MIM couples onto the node
-almost whole, rides about that level. Held at vdd, as in the first design, the node's peak took
+19 kohm poly gate feed. While a switch is off, a divider of res_high_po arms from bkb to vss,
+about 117 kohm above and 111 kohm below, holds its bank node at 0.485 vdd, and the tank swing,
+which its MIM couples onto the node almost whole, rides about that level. The level sits 3 % below
+vdd/2 because the swing at ff_cold_caplow is wider than 2.1 V peak to peak and taller above its
+centre than below it (failure note "Off switch at ff_cold_caplow past 2.1 V"). Held at vdd, as in the first design, the node's peak took
 the off switch to about 3.1 V of VDS at -10 dBm (failure note "Off bank switches beyond the device
 range at -10 dBm"). bkb is one net for all three dividers, decoupled by 0.8 pF of MIM and tied to
 vdd in the macro; it is the net that a power-down pulls to vss, since an on switch draws its
@@ -638,7 +640,7 @@ Design values
      - 2.0 pF; 70 fingers of 5 um (about 1.7 ohm)
      - tank
    * - gate feeds of Mbk, Mlft and Mhft; bank node bias
-     - 19 kohm each; a divider of two 114 kohm arms at each bank node, from bkb (vdd in the macro) to vss
+     - 19 kohm each; a divider at each bank node, about 117 kohm from bkb (vdd in the macro) and 111 kohm to vss, for 0.485 vdd
      - tank
    * - xcbkb
      - 0.8 pF from bkb to vss

@@ -24,8 +24,8 @@ dividers in place of the old feeds) the largest bank-node voltage at ff_cold and
 ft mode. The swing of 2.16 V peak to peak at the low ft bank node in the low band is larger than
 2.1 V, so no DC level keeps both the peak under 2.1 V and the junction reverse biased at the
 swing's low point. At vdd/2 the junction is forward biased by up to 77 mV at the low point, at
--40 C, where it draws no measurable current, and the channel stays off because the floating gate
-falls with the drain.
+-40 C, against a turn-on near 0.6 V (the junction's current was not measured), and the channel
+stays off because the floating gate falls with the drain.
 
 Cost and retune
 ---------------

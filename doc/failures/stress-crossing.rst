@@ -33,7 +33,9 @@ The first was taken. Each divider's top arm is now 123.6 um and its bottom arm 1
 node sits at 0.485 vdd with the same 57 kohm Thevenin resistance and the same settling after a
 toggle. On the redrawn and extracted macro the crossing reads 2.073 V (low band) and 2.089 V (low
 ft), and ff_cold 2.029, 2.000, 2.026 and 2.036 V in the four modes. The junction's low point is
-at most 0.10 V forward, at -40 C, where it draws no measurable current. Stacked or thick-oxide
+then up to 0.10 V forward at that crossing, against a turn-on near 0.6 V; the stress command
+prints the node's voltage, not the junction's current, so the drain junction is not reverse
+biased there at the swing's low point, which stays in signoff/pending. Stacked or thick-oxide
 switches would keep the junction reverse biased, but a stack doubles each switch's resistance for
 the same width, or quadruples its area and off capacitance for the same resistance, and a
 thick-oxide switch has several times the resistance of a 1.8 V one of the same width, while the
