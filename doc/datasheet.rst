@@ -199,9 +199,126 @@ Operating conditions
 
 The first four are the specification's corners. The other four are crossings of its ranges
 that those corners leave out, held to the same limits by signoff/insband_crossings.toml, which
-CI runs. The least margins there are the low band's S21 of 8.79 dB at ff_hot_caphigh and at
-ff_hot_caplow and S11 of -6.05 dB (low band) and -6.18 dB (high band) at ff_cold_caplow (extracted
-macro).
+CI runs. The least margins there are the low band's S21 of 8.69 dB at ff_hot_caphigh and 8.86 dB
+at ff_hot_caplow, and S11 of -6.05 dB (low band) and -6.44 dB (high band) at ff_cold_caplow
+(extracted macro, the last CI run at commit 969313f).
+
+Operating limits
+----------------
+
+The kit's device details give 0 to 1.95 V as the range of the 1.8 V nfet's model. The
+specification's supply reaches 1.98 V at ff_cold and at ff_cold_caplow, 30 mV above that range, so
+every figure at those two corners comes from the model beyond the range that the kit states for
+it, the supply alone included.
+
+The stress rows, the project's own, hold the largest |VDS|, |VGS| or |VGD| of any MOS of the
+macro, the band logic's cells included, at most 2.1 V, the largest supply plus 0.12 V, with one tone
+of -10 dBm at each mode's centre from the 50 ohm source. Each runs at every corner of
+signoff/insband.toml; the low band's and the low ft mode's also run at ff_cold_caplow in
+signoff/insband_crossings.toml, the crossing where they came closest to the limit. The last
+signoff run (extracted macro, commit 969313f) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode, tone
+     - tt (V)
+     - ss_hot (V)
+     - ss_cold (V)
+     - ff_cold (V)
+     - ff_cold_caplow (V)
+     - Device at ff_cold or ff_cold_caplow
+   * - low band, 900 MHz
+     - 1.846
+     - 1.672
+     - 1.705
+     - 2.029
+     - 2.073
+     - Mlft, off, drain to source
+   * - high band, 2000 MHz
+     - 1.808
+     - 1.630
+     - 1.866
+     - 2.000
+     - 1.988 (once)
+     - Mlft, off, drain to source
+   * - low ft, 766 MHz
+     - 1.852
+     - 1.674
+     - 1.791
+     - 2.026
+     - 2.089
+     - Msw, gate to source (ff_cold); Mhft, off, drain to source (ff_cold_caplow)
+   * - high ft, 1472 MHz
+     - 1.841
+     - 1.670
+     - 1.836
+     - 2.036
+     - 2.018 (once)
+     - Mlft, off, drain to source (ff_cold)
+
+At tt and ss_hot the largest figure is the on bypass switch Msw's gate to source, or in the high
+band a pfet of the band logic's msw_on driver, at about the supply; at ss_cold it is the cascode
+M2's drain to source. An off bank switch (Mbk, Mlft or Mhft) has its gate held at vss through its
+19 kohm feed and its drain on a bank node that a divider from bkb holds at 0.485 vdd. Its MIM
+couples the tank's swing onto that node almost whole, so at the fast cold corners the node's peak
+sets the figure.
+
+The stress benches were run once at each of the four crossings in all four modes (signoff sim of
+signoff/insband_crossings.toml, extracted macro at commit b250dbd, the same circuit): at
+ff_hot_caplow, ss_hot_caplow and ff_hot_caphigh every mode reads 1.63 to 1.72 V, and the figures
+marked "once" above are from those runs. Only the low band and the low ft mode at ff_cold_caplow
+came within 0.03 V of the limit, and they are rows. The high band at ff_hot_caplow gave no figure
+under the bench's own rule: the lowest bank node still moved by 1.2 mV from one 5 ns window to the
+next, also in a 60 ns run. Read again from the same run with a 10 mV tolerance, the largest figure
+was 1.628 V, at the band logic's msw_on driver.
+
+The swing at the bank nodes is wider than the room between vss and 2.1 V at the cold corners: at
+-10 dBm an off bank node's lowest point falls below vss by up to 0.108 V (ml, high band, ss_cold),
+0.102 V (mh, low ft, ff_cold_caplow) and 0.093 V (ml, low band, ff_cold), so the drain junction of
+that switch is forward biased by that much at the swing's low point, against a turn-on near 0.6 V.
+The junction's current was not simulated. A junction held reverse biased at the low point is an
+aim of the project that is not met, and it is listed in signoff/pending with the reason (failure
+note "Off switch at ff_cold_caplow past 2.1 V").
+
+Largest input
+~~~~~~~~~~~~~
+
+-10 dBm at the mode's centre holds 2.1 V in every mode at every corner and crossing. At ff_cold the
+tone's level was raised in 0.5 dB steps on the extracted macro at commit b250dbd (benches/stress.sp
+rerun with its level changed, in the run folders of signoff sim of each stress bench at ff_cold):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Largest level within 2.1 V
+     - Figure there (V)
+     - Figure 0.5 dB above (V)
+     - Device that sets it
+   * - low band
+     - -9.5 dBm
+     - 2.069
+     - 2.109
+     - Mlft, off, drain to source
+   * - high band
+     - -9 dBm
+     - 2.090
+     - 2.136
+     - Mlft, off, drain to source
+   * - low ft
+     - -8 dBm
+     - 2.068
+     - 2.108
+     - Mhft, off, drain to source (Msw's gate to source up to -8.5 dBm)
+   * - high ft
+     - -9.5 dBm
+     - 2.076
+     - 2.115
+     - Mlft, off, drain to source
+
+At ff_cold_caplow only -10 dBm was run, with 27 mV (low band) and 11 mV (low ft) to spare, so the
+largest level that holds at every corner and crossing is taken as -10 dBm in every mode.
 
 Characteristics
 ---------------
@@ -219,9 +336,9 @@ empty, and the ft modes' power is held at tt only.
 
 .. include:: characteristics.rst
 
-Under mismatch (12 fixed-seed samples at tt, extracted macro) the least in-band S21 is 12.8 dB
-(low band) and 13.4 dB (high band), and the greatest in-band S11 is -7.43 dB and -8.33 dB. The
-section on mismatch below gives the spread at the hot corners.
+Under mismatch (12 fixed-seed samples at tt, extracted macro, the last CI run) the least in-band
+S21 is 12.8 dB (low band) and 12.5 dB (high band), and the greatest in-band S11 is -7.44 dB and
+-8.53 dB. The section on mismatch below gives the spread at the hot corners.
 
 .. image:: img/sparams.png
 
@@ -272,10 +389,11 @@ samples at tt to 30 mW. It is missed and gates nothing:
 xmref is eight of M1's 5 um fingers and takes 400 uA, four times the gate area and the current of
 the first design's two fingers at 100 uA, at the same current density as M1. Over the same 30
 samples the sigma of supply power fell from 1.45 mW to 0.65 mW, and the reference's extra 0.3 mA
-added 0.54 mW at tt. The ft banks' switches add devices to the netlist, so the fixed seeds now
-draw other samples, and the last signoff run gives a sigma of 0.83 mW (the table above). The row
-would need a sigma under 0.2 mW at today's mean, or about 1.9 mW less mean power, which only M1 and the buffer sink can give, out of the low band's gain at the hot
-corners and the high band's IIP3 at ss_cold.
+added 0.54 mW at tt. The ft banks' switches and later the bank nodes' dividers added devices to
+the netlist, so the fixed seeds drew other samples: 0.83 mW with the ft banks, and 0.61 mW in the
+last signoff run (commit 969313f, the table above). The row would need a sigma under 0.23 mW at
+today's mean, or about 1.1 mW less mean power, which only M1 and the buffer sink can give, out of
+the low band's gain at the hot corners and the high band's IIP3 at ss_cold.
 
 Mismatch
 --------
@@ -301,9 +419,9 @@ band's peak also moved from 904 to 921 MHz at tt, so that at 125 C the high MIM 
 at 1000 MHz as the low MIM corner loses at 800 MHz (doc/failures/mismatch-yield.rst). The rows
 s21_lb_mm_hot, s21_hb_mm_hot, s11_lb_mm_hot and s11_hb_mm_hot hold every sample to the
 specification's limits at ss_hot and at the crossings ff_hot_caphigh and ff_hot_caplow in CI. In
-the last signoff run, with the ft banks in the macro, the least low-band S21 over those samples is
-8.71 dB at ff_hot_caphigh and the greatest high-band S11 is -6.57 dB at ff_hot_caphigh and
--6.51 dB at ss_hot, 0.08 dB above its nominal figure, because the real part of the input in that
+the last CI run (commit 969313f, with the ft banks and the bank nodes' dividers), the least
+low-band S21 over those samples is 8.48 dB at ff_hot_caphigh and the greatest high-band S11 is
+-6.66 dB at ff_hot_caphigh and -6.54 dB at ss_hot, 0.09 dB above its nominal figure, because the real part of the input in that
 band is gm·Ls/Ct and the reference's spread moves M1's gm by about 1 % (one sigma).
 
 Noise figure and IIP3 under mismatch are recorded outside CI by ``make yield`` (doc/yield.csv,
@@ -347,7 +465,7 @@ the high band at ss_cold without mismatch (signoff runs of both):
      - 0 of 30
 
 The nominal S11 margin is under 0.5 dB at one corner in each band, -6.05 dB (low band, 800 MHz)
-and -6.18 dB (high band, 1800 MHz), both at ff_cold_caplow. The input's own Q sets the match over
+and -6.44 dB (high band, 1800 MHz), both at ff_cold_caplow. The input's own Q sets the match over
 the MIM corners there, and neither change above moves it. No mismatch run was made at that
 corner.
 
@@ -374,7 +492,7 @@ Fine-tune modes
 ---------------
 
 The ft modes keep the low band's input and retune only the drain tank. In the low ft mode Mlft
-adds Clft (5.6 pF) beside Cbank, which moves the tank from 900 to 766 MHz. In the high ft mode
+adds Clft (5.75 pF) beside Cbank, which moves the tank from 900 to 766 MHz. In the high ft mode
 Mbk stays off and Mhft adds Chft (2.0 pF) beside Cfix, which moves the tank from 2 GHz to
 1472 MHz, while msw_on turns Msw on so that the series Cs is bypassed. The decode therefore
 splits Msw from Mbk, and msw_on alone is set in the high ft mode. A switch of its own at lg, b or
@@ -382,20 +500,20 @@ g could retune the input for each ft mode, but its junctions would load those no
 mode, where the shunt capacitance at A, B and G sets the noise figure and the match. No switch
 was added there.
 
-Each bank switch is sized for the same share of the tank voltage as Mbk. A closed switch carries
-the bank's current at zero drain voltage, and the voltage across it is about omega C R of the
-tank's, for a bank C and a switch resistance R. The low band's IM3 slope was bent by Mbk's
-distortion until that share came down to about 0.03 (the failure note on the low-band IM3 slope).
-Mlft is 86 fingers of 5 um (about 1.4 ohm) for Clft at 766 MHz, and Mhft is 70 fingers of 5 um
-(about 1.7 ohm) for Chft at 1472 MHz, which keeps both near 0.03. Like Mbk, each switch has a
-19 kohm poly gate feed. While a switch is off, a divider of res_high_po arms from bkb to vss,
-about 117 kohm above and 111 kohm below, holds its bank node at 0.485 vdd, and the tank swing,
-which its MIM couples onto the node almost whole, rides about that level. The level sits 3 % below
-vdd/2 because the swing at ff_cold_caplow is wider than 2.1 V peak to peak and taller above its
-centre than below it (failure note "Off switch at ff_cold_caplow past 2.1 V"). Held at vdd, as in the first design, the node's peak took
-the off switch to about 3.1 V of VDS at -10 dBm (failure note "Off bank switches beyond the device
-range at -10 dBm"). bkb is one net for all three dividers, decoupled by 0.8 pF of MIM and tied to
-vdd in the macro; it is the net that a power-down pulls to vss, since an on switch draws its
+Each bank switch is sized for the same share of the tank voltage as Mbk. A closed switch carries the
+bank's current at zero drain voltage, and the voltage across it is about omega C R of the tank's,
+for a bank C and a switch resistance R. The low band's IM3 slope was bent by Mbk's distortion until
+that share came down to about 0.03 (the failure note on the low-band IM3 slope). Mlft is 86 fingers
+of 5 um (about 1.4 ohm) for Clft at 766 MHz, and Mhft is 70 fingers of 5 um (about 1.7 ohm) for Chft
+at 1472 MHz, which keeps both near 0.03. Like Mbk, each switch has a 19 kohm poly gate feed. While a
+switch is off, a divider of res_high_po arms from bkb to vss, about 117 kohm above and 111 kohm
+below, holds its bank node at 0.485 vdd, and the tank swing, which its MIM couples onto the node
+almost whole, rides about that level. The level sits 3 % below vdd/2 because the swing at
+ff_cold_caplow is wider than 2.1 V peak to peak and taller above its centre than below it (failure
+note "Off switch at ff_cold_caplow past 2.1 V"). Held at vdd, as in the first design, the node's
+peak took the off switch to about 3.1 V of VDS at -10 dBm (failure note "Off bank switches beyond
+the device range at -10 dBm"). bkb is one net for all three dividers, decoupled by 0.8 pF of MIM and
+tied to vdd in the macro; it is the net that a power-down pulls to vss, since an on switch draws its
 divider's top arm, about 17 uA at 1.98 V. The divider's 57 kohm Thevenin resistance keeps the
 settling that the mode bench's rows hold after each toggle.
 
@@ -403,7 +521,14 @@ In the 2 GHz mode both ft banks are off but still load d, through their off swit
 capacitance in series with the MIM and through the banks' bottom plates and wiring. About 0.3 pF
 was budgeted for them and given back by a smaller Cfix. Rfix was raised beside it, because the
 loss of the series branch falls with the square of its capacitance, and the branch must keep
-de-Q'ing the high band.
+de-Q'ing the high band. At 0.485 vdd the off switches' drain junctions sit about 1 V reverse
+biased instead of 2 V, and add about 0.08 pF to the 2 GHz tank. Ld went from 2.62 to 2.57 nH with
+the banks resized (Cbank 9.17 pF, Clft 5.75 pF, Chft 2.02 pF), halfway to a full retune, because
+lowering Ld takes gain from the low band's edges at the hot corners, which its mismatch rows need
+(failure note "Off bank switches beyond the device range at -10 dBm"). Against the design with the
+bank nodes at vdd, the signoff runs read 0.23 dB less of the low band's least S21 at ss_hot (9.20
+against 9.43 dB) and at ff_hot_caphigh (8.69 against 8.91 dB), and 0.68 dB less of the high band's
+at ss_hot (9.56 against 10.24 dB).
 
 The two ft bands are narrow, 74 and 91 MHz wide, or 10 % and 6 % of their centres. The MIM
 corners move the tank by about 6 % either way, so a peak inside the band could not hold at every
@@ -585,9 +710,10 @@ the other band's centre or 20 MHz outside the band, at -40 to -10 dBm:
 A blocker at the other band's centre costs at most 0.43 dB at -10 dBm, because the input
 resonance of the selected band filters it before M1. One 20 MHz outside the band passes the input
 almost as the tone does, and the model puts the 1 dB desensitisation between -17.4 and -15.5 dBm
-in the low band and between -18.3 and -17.8 dBm in the high band. -10 dBm is the largest level recorded, because at that level the
-off bypass switch still has 0.42 V of margin to its threshold in the high band (``make
-msw-blocker``, schematic core at ss_hot, the lowest-threshold corner). The record was made
+in the low band and between -18.3 and -17.8 dBm in the high band. -10 dBm is the largest level recorded, because at that level every
+MOS stays within the stress rows' 2.1 V in every mode at every corner and crossing (section
+Operating limits), and the off bypass switch still has 0.42 V of margin to its threshold in the
+high band (``make msw-blocker``, schematic core at ss_hot, the lowest-threshold corner). The record was made
 through the model fitted to the extracted macro at tt.
 
 ``make blocker-check`` runs the same case at -20 dBm on transistors (extracted macro, tt). There

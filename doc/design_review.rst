@@ -274,8 +274,8 @@ otherwise.
        Mlft VDS) at ff_cold, and 2.073 and 2.089 V (low band and low ft, the off switch's VDS)
        at ff_cold_caplow. The swing on an off bank node at ff_cold_caplow is about 2.15 V peak
        to peak, wider than 2.1 V, so no DC level holds both the peak and a reverse-biased
-       junction: at 0.485 vdd the junction's low point is up to 0.10 V forward at -40 C
-       (failure notes "Off bank switches beyond the device range at -10 dBm" and "Off switch
+       junction: at 0.485 vdd the junction's low point is up to 0.108 V forward at the cold
+       corners (ml, high band, ss_cold), an aim listed in signoff/pending (failure notes "Off bank switches beyond the device range at -10 dBm" and "Off switch
        at ff_cold_caplow past 2.1 V").
      - rows stress_lb, stress_hb, stress_lft and stress_hft at every corner, and stress_lb and
        stress_lft at ff_cold_caplow (signoff/insband_crossings.toml); the fault bank_bias_vdd
@@ -298,7 +298,8 @@ otherwise.
      - Cfix and Rfix stay. Ld went from 2.62 to 2.57 nH with Cbank 9.17 pF, Clft 5.75 pF and
        Chft 2.02 pF, half of the full retune, because the whole of it took 0.35 dB of the low
        band's least S21 at the hot corners, which its mismatch rows need (failure note "Off
-       bank switches beyond the device range at -10 dBm").
+       bank switches beyond the device range at -10 dBm"). The high band's IIP3 at ss_cold reads
+       -10.88 dBm in the last CI run, against -10.91 dBm before the change.
      - sp_hb and ip3_hb rows at every corner and crossing; the 30-sample rows
 
 Checks added with the later parts

@@ -49,7 +49,7 @@ there would cost the 2 GHz mode its noise figure and match.
 ## Results
 
 From `signoff run` of signoff/insband.toml, signoff/insband_crossings.toml,
-signoff/insband_macro.toml and signoff/insband_core.toml on the committed design (2026-12-23).
+signoff/insband_macro.toml and signoff/insband_core.toml in .ci/run on a clean clone of commit 969313f (2026-12-24).
 The Source column says where each figure comes from:
 
 - **extracted macro**: simulated on the whole macro (core, buffer, bias and the band logic's
@@ -65,57 +65,57 @@ where it occurs.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| S21 at 900 MHz, low band, typical | at least 10 dB | 15.9 dB | tt | extracted macro |
-| S21 at 2 GHz, high band, typical | at least 10 dB | 16.0 dB | tt | extracted macro |
-| S21, least over 800 to 1000 MHz | at least 8 dB | 9.43 dB | ss_hot | extracted macro |
-| S21, least over 1800 to 2200 MHz | at least 8 dB | 10.2 dB | ss_hot | extracted macro |
-| S11, greatest over 800 to 1000 MHz | at most -6 dB | -6.79 dB | ff_cold | extracted macro |
-| S11, greatest over 1800 to 2200 MHz | at most -6 dB | -6.59 dB | ss_hot | extracted macro |
-| S21 peak, low band | 800 to 1000 MHz | 875 to 965 MHz | ss_hot, ss_cold | extracted macro |
-| S21 peak, high band | 1800 to 2200 MHz | 1897 to 1968 MHz | ss_hot, ss_cold | extracted macro |
-| Noise figure at 900 MHz | at most 5.0 dB | 4.62 dB | ss_hot | extracted macro |
-| Noise figure at 2 GHz | at most 5.0 dB | 4.69 dB | ss_hot | extracted macro |
-| IIP3 at 900 MHz | at least -12 dBm | -8.5 dBm | ff_cold | extracted macro |
+| S21 at 900 MHz, low band, typical | at least 10 dB | 15.7 dB | tt | extracted macro |
+| S21 at 2 GHz, high band, typical | at least 10 dB | 15.9 dB | tt | extracted macro |
+| S21, least over 800 to 1000 MHz | at least 8 dB | 9.20 dB | ss_hot | extracted macro |
+| S21, least over 1800 to 2200 MHz | at least 8 dB | 9.56 dB | ss_hot | extracted macro |
+| S11, greatest over 800 to 1000 MHz | at most -6 dB | -6.78 dB | ff_cold | extracted macro |
+| S11, greatest over 1800 to 2200 MHz | at most -6 dB | -6.63 dB | ss_hot | extracted macro |
+| S21 peak, low band | 800 to 1000 MHz | 874 to 963 MHz | ss_hot, ss_cold | extracted macro |
+| S21 peak, high band | 1800 to 2200 MHz | 1874 to 1952 MHz | ss_hot, ff_cold | extracted macro |
+| Noise figure at 900 MHz | at most 5.0 dB | 4.63 dB | ss_hot | extracted macro |
+| Noise figure at 2 GHz | at most 5.0 dB | 4.71 dB | ss_hot | extracted macro |
+| IIP3 at 900 MHz | at least -12 dBm | -8.3 dBm | ss_cold | extracted macro |
 | IIP3 at 2 GHz | at least -12 dBm | -10.9 dBm | ss_cold | extracted macro |
-| Rollett k, 10 MHz to 10 GHz, low band | above 1 | 150 | ff_cold | extracted macro |
-| Rollett k, 10 MHz to 10 GHz, high band | above 1 | 21.9 | ff_cold | extracted macro |
+| Rollett k, 10 MHz to 10 GHz, low band | above 1 | 156 | ff_cold | extracted macro |
+| Rollett k, 10 MHz to 10 GHz, high band | above 1 | 22.4 | ff_cold | extracted macro |
 | Power, greater band, typical | at most 30 mW | 29.35 mW | tt | extracted macro |
-| S21, least over 729 to 803 MHz, low ft mode (project row) | at least 8 dB | 10.1 dB | ss_hot | extracted macro |
-| S21, least over 1427 to 1518 MHz, high ft mode (project row) | at least 8 dB | 12.0 dB | ss_hot | extracted macro |
+| S21, least over 729 to 803 MHz, low ft mode (project row) | at least 8 dB | 9.84 dB | ss_hot | extracted macro |
+| S21, least over 1427 to 1518 MHz, high ft mode (project row) | at least 8 dB | 11.8 dB | ss_hot | extracted macro |
 | S11, greatest over 729 to 803 MHz, low ft mode (project row) | at most -6 dB | -5.77 dB, **missed** | ss_cold | extracted macro |
-| S11, greatest over 1427 to 1518 MHz, high ft mode (project row) | at most -6 dB | -8.66 dB | tt | extracted macro |
-| S21 peak, low ft mode (project row) | 689.4 to 842.6 MHz | 717 to 796 MHz | ss_hot, ss_cold | extracted macro |
-| S21 peak, high ft mode (project row) | 1324.8 to 1619.2 MHz | 1406 to 1508 MHz | ss_hot, ss_cold | extracted macro |
-| Noise figure at 766 MHz, low ft mode (project row) | at most 5.0 dB | 4.57 dB | ss_hot | extracted macro |
+| S11, greatest over 1427 to 1518 MHz, high ft mode (project row) | at most -6 dB | -8.69 dB | tt | extracted macro |
+| S21 peak, low ft mode (project row) | 689.4 to 842.6 MHz | 716 to 795 MHz | ss_hot, ss_cold | extracted macro |
+| S21 peak, high ft mode (project row) | 1324.8 to 1619.2 MHz | 1401 to 1503 MHz | ss_hot, ss_cold | extracted macro |
+| Noise figure at 766 MHz, low ft mode (project row) | at most 5.0 dB | 4.59 dB | ss_hot | extracted macro |
 | Noise figure at 1472 MHz, high ft mode (project row) | at most 5.0 dB | 5.77 dB, **missed** | ss_hot | extracted macro |
-| IIP3, tones at 760 and 780 MHz, low ft mode (project row) | at least -12 dBm | -10.0 dBm | ss_cold | extracted macro |
-| IIP3, tones at 1470 and 1490 MHz, high ft mode (project row) | at least -12 dBm | -9.7 dBm | ss_cold | extracted macro |
-| Rollett k, 10 MHz to 10 GHz, low ft mode (project row) | above 1 | 176 | ff_cold | extracted macro |
-| Rollett k, 10 MHz to 10 GHz, high ft mode (project row) | above 1 | 40.2 | ff_cold | extracted macro |
-| Power, greater ft mode, typical (project row) | at most 30 mW | 29.40 mW | tt | extracted macro |
-| S21 (low, high) and S11 (low, high) under mismatch, 12 samples | as above | 12.9, 12.9, -7.44, -8.40 dB | tt | extracted macro |
-| S21 (low, high) and S11 (low, high) under mismatch, 30 samples (project rows) | as above | 9.12, 9.92, -7.61, -6.51 dB | ss_hot | extracted macro |
-| S21, least, at the crossings (low band) | at least 8 dB | 8.91 dB | ff_hot_caphigh | extracted macro |
+| IIP3, tones at 760 and 780 MHz, low ft mode (project row) | at least -12 dBm | -9.8 dBm | ss_cold | extracted macro |
+| IIP3, tones at 1470 and 1490 MHz, high ft mode (project row) | at least -12 dBm | -9.8 dBm | ss_cold | extracted macro |
+| Rollett k, 10 MHz to 10 GHz, low ft mode (project row) | above 1 | 183 | ff_cold | extracted macro |
+| Rollett k, 10 MHz to 10 GHz, high ft mode (project row) | above 1 | 41.0 | ff_cold | extracted macro |
+| Power, greater ft mode, typical (project row) | at most 30 mW | 29.36 mW | tt | extracted macro |
+| S21 (low, high) and S11 (low, high) under mismatch, 12 samples | as above | 12.8, 12.5, -7.44, -8.53 dB | tt | extracted macro |
+| S21 (low, high) and S11 (low, high) under mismatch, 30 samples (project rows) | as above | 8.88, 9.23, -7.62, -6.54 dB | ss_hot | extracted macro |
+| S21, least, at the crossings (low band) | at least 8 dB | 8.69 dB | ff_hot_caphigh | extracted macro |
 | S11, greatest, at the crossings (both bands) | at most -6 dB | -6.05 dB | ff_cold_caplow | extracted macro |
 | IIP3 at the crossings | at least -12 dBm | -9.8 dBm | ss_hot_caplow | extracted macro |
-| Noise figure at the crossings | at most 5.0 dB | 4.60 dB | ss_hot_caplow | extracted macro |
-| S21 (low ft, high ft), least, at the crossings (project rows) | at least 8 dB | 9.61, 11.7 dB | ff_hot_caphigh, ff_hot_caplow | extracted macro |
-| S11 (low ft, high ft), greatest, at the crossings (project rows) | at most -6 dB | -5.24 (**missed**), -8.40 dB | ff_cold_caplow | extracted macro |
-| S21 peak (low ft, high ft) at the crossings (project rows) | within 10 % of the centre | 716 to 796, 1422 to 1511 MHz | ff_hot_caphigh, ff_cold_caplow | extracted macro |
-| S21 (low, high) and S11 (low, high) under mismatch at the hot crossings, 30 samples each (project rows) | as above | 8.71, 10.9, -7.31, -6.57 dB | ff_hot_caphigh, ff_hot_caplow | extracted macro |
-| Model against transistors, S21 at 900 MHz and 2 GHz | within 1 dB | 0.009 and 0.014 dB | ss_hot | model against extracted macro |
+| Noise figure at the crossings | at most 5.0 dB | 4.61 dB | ss_hot_caplow | extracted macro |
+| S21 (low ft, high ft), least, at the crossings (project rows) | at least 8 dB | 9.39, 11.6 dB | ff_hot_caphigh, ff_hot_caplow | extracted macro |
+| S11 (low ft, high ft), greatest, at the crossings (project rows) | at most -6 dB | -5.24 (**missed**), -8.42 dB | ff_cold_caplow | extracted macro |
+| S21 peak (low ft, high ft) at the crossings (project rows) | within 10 % of the centre | 715 to 795, 1421 to 1510 MHz | ff_hot_caphigh, ff_cold_caplow | extracted macro |
+| S21 (low, high) and S11 (low, high) under mismatch at the hot crossings, 30 samples each (project rows) | as above | 8.48, 10.5, -7.32, -6.66 dB | ff_hot_caphigh, ff_hot_caplow | extracted macro |
+| Model against transistors, S21 at 900 MHz and 2 GHz | within 1 dB | 0.009 and 0.015 dB | ss_hot | model against extracted macro |
 | Band logic testbench, failed checks | 0 | 0 of 240 | | RTL |
 | Band logic power-up test, unknown outputs | 0 | 0 of 2020 samples | | RTL |
 | Band logic routing violations | 0 | 0 | | flow |
 | Band logic setup slack, slow and fast, 5% derate | at least 0 | 16.4 and 18.7 ns | | flow |
 | Band logic hold slack, slow and fast, 5% derate | at least 0 | 1.33 and 0.50 ns | | flow |
-| S21 change from 200 ns after a band toggle to settled (project row) | at most 1 dB | 0.053 (low), 0.38 (high) dB | ss_cold, ss_hot | extracted macro |
-| Supply settling after a band toggle (project row) | at most 200 ns | 0 (low), 121 (high) ns | every corner, ff_cold | extracted macro |
-| S21 change from 200 ns after a toggle into an ft mode to settled (project rows) | at most 1 dB | 0.009 (low ft), 0.006 (high ft) dB | ff_cold, ss_cold | extracted macro |
-| Supply settling after a toggle into an ft mode (project rows) | at most 200 ns | 35 (low ft), 20 (high ft) ns | ss_cold | extracted macro |
+| S21 change from 200 ns after a band toggle to settled (project row) | at most 1 dB | 0.044 (low), 0.41 (high) dB | ss_cold, ss_hot | extracted macro |
+| Supply settling after a band toggle (project row) | at most 200 ns | 0 (low), 126 (high) ns | every corner, ss_cold | extracted macro |
+| S21 change from 200 ns after a toggle into an ft mode to settled (project rows) | at most 1 dB | 0.009 (low ft), 0.006 (high ft) dB | ff_cold, ff_cold | extracted macro |
+| Supply settling after a toggle into an ft mode (project rows) | at most 200 ns | 29 (low ft), 18 (high ft) ns | ss_cold | extracted macro |
 | Noise figure at typical, 900 MHz and 2 GHz (stretch) | at most 3.5 dB | 2.76 and 3.05 dB | tt | extracted macro |
-| S11 at 900 MHz and 2 GHz (stretch) | at most -10 dB | -10.10 and -10.26 dB | ss_cold, ss_hot | extracted macro |
-| Power under mismatch, mean + 3 sigma of 30 samples (project stretch row) | at most 30 mW | 31.9 mW, **missed** | tt | extracted macro |
+| S11 at 900 MHz and 2 GHz (stretch) | at most -10 dB | -10.09 and -10.43 dB | ss_cold, ss_hot | extracted macro |
+| Power under mismatch, mean + 3 sigma of 30 samples (project stretch row) | at most 30 mW | 31.1 mW, **missed** | tt | extracted macro |
 | Macro area (signoff/insband_macro.toml, project row) | at most 0.15 mm2 | 0.124 mm2 | | layout |
 | Core area (signoff/insband_core.toml) | at most 0.12 mm2 | 0.065 mm2 | | layout |
 
@@ -125,37 +125,42 @@ It powers up in 7 to 9 us from the supply ramp (mode bench), because the gate fe
 block. The drawn macro is clean in Magic's full rules and the kit's KLayout deck, matches its
 schematic in LVS and has a LEF abstract that signoff checks against the GDS
 (signoff/insband_macro.toml). Its extracted netlist holds 1006 transistors, 917 of them nfet_01v8
-(every finger of the core's and the band logic's nfets) and 89 the band logic's pfet_01v8_hvt. The two-tone transient of ip3_hb at ss_cold took
-889 s of wall time on it in the last signoff run (one thread, beside fifteen other runs on 8 cores).
+(every finger of the core's and the band logic's nfets) and 89 the band logic's pfet_01v8_hvt. The two-tone transients of ip3_hb at ss_cold,
+its two levels as two ngspice of one thread each, took 339 s of wall time on it in the last CI
+run, beside the other configurations' runs on 8 cores.
 
 M1 and the buffer sink mirror one reference, xmref, eight of M1's 5 um fingers fed with 400 uA, so
 the reference's mismatch sets the spread of every sample's gain. With four times the gate area of
-the first design's reference, the sigma of supply power at tt is 0.65 to 0.83 mW (two draws of 30 samples), and every one of 30
+the first design's reference, the sigma of supply power at tt is 0.61 to 0.83 mW (three draws of 30 samples, as devices were
+added to the netlist), and every one of 30
 samples holds S21 and S11 in both bands at ss_hot and at the two hot crossings. The datasheet's
 section on mismatch gives the spread at each corner.
 
-The stress rows (the project's own, at every corner) hold the largest |VDS|, |VGS| or |VGD| of any
-MOS of the extracted macro at most 2.1 V, the specification's largest supply plus 0.12 V, with one
-tone of -10 dBm at each mode's centre. They are not in the table above. `signoff sim` of each stress
-bench at tt and ff_cold gave the figures below on the extracted macro; ss_hot and ss_cold were not
-run. An off bank switch has its bank node held at vdd, and its MIM couples the tank's swing onto
-that node, so every mode misses by about 0.9 V at ff_cold.
+The stress rows (the project's own) hold the largest |VDS|, |VGS| or |VGD| of any MOS of the
+extracted macro at most 2.1 V, the specification's largest supply plus 0.12 V, with one tone of
+-10 dBm at each mode's centre, at every corner and, for the low band and the low ft mode, at
+ff_cold_caplow. They are not in the table above. Each off bank switch's drain node sits at
+0.485 vdd on a divider from bkb, and the tank's swing rides about that level. The last signoff run
+gave (extracted macro):
 
-| Row | Tone | tt | ff_cold | Device at ff_cold | Lowest bank node at ff_cold |
-|---|---|---|---|---|---|
-| stress_lb | 900 MHz | 2.72 V | 3.07 V | Mlft, off, drain to source | -0.032 V (bk, switch on) |
-| stress_hb | 2000 MHz | 2.73 V | 3.02 V | Mlft, off, drain to source | 1.04 V (ml, switch off) |
-| stress_lft | 766 MHz | 2.69 V | 2.96 V | Mhft, off, drain to source | -0.039 V (ml, switch on) |
-| stress_hft | 1472 MHz | 2.70 V | 3.06 V | Mlft, off, drain to source | -0.034 V (mh, switch on) |
+| Row | Tone | tt | ss_hot | ss_cold | ff_cold | ff_cold_caplow | Device at ff_cold or ff_cold_caplow |
+|---|---|---|---|---|---|---|---|
+| stress_lb | 900 MHz | 1.846 V | 1.672 V | 1.705 V | 2.029 V | 2.073 V | Mlft, off, drain to source |
+| stress_hb | 2000 MHz | 1.808 V | 1.630 V | 1.866 V | 2.000 V | not a row | Mlft, off, drain to source |
+| stress_lft | 766 MHz | 1.852 V | 1.674 V | 1.791 V | 2.026 V | 2.089 V | Msw, gate to source; Mhft, off, drain to source |
+| stress_hft | 1472 MHz | 1.841 V | 1.670 V | 1.836 V | 2.036 V | not a row | Mlft, off, drain to source |
 
-The lowest point of an off switch's bank node is 0.91 to 1.09 V at ff_cold, so its drain junction
-stays reverse biased. The on switches (Msw and the on bank switches) and ctrl's switch drivers reach
-1.99 to 2.03 V at ff_cold, under the limit.
+The swing at a bank node is wider than the room between vss and 2.1 V at the cold corners, so at
+its low point an off switch's drain junction is forward biased by up to 0.108 V (ss_cold, high
+band): that aim is missed and listed in signoff/pending. The specification's 1.98 V supply is
+30 mV above the 0 to 1.95 V range that the kit gives for the 1.8 V nfet's model. The datasheet's
+section on operating limits gives the crossings and the largest input in each mode.
 
-Every row of the specification is built and met with ft low. Seven of the project's own rows are
-missed, and each is listed in [signoff/pending](signoff/pending), which CI prints: the stretch row
-for power under mismatch, which gates nothing, the low ft mode's S11 near 729 MHz at the low-MIM
-and cold corners, the high ft mode's noise figure at ss_hot, and the four stress rows. The datasheet is
+Every row of the specification is built and met with ft low. Three of the project's own rows and one
+aim are missed, and each is listed in [signoff/pending](signoff/pending), which CI prints: the
+stretch row for power under mismatch, which gates nothing, the low ft mode's S11 near 729 MHz at the
+low-MIM and cold corners, the high ft mode's noise figure at ss_hot, and the off bank switches'
+drain junction at the swing's low point. The datasheet is
 [doc/datasheet.rst](doc/datasheet.rst) and gives the reasons.
 
 ## Pins of insband_macro
