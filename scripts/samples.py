@@ -115,7 +115,7 @@ def sample_folders(out, bench, corner, count):
 
 def collect(out, bench, corner, count, name):
     """The figure of every sample in order, None for a run that failed."""
-    values = [figure_in(folder / "post.log", name) for folder in sample_folders(out, bench, corner, count)]
+    values = [figure_in(run_files(folder)[0], name) for folder in sample_folders(out, bench, corner, count)]
     failed = values.count(None)
     counted = failed_runs(out, bench, corner)
     if failed != counted:
@@ -123,14 +123,26 @@ def collect(out, bench, corner, count, name):
                  f"but signoff counted {counted} failed runs ({Path(out) / LOG})")
     for index, value in enumerate(values, 1):
         if value is None:
-            print(f"{bench} {corner} sample {index} failed: see {Path(out) / 'spec' / bench / f'{corner}_sample_{index}' / 'post.log'}")
+            print(f"{bench} {corner} sample {index} failed: see {run_files(Path(out) / 'spec' / bench / f'{corner}_sample_{index}')[0]}")
     return values
 
 
+def run_files(folder):
+    """The log that holds a sample's figures and the file that sets its seed. A deck bench leaves
+    run.sp with post.log; a command bench (the two-tone command) prints its figures to command.log,
+    and its decks include the header.spice that signoff writes beside them."""
+    folder = Path(folder)
+    if (folder / "run.sp").is_file():
+        return folder / "post.log", folder / "run.sp"
+    return folder / "command.log", folder / "header.spice"
+
+
 def seed_of(folder):
-    found = SEED.findall((Path(folder) / "run.sp").read_text()) if (Path(folder) / "run.sp").is_file() else []
+    """The one seed of a sample's run."""
+    deck = run_files(folder)[1]
+    found = SEED.findall(deck.read_text()) if deck.is_file() else []
     if len(found) != 1:
-        sys.exit(f"samples: {folder}/run.sp sets no single seed")
+        sys.exit(f"samples: {deck} sets no single seed")
     return int(found[0])
 
 

@@ -138,3 +138,41 @@ def test_mismatch_table_picks_worst():
     assert found[1][2] == "8.60"
     assert found[2][:3] == ["S11, greatest over 800 to 1000 MHz (dB)", "tt", "-7.20"]
     assert found[3][2] == "-7.60"
+
+
+def command_run(folder, header):
+    """A sample folder of a command bench (the two-tone command): no run.sp, and the seed in the
+    header.spice that signoff writes beside it."""
+    folder.mkdir(parents=True)
+    (folder / "ip3_lb.sp").write_text("* two tones\n.include setup.spice\n")
+    (folder / "header.spice").write_text(f"* ss_cold sample 3\n.param MC_MM_SWITCH=1\n{header}")
+    return folder
+
+
+def test_seed_of_command_bench(tmp_path):
+    assert samples.seed_of(command_run(tmp_path / "run", ".option seed=3 \n")) == 3
+
+
+@pytest.mark.parametrize("header", ["", ".option seed=3\n.option seed=4\n"])
+def test_seed_of_command_bench_refuses(tmp_path, header):
+    with pytest.raises(SystemExit, match="header.spice sets no single seed"):
+        samples.seed_of(command_run(tmp_path / "run", header))
+
+
+def test_seed_of_deck_bench_reads_run_sp(tmp_path):
+    samplegen.write(tmp_path, "nf_lb", "ss_hot", "nf_db", [4.5, 4.6], seeds=[7, 8])
+    folder = tmp_path / "spec" / "nf_lb" / "ss_hot_sample_2"
+    (folder / "header.spice").write_text(".option seed=99\n")
+    assert samples.seed_of(folder) == 8
+
+
+def test_command_bench_figures_from_command_log(tmp_path):
+    folder = tmp_path / "spec" / "ip3_hb"
+    for index, value in enumerate([-10.9, -11.2, -10.6], 1):
+        run = command_run(folder / f"ss_cold_sample_{index}", f".option seed={index} \n")
+        (run / "command.log").write_text(f"slopes: im3 3.1 3.1\niip3_dbm = {value}\nim3_slope = 3.1\n")
+    (tmp_path / "signoff.log").write_text("ip3_hb ss_cold mismatch: iip3_dbm=-11.2..-10.6(sigma 0.3)\n")
+    assert samples.collect(tmp_path, "ip3_hb", "ss_cold", 3, "iip3_dbm") == [-10.9, -11.2, -10.6]
+    (folder / "ss_cold_sample_2" / "command.log").unlink()
+    with pytest.raises(SystemExit, match="command.log is missing"):
+        samples.collect(tmp_path, "ip3_hb", "ss_cold", 3, "iip3_dbm")
