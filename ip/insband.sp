@@ -4,7 +4,7 @@
 .subckt insband rfin rfout band ft iref vdd vss
 
 * gate, source and drain inductors. ld takes back half of what the off banks' junctions, biased at
-* vdd/2, add to the 2 GHz tank: the whole would cost the low band 0.35 dB of its least S21 at the hot
+* 0.485 vdd, add to the 2 GHz tank: the whole would cost the low band 0.35 dB of its least S21 at the hot
 * corners, where its mismatch rows need the margin
 xlg rfin lg_ext ind_q12 l=11.45n
 xls s_ext vss ind_q12 l=0.88n
