@@ -6,9 +6,9 @@ SKY130. An inductively degenerated input device M1 with a fixed gate-source capa
 cascode M2 drives an LC tank and a source follower. In the low band the switch Msw bypasses the
 series gate capacitor Cs and the switch Mbk adds the bank Cbank to the tank. In the high band
 both switches are off, Cs is in series with the input loop and the tank resonates with Cfix
-alone. The input resonance sits at 1183 MHz in the low band and at 1902 MHz in the high band at
+alone. The input resonance sits at 1183 MHz in the low band and at 1901 MHz in the high band at
 tt, 1.61 times apart, so the low band is matched on the upper skirt of its resonance. At
-resonance the real part of the input is 60.3 ohm in the low band against 30.5 ohm in the high
+resonance the real part of the input is 60.2 ohm in the low band against 30.9 ohm in the high
 band, because the on resistance of Msw (21 to 34 ohm over the corners) is in series with the
 loop. The resonance table under Characteristics gives every corner.
 
@@ -331,8 +331,9 @@ power from a transient after a supply ramp.
 
 The rows of the ft modes are the project's own and use the bands' limits, except that the S21
 peak must lie within 10 % of the mode's centre (689.4 to 842.6 MHz and 1324.8 to 1619.2 MHz).
-The crossings run only their S-parameter rows, so their noise figure and IIP3 cells there are
-empty, and the ft modes' power is held at tt only.
+The crossings run the bands' S-parameter, noise figure and IIP3 rows and the ft modes'
+S-parameter rows, so the ft modes' noise figure and IIP3 cells there are empty, and the ft modes'
+power is held at tt only.
 
 .. include:: characteristics.rst
 
@@ -356,8 +357,8 @@ the reactance seen from the pad rises through zero, and the resistance there:
 
 The output is a source follower with an output resistance near 14 ohm (the model's rout at tt),
 so it drives the mixer's input as a voltage and is not matched to 50 ohm. In-band S22 is poor:
--4.6 dB in the low band and -4.4 dB in the high band at tt, and -2.9 dB at ff_cold, where the
-follower is strongest. No row of the specification judges S22. Reverse isolation is better than
+-4.6 dB in the low band and -4.4 dB in the high band at tt, and -3.0 and -2.8 dB at ff_cold, where
+the follower is strongest. No row of the specification judges S22. Reverse isolation is better than
 56 dB in both bands. The greatest S22 and S12 over each band, as the sp_lb and sp_hb benches
 print them:
 
@@ -368,7 +369,7 @@ Power
 
 Only the power at typical is a row of the specification (29.35 mW against 30 mW, extracted
 macro). The project's row power_ft holds the greater of the two ft modes to the same 30 mW at tt
-(29.40 mW). The power bench runs both bands with ft low and the power_ft bench both ft modes:
+(29.36 mW). The power bench runs both bands with ft low and the power_ft bench both ft modes:
 
 .. include:: mode_power_table.rst
 
@@ -425,10 +426,9 @@ low-band S21 over those samples is 8.48 dB at ff_hot_caphigh and the greatest hi
 band is gm·Ls/Ct and the reference's spread moves M1's gm by about 1 % (one sigma).
 
 Noise figure and IIP3 under mismatch are recorded outside CI by ``make yield`` (doc/yield.csv,
-30 samples each, extracted macro at commit eff699b). This record and the mismatch table above
-predate the ft banks and were not run again on the current macro. Against their design the
-current one reads 0.04 dB more noise figure in the high band at ss_hot and 0.2 dB less IIP3 in
-the high band at ss_cold without mismatch (signoff runs of both):
+30 samples each, extracted macro at commit 3870f79, with the ft banks and the bank nodes'
+dividers). The mismatch table above was made by ``make mismatch`` on the same commit. Every
+sample holds its limit:
 
 .. list-table::
    :header-rows: 1
@@ -441,27 +441,27 @@ the high band at ss_cold without mismatch (signoff runs of both):
      - Samples missing the limit
    * - noise figure at 900 MHz
      - ss_hot
-     - 4.68 dB
-     - 4.63 dB
-     - 0.023 dB
+     - 4.69 dB
+     - 4.64 dB
+     - 0.022 dB
      - 0 of 30
    * - noise figure at 2 GHz
      - ss_hot
-     - 4.74 dB
-     - 4.67 dB
-     - 0.036 dB
+     - 4.80 dB
+     - 4.72 dB
+     - 0.031 dB
      - 0 of 30
    * - IIP3 about 900 MHz
      - ss_cold
-     - -8.37 dBm
-     - -8.07 dBm
-     - 0.16 dB
+     - -8.73 dBm
+     - -8.38 dBm
+     - 0.18 dB
      - 0 of 30
    * - IIP3 about 2 GHz
      - ss_cold
-     - -11.11 dBm
-     - -10.69 dBm
-     - 0.24 dB
+     - -11.38 dBm
+     - -10.92 dBm
+     - 0.23 dB
      - 0 of 30
 
 The nominal S11 margin is under 0.5 dB at one corner in each band, -6.05 dB (low band, 800 MHz)
@@ -686,10 +686,11 @@ four corners for the table below. model/README.md lists the equations and parame
 The ft modes are compared on S21 alone, at 766 and 1472 MHz, in the second table. Noise figure
 and IIP3 are compared in the two bands only.
 
-Because each stage is fitted exactly at the centre, the centre S21 agrees to 0.013 dB. At the band
-edges, which no row judges, the model is up to 0.62 dB off (1800 MHz at ff_cold). Its noise figure
-is within 0.2 dB of the nf bench. Its IIP3 lies between 1.5 dB above the ip3 bench (low band at
-ss_hot) and 2.1 dB below it (high band at ff_cold), because it carries the third-order terms of M1
+Because each stage is fitted exactly at the centre, the centre S21 agrees to 0.015 dB. At the band
+edges, which no row judges, the model is up to 0.51 dB off (1800 MHz at ff_cold, from the model
+bench's printed sweep in the last CI run). Its noise figure is within 0.12 dB of the nf bench. Its
+IIP3 lies between 1.6 dB above the ip3 bench (low band at ss_hot) and 1.9 dB below it (high band at
+ff_cold), because it carries the third-order terms of M1
 and of the buffer (from a two-tone run) but not the distortion of the cascode and of Mbk at zero
 drain voltage, nor any cancellation between the stages. Records made through the model, such as
 the blocker record below, share that limit. M1's term comes from its DC transfer against the
@@ -709,18 +710,20 @@ the other band's centre or 20 MHz outside the band, at -40 to -10 dBm:
 
 A blocker at the other band's centre costs at most 0.43 dB at -10 dBm, because the input
 resonance of the selected band filters it before M1. One 20 MHz outside the band passes the input
-almost as the tone does, and the model puts the 1 dB desensitisation between -17.4 and -15.5 dBm
-in the low band and between -18.3 and -17.8 dBm in the high band. -10 dBm is the largest level recorded, because at that level every
-MOS stays within the stress rows' 2.1 V in every mode at every corner and crossing (section
-Operating limits), and the off bypass switch still has 0.42 V of margin to its threshold in the
-high band (``make msw-blocker``, schematic core at ss_hot, the lowest-threshold corner). The record was made
-through the model fitted to the extracted macro at tt.
+almost as the tone does, and the model puts the 1 dB desensitisation between -17.0 and -15.5 dBm
+in the low band and between -18.7 and -16.8 dBm in the high band. -10 dBm is the largest level
+recorded, because one tone of -10 dBm at each mode's centre keeps every MOS within the stress
+rows' 2.1 V at every corner and crossing (section Operating limits; a blocker off the centre was
+not run through the stress bench), and the off bypass switch still has 0.42 V of margin to its
+threshold in the high band (``make msw-blocker``, schematic core at ss_hot, the lowest-threshold
+corner). The record was made through the model fitted to the extracted macro at tt (commit
+3870f79).
 
-``make blocker-check`` runs the same case at -20 dBm on transistors (extracted macro, tt). There
-the gain drops by 0.49 dB in the low band (780 MHz blocker) and 0.62 dB in the high band
-(2220 MHz blocker), against 0.37 and 0.62 dB through the model. Under a large blocker M1
+``make blocker-check`` runs the same case at -20 dBm on transistors (extracted macro, tt, commit
+3870f79). There the gain drops by 0.50 dB in the low band (780 MHz blocker) and 0.49 dB in the high
+band (2220 MHz blocker), against 0.37 and 0.49 dB through the model. Under a large blocker M1
 rectifies part of the swing and its current rises, which the model does not carry, so the
-record's low-band drops and 1 dB points are optimistic, by about 0.12 dB at -20 dBm and more
+record's low-band drops and 1 dB points are optimistic, by about 0.13 dB at -20 dBm and more
 above it.
 
 Design values

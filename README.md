@@ -3,8 +3,8 @@
 insband is a dual-band low-noise amplifier hard macro in SKY130 for the cellular receiver of an
 automotive telematics gateway. One inductively degenerated common-source (IDCS) core covers
 800 to 1000 MHz and 1800 to 2200 MHz. The band pin bypasses a series MIM gate capacitor and
-switches a MIM bank into the drain tank. The input resonance then sits at 1183 MHz (60.3 ohm) in
-the low band and at 1902 MHz (30.5 ohm) in the high band, 1.61 times apart (extracted macro at
+switches a MIM bank into the drain tank. The input resonance then sits at 1183 MHz (60.2 ohm) in
+the low band and at 1901 MHz (30.9 ohm) in the high band, 1.61 times apart (extracted macro at
 tt, the datasheet's resonance table). The low band is matched on the upper skirt of its resonance,
 with the bypass switch's 21 to 34 ohm in its real part. The macro runs from one 1.62 to 1.98 V
 supply over -40 to 125 C, takes a 400 uA reference current, and drives the mixer's 50 ohm input.
