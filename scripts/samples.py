@@ -115,15 +115,16 @@ def sample_folders(out, bench, corner, count):
 
 def collect(out, bench, corner, count, name):
     """The figure of every sample in order, None for a run that failed."""
-    values = [figure_in(run_files(folder)[0], name) for folder in sample_folders(out, bench, corner, count)]
+    logs = [run_files(folder)[0] for folder in sample_folders(out, bench, corner, count)]
+    values = [figure_in(log, name) for log in logs]
     failed = values.count(None)
     counted = failed_runs(out, bench, corner)
     if failed != counted:
         sys.exit(f"samples: {failed} samples of {bench} at {corner} printed no figure, "
                  f"but signoff counted {counted} failed runs ({Path(out) / LOG})")
-    for index, value in enumerate(values, 1):
+    for index, (value, log) in enumerate(zip(values, logs), 1):
         if value is None:
-            print(f"{bench} {corner} sample {index} failed: see {run_files(Path(out) / 'spec' / bench / f'{corner}_sample_{index}')[0]}")
+            print(f"{bench} {corner} sample {index} failed: see {log}")
     return values
 
 
