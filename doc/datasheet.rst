@@ -52,7 +52,7 @@ Pins
      - 400 uA reference current into the pin
    * - vdd
      - supply
-     - 1.62 to 1.98 V
+     - 1.62 to 1.98 V, decoupled beside the macro
    * - vss
      - ground
      -
@@ -202,6 +202,11 @@ that those corners leave out, held to the same limits by signoff/insband_crossin
 CI runs. The least margins there are the low band's S21 of 8.69 dB at ff_hot_caphigh and 8.86 dB
 at ff_hot_caplow, and S11 of -6.05 dB (low band) and -6.44 dB (high band) at ff_cold_caplow
 (extracted macro, the last CI run at commit 969313f).
+
+Every figure is taken with an ideal vdd. M2's gate, Ld, Rdeq and the buffer's drain return
+through vdd, and the macro carries only 0.8 pF of decoupling, so vdd must be held stiff by
+decoupling beside the macro. Behind package inductance with no decoupling beside the macro, the
+gain falls below the specification and the 2 GHz mode can oscillate.
 
 Operating limits
 ----------------
@@ -577,14 +582,15 @@ the settling to 200 ns after every toggle.
 
 .. include:: mode_table.rst
 
-Power-up takes 7 to 9 us, because the gate feed Rg charges the 31 pF Cdc through Rb. The low band
-settles with the switch gates' RC. The high band's slower tail is the bank node recharging through
-its bias resistor, so S21 at 2 GHz is still 0.08 to 0.38 dB from its final value at 200 ns. Into
-the ft modes the S21 change is at most 0.009 dB (low ft mode) and 0.006 dB (high ft mode), and
-the supply settles within 35 ns and 20 ns. The
-bench keeps its tones off outside short bursts and forces the solver's steps inside them, which
-reads absolute S21 about 0.1 dB low against the AC benches. The change between bursts, which the
-rows judge, is stepped the same way in both.
+Power-up takes 7 to 9 us in the low band, because the gate feed Rg charges the 31 pF Cdc. In the
+high band Msw is off, so Cdc charges through Rg and Rb in series, and power-up takes longer than
+9 us. After a toggle the low band settles with the switch gates' RC. The high band's slower tail is
+the bank node recharging through its bias resistor, so S21 at 2 GHz is still 0.08 to 0.38 dB from
+its final value at 200 ns. Into the ft modes the S21 change is at most 0.009 dB (low ft mode) and
+0.006 dB (high ft mode), and the supply settles within 35 ns and 20 ns. The bench keeps its tones
+off outside short bursts and forces the solver's steps inside them, which reads absolute S21 about
+0.1 dB low against the AC benches. The change between bursts, which the rows judge, is stepped the
+same way in both.
 
 Band logic
 ----------

@@ -339,3 +339,9 @@ the core, in the same form.
        at ss_hot, the lowest-threshold corner, and A swings by 0.237 V about ground, well short
        of forward bias on the junctions.
      - make msw-blocker (schematic core at ss_hot, margin 0.42 V)
+   * - 3
+     - The documents claimed 7 to 9 us of power-up in every mode and gave vdd no impedance.
+     - moderate
+     - README and datasheet give the high band's longer power-up and require decoupling beside
+       the macro.
+     - documents only

@@ -119,11 +119,17 @@ where it occurs.
 | Macro area (signoff/insband_macro.toml, project row) | at most 0.15 mm2 | 0.124 mm2 | | layout |
 | Core area (signoff/insband_core.toml) | at most 0.12 mm2 | 0.065 mm2 | | layout |
 
-The amplifier has no feedback loop and no self-biased block: the bias is a current mirror fed
-from the reference current, so Rollett k covers stability and the bias needs no start-up circuit.
-It powers up in 7 to 9 us from the supply ramp (mode bench), because the gate feed charges the DC
-block. The drawn macro is clean in Magic's full rules and the kit's KLayout deck, matches its
-schematic in LVS and has a LEF abstract that signoff checks against the GDS
+Every figure is taken with an ideal vdd. With a stiff vdd the amplifier has no feedback loop and
+no self-biased block: the bias is a current mirror fed from the reference current, so Rollett k
+covers stability and the bias needs no start-up circuit. M2's gate, Ld, Rdeq and the buffer's
+drain return through vdd, and the macro carries only 0.8 pF of decoupling, so vdd must be held
+stiff by decoupling beside the macro. Behind package inductance with no decoupling beside the
+macro, the gain falls below the specification and the 2 GHz mode can oscillate.
+
+It powers up in 7 to 9 us from the supply ramp in the low band (mode bench), because the gate feed
+charges the DC block. In the high band Msw is off, so Cdc charges through Rg and Rb in series, and
+power-up takes longer than 9 us. The drawn macro is clean in Magic's full rules and the kit's
+KLayout deck, matches its schematic in LVS and has a LEF abstract that signoff checks against the GDS
 (signoff/insband_macro.toml). Its extracted netlist holds 1006 transistors, 917 of them nfet_01v8
 (every finger of the core's and the band logic's nfets) and 89 the band logic's pfet_01v8_hvt. The two-tone transients of ip3_hb at ss_cold,
 its two levels as two ngspice of one thread each, took 339 s of wall time on it in the last CI
@@ -179,7 +185,7 @@ lie on the lower edge.
 | band | bottom | met3 | 363.59, -79.0 to 363.89, -78.2 | band select, 0 for 800 to 1000 MHz, vdd for 1800 to 2200 MHz |
 | ft | bottom | met3 | 364.95, -79.0 to 365.25, -78.2 | fine tune, vdd moves the band to 729 to 803 MHz (band 0) or 1427 to 1518 MHz (band 1), 0 leaves it as band selects |
 | iref | bottom | met4 | 216.0, -79.0 to 218.0, -58.3 | 400 uA reference current into the pin |
-| vdd | top | met4 | 406.22, 140.0 to 412.22, 148.6 | 1.62 to 1.98 V supply |
+| vdd | top | met4 | 406.22, 140.0 to 412.22, 148.6 | 1.62 to 1.98 V, decoupled beside the macro |
 | vss | bottom | met5 | 219.3, -79.0 to 410.0, -71.0 | ground and substrate |
 
 rtl/insband_macro.v is a port-only Verilog stub of the macro for the chip's netlist. `make lef`
