@@ -340,8 +340,7 @@ the core, in the same form.
        of forward bias on the junctions.
      - make msw-blocker (schematic core at ss_hot, margin 0.42 V)
    * - 3
-     - The documents claimed 7 to 9 us of power-up in every mode and gave vdd no impedance.
+     - Documents claimed 7 to 9 us power-up in every mode and ignored vdd's impedance.
      - moderate
-     - README and datasheet give the high band's longer power-up and require decoupling beside
-       the macro.
-     - documents only
+     - Both give the high band's longer power-up and require vdd decoupling.
+     - none: no bench starts in the high band or feeds vdd through inductance

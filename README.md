@@ -126,10 +126,11 @@ drain return through vdd, and the macro carries only 0.8 pF of decoupling, so vd
 stiff by decoupling beside the macro. Behind package inductance with no decoupling beside the
 macro, the gain falls below the specification and the 2 GHz mode can oscillate.
 
-It powers up in 7 to 9 us from the supply ramp in the low band (mode bench), because the gate feed
-charges the DC block. In the high band Msw is off, so Cdc charges through Rg and Rb in series, and
-power-up takes longer than 9 us. The drawn macro is clean in Magic's full rules and the kit's
-KLayout deck, matches its schematic in LVS and has a LEF abstract that signoff checks against the GDS
+It powers up in 7 to 9 us from the supply ramp in the low band (mode bench of
+signoff/insband.toml, extracted macro), because the gate feed charges the DC block. In the high
+band Msw is off, so Cdc charges through Rg and Rb in series, and power-up takes longer than 9 us.
+The drawn macro is clean in Magic's full rules and the kit's KLayout deck, matches its schematic
+in LVS and has a LEF abstract that signoff checks against the GDS
 (signoff/insband_macro.toml). Its extracted netlist holds 1006 transistors, 917 of them nfet_01v8
 (every finger of the core's and the band logic's nfets) and 89 the band logic's pfet_01v8_hvt. The two-tone transients of ip3_hb at ss_cold,
 its two levels as two ngspice of one thread each, took 339 s of wall time on it in the last CI
