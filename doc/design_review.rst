@@ -342,5 +342,5 @@ the core, in the same form.
    * - 3
      - Documents claimed 7 to 9 us power-up in every mode and ignored vdd's impedance.
      - moderate
-     - Both give the high band's longer power-up and require vdd decoupling.
+     - README and datasheet give the longer high-band power-up and require decoupling.
      - none: no bench starts in the high band or feeds vdd through inductance
